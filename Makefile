@@ -1,0 +1,54 @@
+# ---------------------------------------------------------------------------
+# Makefile  lombias layouts, sign-off and tests
+# ---------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIGS := signoff/primitives.toml
+
+.PHONY: all layout netlist signoff test unit clean
+
+all: signoff
+
+# ---------------------------------------------------------------------------
+# Layouts and netlists
+# ---------------------------------------------------------------------------
+
+layout: build/layout/.built
+
+build/layout/.built: $(wildcard lib/*.tcl) cells/primitives.tcl
+	rm -rf build/layout
+	LOMBIAS_CELLS=cells/primitives.tcl LOMBIAS_OUTPUT=build/layout $(MAGIC) lib/build.tcl
+	touch $@
+
+# Each primitive's subcircuit is emitted beside its layout.
+netlist: layout
+
+# ---------------------------------------------------------------------------
+# Sign-off
+# ---------------------------------------------------------------------------
+
+# Every configuration runs, and the first failure sets the exit status.
+signoff: layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    signoff run $$config || status=1; \
+	    echo "signoff $$config: wall time $$(( $$(date +%s) - start )) s"; \
+	done; \
+	exit $$status
+
+# ---------------------------------------------------------------------------
+# Tests
+# ---------------------------------------------------------------------------
+
+unit: layout
+	$(MAGIC) tests/unit/all.tcl
+
+test: unit signoff
+
+clean:
+	rm -rf build

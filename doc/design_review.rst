@@ -1,0 +1,220 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  review table of the lombias design
+.. ---------------------------------------------------------------------------
+
+==============================
+lombias design review table
+==============================
+
+1 Scope
+=======
+
+This table keeps one row for each finding, R1 to R10, of the lombias design
+review, and one row for each case, S1 to S5, of a second reading of the
+lombias architecture. Each row gives the failing case, its severity, the fix
+or the reason there is none, and the test or run that covers it with its
+state. A row claims no more than its state says.
+
+2 Findings of the first review
+==============================
+
+Severity names what a case costs if it is left alone. A binding or a
+stretch row may fail, a check may be unable to fail, or the build may be
+blocked. The findings of the lombias design review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 24 22 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - The filter was given 2.3 time constants, enough for 90% of the gate
+       voltage but not of the current. At 5 us the current reached 90% after
+       19 to 27 us, so the 1 us ramp fails the 20 us ``startup`` row at every
+       corner.
+     - binding row at risk
+     - The start-up budget counts the branch current (lombias architecture,
+       section 6.7). Fast-settle switches separate settling from filtering,
+       as in R2.
+     - The startup bench on the schematic with the 1 us ramp at every corner,
+       and an ideal-step deck that checks the filter's settling on its own.
+     - Not built yet.
+   * - R2
+     - The filter resistor adds 4.0 pA/rtHz at 100 kHz for 430 kohm and
+       4.8 us, above the 3.0 pA/rtHz given to the whole gate line. At 2.9 us,
+       the longest time constant start-up allows, the source branch reaches
+       5.02 pA/rtHz with no core noise.
+     - binding row at risk
+     - A fast-settle switch shorts each filter resistor while the start-up
+       delay runs or ``settle`` is high. With the switches open the time
+       constant is at least 50 us, and the noise budget carries a
+       filter-resistor line.
+     - The noise bench at TT, run once with noiseless and once with noisy
+       filter resistors, and the startup bench with the switches.
+     - Not built yet.
+   * - R3
+     - An uncascoded core moves its current by 4.3 to 4.8% over 1.62 to
+       1.98 V, and the sources by 5.7 to 8.7% with the copy devices, against
+       the 3% ``line`` row. Longer devices do not help.
+     - binding row at risk
+     - The non-diode core devices and both copy devices are wide-swing
+       cascodes, and the core PMOS is W/L 40 to 50. The line row is budgeted
+       part by part to 1.5%.
+     - The line bench on the schematic at TT, ``ss_cold`` and ``sf_cold``,
+       with the core on its own as a check of its budget line.
+     - Not built yet.
+   * - R4
+     - With the 150 um2 rule at W/L 50 and a half-size PMOS reference, the
+       sources come to 0.84 to 0.99%. That fails the 1% mismatch row for many
+       30-sample seeds.
+     - binding row at risk
+     - The references run at the full 10 uA and size, and the source outputs
+       and the PMOS reference get about 300 um2 at W/L near 50. Per-output and
+       common errors are separate budget lines against a target of 0.75%.
+     - The 30-sample dc bench on the schematic and after extraction, and
+       ``make mc500``, each set against the budget's breakdown.
+     - Not built yet.
+   * - R5
+     - The untrimmed current reaches 1.4 to 1.6 times nominal at the 85 C,
+       1.62 V crossings with low resistors. A source branch sized for 10 uA
+       then moves 2.4 to 2.5%, above the 2% ``compliance`` row.
+     - binding row at risk
+     - Every branch is sized for the untrimmed current of the corner it works
+       at. The crossings are studied on the schematic before the layout.
+     - The compliance bench at every corner and at both low-resistor
+       crossings, on the schematic and after extraction.
+     - Not built yet.
+   * - R6
+     - Shared gate lines turn every branch into a self-cascode under the
+       cascode-gate short, and the branches still work. The compliance row
+       catches it only at the cold sink corners, by 0.1% or less.
+     - check cannot fail
+     - The short is planted on the sink line and its margin is recorded at
+       every corner. Where compliance does not fail clearly, the entry stays
+       as a listed miss beside a second entry on the row the short moves
+       most, and the cascode is never narrowed.
+     - The fault run at every corner, on the schematic and after extraction.
+     - Not built yet.
+   * - R7
+     - ``off_na`` and ``supply_na`` are upper bounds only, so a block whose
+       branches stay off after ``enable`` passes them. No bench measured the
+       release of ``pd_core`` after reset or the branches when ``ready``
+       rises.
+     - check cannot fail
+     - The binding row ``powerdown_ready`` requires every branch at 90% of
+       its final current when ``ready`` rises, at every corner. The
+       ``pd_out_stuck`` fault must fail it.
+     - The powerdown bench at every corner, and the ``pd_out_stuck`` fault.
+     - Not built yet.
+   * - R8
+     - ``xschem -n -s -q -x`` wrote the top level as comments, so the netlist
+       had no ``.subckt lombias`` for LVS or the schematic benches. With an
+       empty HOME it found no symbols and exited 10.
+     - build blocked
+     - The project commits its own ``xschemrc`` and netlists with
+       ``--preinit 'set top_is_subckt 1'``. ``make`` fails unless the
+       netlist holds ``.subckt lombias`` with the pins of lombias
+       architecture, section 6.1.
+     - A unit test that netlists the block from a clean HOME and checks the
+       ``.subckt`` line and its pins.
+     - Not built yet.
+   * - R9
+     - Under capacitance-only extraction two identical devices show no DC
+       offset however they are wired, so ``pair_offset`` would pass any
+       layout.
+     - check cannot fail
+     - The primitives are extracted with ``parasitics = "rc"``, and the
+       pair's common source carries both currents through its own routing.
+     - A test layout of the pair with a one-sided source tap, which must show
+       a larger offset than the symmetric pair.
+     - Built. ``tests/unit/r9.test`` runs a pair with a one-sided source tap
+       through the pair bench at TT in ``make test`` and requires a larger
+       offset than the symmetric pair.
+   * - R10
+     - Steps of 7% around reset code 4 reach -24% to +23%, short of +-25%,
+       while the untrimmed current spans 0.7 to 1.5 times nominal over the
+       corners.
+     - stretch row at risk
+     - The step and the reset code are chosen from the untrimmed spread
+       simulated on the schematic.
+     - ``trimmed_pct`` and ``error_pct`` from the trim and dc benches at
+       ``ss_cold`` and ``ff_hot``.
+     - Not built yet.
+
+3 Cases of the second reading
+=============================
+
+A second reading of the lombias architecture found five further cases. They
+are listed below with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 24 22 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - S1
+     - ``ready_pct`` divides the current at the rising edge of ``ready`` by
+       the current at the end of the run, which may still be settling or be
+       leakage. A restart that leaves a branch at 60% of its settled current,
+       or a ``pd_out`` stuck high, can then pass.
+     - check cannot fail
+     - The powerdown bench divides by the same branch's operating-point
+       current at that corner and trim code, taken with ``pd_core``,
+       ``pd_out`` and ``settle`` tied low.
+     - The powerdown bench at every corner, and the ``pd_out_stuck`` fault.
+     - Not built yet. The powerdown bench comes with the control logic and
+       is listed under ``lombias:*`` and ``control:sequencer`` in the pending
+       list.
+   * - S2
+     - On a supply ramp between 1 us and 1 ms, for example 300 us, the
+       self-timed fast-settle delay can end while the core is still short of
+       headroom. The open 50 us filter then settles late.
+     - binding row at risk
+     - The start-up circuit starts the delay only once the core has its full
+       headroom, and restarts it whenever the headroom is lost. Project rows
+       are added for ramps of 30, 100 and 300 us.
+     - The startup bench at every corner on the 30, 100 and 300 us ramps, as
+       project rows.
+     - Not built yet. The start-up circuit is listed under ``lombias:*``.
+   * - S3
+     - ``trimmed_pct`` takes the best code at each temperature, which hides
+       the drift of the trimmed current with temperature.
+     - stretch row at risk
+     - The trim bench chooses the code at 27 C for each corner, then prints
+       the error of that same code at the run's temperature.
+     - ``trimmed_pct`` from the trim bench at each corner of the ``trimmed``
+       row.
+     - Not built yet. The trim bench is listed under ``lombias:*``.
+   * - S4
+     - ``ready`` stays high while a trim load moves the branch currents, so
+       it no longer means that the branches have settled.
+     - binding row at risk
+     - The sequencer lowers ``ready`` on every trim load. It raises
+       ``ready`` only ``OUT_CYCLES`` cycles after the last ``settle`` pulse
+       ends, during power-up as well.
+     - A unit test of the sequencer that loads a trim code during power-up
+       and after ``ready`` has risen.
+     - Not built yet. The sequencer is listed under ``control:sequencer``.
+   * - S5
+     - A common-source pair primitive cannot build the core's NMOS pair,
+       whose unit device has its source at ``vss`` and whose K-wide device
+       has its source on the resistor.
+     - build blocked
+     - The pair primitive has separate pins ``source_a`` and ``source_b``, a
+       ``-ratio`` option that gives B that many times A's units, and no
+       diffusion shared between its two devices. Sources that are common
+       are joined outside the cell.
+     - The pair bench and the checks of ``signoff/primitives.toml`` on
+       ``pair_nfet_medium``.
+     - Fixed in the pair primitive. The 1:4 NMOS pair ``pair_nfet_medium``
+       is built and signed off in ``signoff/primitives.toml``.

@@ -1,0 +1,32 @@
+# ---------------------------------------------------------------------------
+# build.tcl  builds every listed primitive variant in Magic
+# ---------------------------------------------------------------------------
+
+# Run from the project root: the list and the output folder come from
+# LOMBIAS_CELLS and LOMBIAS_OUTPUT, because Magic passes a script no arguments.
+source [file join [file dirname [file normalize [info script]]] lombias.tcl]
+
+set list   [expr {[info exists ::env(LOMBIAS_CELLS)]  ? $::env(LOMBIAS_CELLS)  : "cells/primitives.tcl"}]
+set output [expr {[info exists ::env(LOMBIAS_OUTPUT)] ? $::env(LOMBIAS_OUTPUT) : "build/layout"}]
+file mkdir $output
+set lombias::output [file normalize $output]
+addpath $lombias::output
+
+set status 0
+if {[catch {source $list} message]} {
+    puts stderr "build: $list: $message"
+    set status 1
+} else {
+    foreach call $cells {
+        if {[catch {lombias::[lindex $call 0] {*}[lrange $call 1 end]} message]} {
+            puts stderr "build: $message"
+            set status 1
+        } else {
+            puts "built $message"
+        }
+    }
+}
+if {$status} {
+    exit 1
+}
+quit -noprompt

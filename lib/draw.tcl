@@ -1,0 +1,171 @@
+# ---------------------------------------------------------------------------
+# draw.tcl  paint helpers and contacted finger rows
+# ---------------------------------------------------------------------------
+
+# Every coordinate goes through snap, so that no shape leaves the 5 nm grid.
+proc lombias::snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc lombias::paint {layer x0 y0 x1 y1} {
+    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    magic::paint $layer
+}
+
+# Layer names of one polarity
+proc lombias::layers {type} {
+    if {$type eq "nfet"} {
+        return {diff ndiff contact ndc tap psd tapcontact psc}
+    }
+    return {diff pdiff contact pdc tap nsd tapcontact nsc}
+}
+
+# ---------------------------------------------------------------------------
+# Row placement
+# ---------------------------------------------------------------------------
+
+# A row is a list of elements: {term NET SIDE TIED}, {gate NET SIDE DUMMY}
+# and {break}. A tied column belongs to dummies only and is joined to its net
+# by local interconnect alone, so that it opens no second path to the bus. Placement adds the left x of each contact column or gate, and
+# returns {placed islands}, with islands as {x0 x1} of diffusion.
+proc lombias::place_row {elements l} {
+    variable rule
+    set x 0.0
+    set open 0
+    set start 0.0
+    set last 0.0
+    set placed {}
+    set islands {}
+
+    foreach element $elements {
+        switch -- [lindex $element 0] {
+            term {
+                if {!$open} {
+                    set start $x
+                    set x [expr {$x + $rule(diff_licon_end)}]
+                    set open 1
+                }
+                lappend placed [concat $element $x]
+                set last $x
+                set x [expr {$x + $rule(licon_size) + $rule(gate_licon_space)}]
+            }
+            gate {
+                lappend placed [concat $element $x]
+                set x [expr {$x + $l + $rule(gate_licon_space)}]
+            }
+            break {
+                set end [expr {$last + $rule(licon_size) + $rule(diff_licon_end)}]
+                lappend islands [list $start $end]
+                set x [expr {$end + $rule(diff_space)}]
+                set open 0
+            }
+        }
+    }
+    lappend islands [list $start [expr {$last + $rule(licon_size) + $rule(diff_licon_end)}]]
+    return [list $placed $islands]
+}
+
+# ---------------------------------------------------------------------------
+# Row drawing
+# ---------------------------------------------------------------------------
+
+# Vertical offsets of one side's channel from the diffusion edge: the gate
+# band and the first bus. The band clears a poly end cap by the poly spacing.
+proc lombias::band_offsets {} {
+    variable rule
+    set low  [expr {$rule(poly_endcap) + $rule(poly_space)}]
+    set high [expr {$low + $rule(licon_size) + 2 * $rule(li_licon_end)}]
+    return [list $low $high]
+}
+
+# Draw one placed row with its diffusion from y0 to y0 + w. Returns a dict of
+# what the router needs: term columns and gate extents of each side.
+proc lombias::draw_row {type placed islands x0 y0 w l} {
+    variable rule
+    array set layer [layers $type]
+    lassign [band_offsets] band_low band_high
+    set y1 [expr {$y0 + $w}]
+    set band(up)   [list [expr {$y1 + $band_low}] [expr {$y1 + $band_high}]]
+    set band(down) [list [expr {$y0 - $band_high}] [expr {$y0 - $band_low}]]
+    set lc $rule(licon_size)
+    set inset $rule(diff_licon_end)
+
+    # Diffusion
+    foreach island $islands {
+        lassign $island a b
+        paint $layer(diff) [expr {$x0 + $a}] $y0 [expr {$x0 + $b}] $y1
+    }
+
+    set columns {}
+    set gates {}
+    set dummies {}
+    set index 0
+    foreach element $placed {
+        switch -- [lindex $element 0] {
+            term {
+                lassign $element - net side tied x
+                set x [expr {$x0 + $x}]
+                lappend columns [list $net $side $x [expr {!$tied}]]
+                paint li $x [expr {$y0 - $rule(li_licon_end) + $inset}] [expr {$x + $lc}] [expr {$y1 + $rule(li_licon_end) - $inset}]
+                if {!$tied} {
+                    paint m1 [expr {$x - $rule(m1_mcon_side)}] $y0 [expr {$x + $lc + $rule(m1_mcon_side)}] $y1
+                }
+            }
+            gate {
+                lassign $element - net side dummy x
+                set x [expr {$x0 + $x}]
+                lassign $band($side) b0 b1
+                if {$side eq "up"} {
+                    set g0 [expr {$y0 - $rule(poly_endcap)}]
+                    set g1 [expr {$dummy ? $b1 : $b0 + 0.5 * ($b1 - $b0)}]
+                } else {
+                    set g0 [expr {$dummy ? $b0 : $b0 + 0.5 * ($b1 - $b0)}]
+                    set g1 [expr {$y1 + $rule(poly_endcap)}]
+                }
+                paint poly $x $g0 [expr {$x + $l}] $g1
+                if {$dummy} {
+                    lappend dummies [list $net $side $x [expr {$x + $l}]]
+                } else {
+                    lappend gates [list $net $side $x [expr {$x + $l}]]
+                }
+            }
+        }
+    }
+
+    # Dummy gate pads and their tie to the dummy columns
+    foreach dummy $dummies {
+        lassign $dummy net side a b
+        lassign $band($side) b0 b1
+        set middle [expr {0.5 * ($a + $b)}]
+        set half [expr {max(0.5 * ($b - $a), 0.5 * $lc + 0.05)}]
+        paint poly [expr {$middle - $half}] $b0 [expr {$middle + $half}] $b1
+        set ties [lmap column $columns {
+            lassign $column cnet cside cx -
+            if {$cnet ne $net || abs($cx + 0.5 * $lc - $middle) > 0.5 * $l + $lc + $rule(gate_licon_space) + 0.01} continue
+            set cx
+        }]
+        set left  [tcl::mathfunc::min {*}$ties]
+        set right [expr {[tcl::mathfunc::max {*}$ties] + $lc}]
+        if {$side eq "up"} {
+            paint li $left $y1 $right $b1
+            foreach cx $ties { paint li $cx $y1 [expr {$cx + $lc}] $b1 }
+        } else {
+            paint li $left $b0 $right $y0
+            foreach cx $ties { paint li $cx $b0 [expr {$cx + $lc}] $y0 }
+        }
+        set pc0 [expr {0.5 * ($b0 + $b1) - 0.5 * $lc}]
+        paint pc [expr {$middle - 0.5 * $lc}] $pc0 [expr {$middle + 0.5 * $lc}] [expr {$pc0 + $lc}]
+    }
+
+    # Contacts last, so that no later paint splits them
+    foreach column $columns {
+        lassign $column net side x routed
+        paint $layer(contact) $x [expr {$y0 + $inset}] [expr {$x + $lc}] [expr {$y1 - $inset}]
+        if {$routed} {
+            paint mcon $x [expr {$y0 + $inset}] [expr {$x + $lc}] [expr {$y1 - $inset}]
+        }
+    }
+    set columns [lmap column $columns { if {![lindex $column 3]} continue; lrange $column 0 2 }]
+
+    return [dict create columns $columns gates $gates band_up $band(up) band_down $band(down) y0 $y0 y1 $y1]
+}

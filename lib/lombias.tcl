@@ -1,0 +1,14 @@
+# ---------------------------------------------------------------------------
+# lombias.tcl  primitive library loader
+# ---------------------------------------------------------------------------
+
+namespace eval lombias {
+    variable home   [file dirname [file normalize [info script]]]
+    variable output [file join [pwd] build layout]
+}
+
+foreach part {rules draw ring route spice pair tile} {
+    source [file join $lombias::home $part.tcl]
+}
+lombias::load_rules
+lombias::load_bins

@@ -1,0 +1,118 @@
+# ---------------------------------------------------------------------------
+# rules.tcl  layout rule table of the primitive library
+# ---------------------------------------------------------------------------
+
+namespace eval lombias {
+    variable rule
+    variable bins
+}
+
+# ---------------------------------------------------------------------------
+# Rules read from the kit's Magic technology
+# ---------------------------------------------------------------------------
+
+# Magic answers in internal units, which the loaded technology scales to um.
+proc lombias::magic_width {layer} {
+    return [expr {round([tech drc width $layer] * [cif scale out] * 1000) / 1000.0}]
+}
+
+proc lombias::magic_space {first second} {
+    return [expr {round([tech drc spacing $first $second] * [cif scale out] * 1000) / 1000.0}]
+}
+
+proc lombias::load_rules {} {
+    variable rule
+    array unset rule
+
+    # From the technology
+    set rule(poly_width)        [magic_width poly]
+    set rule(poly_space)        [magic_space poly poly]
+    set rule(diff_width)        [magic_width ndiff]
+    set rule(diff_space)        [magic_space ndiff ndiff]
+    set rule(li_width)          [magic_width li]
+    set rule(li_space)          [magic_space li li]
+    set rule(mcon_size)         [magic_width mcon]
+    set rule(m1_width)          [magic_width m1]
+    set rule(m1_space)          [magic_space m1 m1]
+    set rule(via1_size)         [magic_width via1]
+    set rule(m2_width)          [magic_width m2]
+    set rule(m2_space)          [magic_space m2 m2]
+    set rule(nwell_width)       [magic_width nwell]
+    set rule(tap_diff_space)    [magic_space ndiff psd]
+
+    # Stated once, with the rule's name
+    set rule(licon_size)        0.17 ;# licon.1
+    set rule(gate_licon_space)  0.055;# licon.11
+    set rule(diff_licon_end)    0.06 ;# licon.5c
+    set rule(poly_endcap)       0.13 ;# poly.8
+    set rule(polycont_diff)     0.19 ;# licon.14
+    set rule(li_licon_end)      0.08 ;# li.5
+    set rule(m1_mcon_side)      0.03 ;# ct.4
+    set rule(m1_mcon_end)       0.06 ;# m1.5
+    set rule(tap_licon_end)     0.12 ;# licon.7
+    set rule(nwell_tap_enclose) 0.18 ;# difftap.10
+    set rule(via1_overhang)     0.03 ;# via.5a, m2.5 beyond Magic's via1
+    set rule(grid)              0.005
+
+    foreach name [array names rule] {
+        if {![string is double -strict $rule($name)] || $rule($name) <= 0} {
+            error "lombias: rule $name has no value in technology [tech name]"
+        }
+    }
+    return [array size rule]
+}
+
+# ---------------------------------------------------------------------------
+# Model bins of the 1.8 V devices
+# ---------------------------------------------------------------------------
+
+# Each bin is {lmin lmax wmin wmax} in um, read from the kit's continuous models.
+proc lombias::load_bins {} {
+    variable bins
+    array unset bins
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_fet.spice]
+    set file [open $path]
+    set text [read $file]
+    close $file
+
+    foreach {type model} {nfet nshort_model pfet pshort_model} {
+        set bins($type) {}
+        foreach {- body} [regexp -all -inline "\n\\.model ${model}\\.\\d+ \[np\]mos\n(\[^\n\]*\n\[^\n\]*)" $text] {
+            set values {}
+            foreach key {lmin lmax wmin wmax} {
+                if {![regexp "$key = (\\S+)" $body - value]} {
+                    error "lombias: a bin of $model in $path has no $key"
+                }
+                lappend values [expr {$value * 1e6}]
+            }
+            lappend bins($type) $values
+        }
+        if {[llength $bins($type)] == 0} {
+            error "lombias: no bins of $model found in $path"
+        }
+    }
+}
+
+proc lombias::bin_range {type} {
+    variable bins
+    set lmin Inf; set lmax 0; set wmin Inf; set wmax 0
+    foreach bin $bins($type) {
+        lassign $bin l0 l1 w0 w1
+        set lmin [expr {min($lmin, $l0)}]
+        set lmax [expr {max($lmax, $l1)}]
+        set wmin [expr {min($wmin, $w0)}]
+        set wmax [expr {max($wmax, $w1)}]
+    }
+    return [list $lmin $lmax $wmin $wmax]
+}
+
+proc lombias::in_bins {type w l} {
+    variable bins
+    foreach bin $bins($type) {
+        lassign $bin l0 l1 w0 w1
+        if {$l >= $l0 - 1e-9 && $l <= $l1 + 1e-9 && $w >= $w0 - 1e-9 && $w <= $w1 + 1e-9} {
+            return 1
+        }
+    }
+    return 0
+}

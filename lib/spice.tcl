@@ -1,0 +1,27 @@
+# ---------------------------------------------------------------------------
+# spice.tcl  subcircuit emitter
+# ---------------------------------------------------------------------------
+
+proc lombias::model {type} {
+    return "sky130_fd_pr__${type}_01v8"
+}
+
+# Each device is {name drain gate source body type w l}; an instance is
+# {name subcircuit nets}. The subcircuit comes from the generator's options,
+# never from the layout, so that LVS compares two independent descriptions.
+proc lombias::emit {path name ports devices {instances {}}} {
+    set lines [list "* $name, emitted by the lombias primitive library from its options" \
+                    ".subckt $name [join $ports]"]
+    foreach device $devices {
+        lassign $device id d g s b type w l
+        lappend lines "X$id $d $g $s $b [model $type] w=[snap $w] l=[snap $l]"
+    }
+    foreach instance $instances {
+        lassign $instance id subcircuit nets
+        lappend lines "X$id [join $nets] $subcircuit"
+    }
+    lappend lines ".ends $name"
+    set file [open $path w]
+    puts $file [join $lines \n]
+    close $file
+}

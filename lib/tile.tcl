@@ -1,0 +1,90 @@
+# ---------------------------------------------------------------------------
+# tile.tcl  abutted tiles of one primitive with shared ring edges
+# ---------------------------------------------------------------------------
+
+proc lombias::tile_defaults {} {
+    return [dict create -name tiles -cell "" -columns 2 -rows 1]
+}
+
+proc lombias::tile_check {arguments} {
+    variable pins
+    set options [options tile [tile_defaults] $arguments]
+    set name [dict get $options -name]
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        fail tile -name "'$name' is not a cell name; allowed a letter, then letters, digits and underscores"
+    }
+    if {![info exists pins([dict get $options -cell])]} {
+        fail tile -cell "'[dict get $options -cell]' is not a primitive drawn in this run; allowed [join [lsort [array names pins]] {, }]"
+    }
+    foreach option {-columns -rows} {
+        set value [dict get $options $option]
+        if {![string is integer -strict $value] || $value < 1 || $value > 16} {
+            fail tile $option "'$value' is not allowed; allowed an integer from 1 to 16"
+        }
+    }
+    return $options
+}
+
+# Tiles step by the ring's outer size less one ring width, so that the rings
+# of neighbours lie on each other and stay closed. Each tile's ports become
+# NET_K in the top cell, K counted along rows from the lower left; body is one.
+proc lombias::tile {args} {
+    variable output
+    variable pins
+    set options [tile_check $args]
+    dict with options {}
+    set name ${-name}
+    set cell ${-cell}
+
+    set source [file join $output $cell.spice]
+    set file [open $source]
+    set text [read $file]
+    close $file
+    if {![regexp -line "^\\.subckt $cell (.*)$" $text - ports]} {
+        fail tile -cell "$source holds no .subckt $cell"
+    }
+
+    file delete -force [file join $output $name.mag]
+    load $name -silent
+    variable outlines
+    lassign $outlines($cell) X0 Y0 X1 Y1
+    set band [ring_width]
+    set pitch_x [expr {$X1 - $X0 - $band}]
+    set pitch_y [expr {$Y1 - $Y0 - $band}]
+
+    # Tiles
+    set k 0
+    set instances {}
+    set top_ports {}
+    set index 1
+    for {set row 0} {$row < ${-rows}} {incr row} {
+        for {set column 0} {$column < ${-columns}} {incr column} {
+            incr k
+            set dx [expr {$column * $pitch_x}]
+            set dy [expr {$row * $pitch_y}]
+            box values [snap $dx]um [snap $dy]um [snap $dx]um [snap $dy]um
+            getcell $cell child 0 0 parent [snap $dx]um [snap $dy]um
+            set nets {}
+            foreach port $ports {
+                if {$port eq "body"} {
+                    lappend nets body
+                    continue
+                }
+                lappend nets ${port}_$k
+                lappend top_ports ${port}_$k
+                lassign [dict get $pins($cell) $port] x0 y0 x1 y1
+                pin $name ${port}_$k $index [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]
+                incr index
+            }
+            lappend instances [list $k $cell $nets]
+        }
+    }
+    if {"body" in $ports} {
+        lassign [dict get $pins($cell) body] x0 y0 x1 y1
+        pin $name body $index $x0 $y0 $x1 $y1
+        lappend top_ports body
+    }
+    save [file join $output $name]
+    emit [file join $output $name.spice] $name $top_ports {} $instances
+    return $name
+}

@@ -1,0 +1,139 @@
+# ---------------------------------------------------------------------------
+# pair.test  pair generator options, emitter and variant list
+# ---------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set good {-name pair_case -type nfet -w 1 -l 0.5 -fingers 2 -pattern ABBA}
+
+# Runs the generator into an empty folder: {error message, files written}
+proc attempt {arguments} {
+    set folder [makeDirectory attempt]
+    set saved $lombias::output
+    set lombias::output $folder
+    set failed [catch {lombias::pair {*}$arguments} message]
+    set written [glob -nocomplain -tails -directory $folder *]
+    set lombias::output $saved
+    removeDirectory attempt
+    return [list [expr {$failed ? $message : ""}] $written]
+}
+
+proc with {arguments args} {
+    set options [dict create {*}$arguments]
+    foreach {key value} $args {
+        dict set options $key $value
+    }
+    return $options
+}
+
+proc read_text {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# ---------------------------------------------------------------------------
+# Bad options
+# ---------------------------------------------------------------------------
+
+# Each bad value stops the generator with one line naming the option, and no file is written.
+foreach {case option value pattern} {
+    width_under_minimum   -w       0.415   {pair -w: 0.415 is outside 0.42 to 1010.0 um*}
+    width_off_grid        -w       1.003   {pair -w: 1.003 is off the 0.005 um grid*}
+    width_garbled         -w       1,5     {pair -w: '1,5' is not a number*}
+    length_under_minimum  -l       0.145   {pair -l: 0.145 is outside 0.15 to 20.2 um*}
+    length_over_maximum   -l       20.205  {pair -l: 20.205 is outside 0.15 to 20.2 um*}
+    length_off_grid       -l       0.502   {pair -l: 0.502 is off the 0.005 um grid*}
+    zero_fingers          -fingers 0       {pair -fingers: '0' is not allowed; allowed an integer from 1 to 200}
+    fingers_not_divided   -fingers 3       {pair -fingers: 3 fingers do not divide among 2 A units*}
+    zero_dummies          -dummies 0       {pair -dummies: '0' is not allowed; allowed an integer from 1 to 8}
+    unbalanced_pattern    -pattern AABB    {pair -pattern: 'AABB' is unbalanced*}
+    unbalanced_rows       -pattern AAAA/BBBB {pair -pattern: 'AAAA/BBBB' is unbalanced: A and B have different centroids in y*}
+    unequal_rows          -pattern ABBA/BA {pair -pattern: 'ABBA/BA' has rows of unequal length*}
+    garbled_pattern       -pattern ABXA    {pair -pattern: 'ABXA' is not allowed*}
+    three_rows            -pattern AB/BA/AB {pair -pattern: 'AB/BA/AB' is not allowed*}
+    ratio_against_pattern -ratio   4       {pair -pattern: 'ABBA' has 2 A and 2 B; allowed B = 4 x A*}
+    zero_ratio            -ratio   0       {pair -ratio: '0' is not allowed*}
+    unknown_type          -type    nokit   {pair -type: 'nokit' is not allowed; allowed nfet or pfet}
+    bad_name              -name    2pair   {pair -name: '2pair' is not a cell name*}
+    bad_ring              -ring    2       {pair -ring: '2' is not allowed; allowed 0 or 1}
+} {
+    test pair-bad-$case "$option $value is refused in one line and writes nothing" -body {
+        lassign [attempt [with $good $option $value]] message written
+        list [string match $pattern $message] [string first "\n" $message] $written
+    } -result {1 -1 {}}
+}
+
+test pair-bad-unknown-option "an unknown option is refused" -body {
+    lassign [attempt [concat $good -width 2]] message written
+    list [string match {pair -width: is not an option*} $message] $written
+} -result {1 {}}
+
+test pair-bad-missing-value "an option without a value is refused" -body {
+    lassign [attempt [concat $good -w]] message written
+    list [string match {pair -w: has no value*} $message] $written
+} -result {1 {}}
+
+# ---------------------------------------------------------------------------
+# Limits met exactly
+# ---------------------------------------------------------------------------
+
+foreach {case option value} {
+    width_at_minimum  -w 0.42
+    length_at_minimum -l 0.15
+    length_at_maximum -l 20.2
+} {
+    test pair-edge-$case "$option $value is accepted" -body {
+        dict size [lombias::pair_check [with $good $option $value]]
+    } -result 9
+}
+
+test pair-edge-ratio "a 1:4 common-centroid pattern is accepted" -body {
+    lombias::check_pattern [with $good -pattern BBABBBBABB -ratio 4]
+} -result {BBABBBBABB}
+
+# ---------------------------------------------------------------------------
+# Emitter
+# ---------------------------------------------------------------------------
+
+test pair-emit "the subcircuit of a known case equals the expected netlist" -body {
+    set folder [makeDirectory emit]
+    set saved $lombias::output
+    set lombias::output $folder
+    lombias::pair {*}$good
+    set lombias::output $saved
+    string equal [read_text [file join $folder pair_case.spice]] [read_text [file join $::root tests cases pair_expected.spice]]
+} -cleanup {
+    removeDirectory emit
+} -result 1
+
+test pair-emit-ratio "a 1:2 pfet pair with minimum devices equals its expected netlist" -body {
+    set folder [makeDirectory emit]
+    set saved $lombias::output
+    set lombias::output $folder
+    lombias::pair -name pair_ratio_case -type pfet -w 0.42 -l 0.15 -fingers 1 -ratio 2 -pattern BAB
+    set lombias::output $saved
+    string equal [read_text [file join $folder pair_ratio_case.spice]] [read_text [file join $::root tests cases pair_ratio_expected.spice]]
+} -cleanup {
+    removeDirectory emit
+} -result 1
+
+# ---------------------------------------------------------------------------
+# Variant list
+# ---------------------------------------------------------------------------
+
+test pair-variants "signoff/primitives.toml lists the cells of cells/primitives.tcl in order" -body {
+    source [file join $::root cells primitives.tcl]
+    set listed [lmap call $cells {lindex $call 2}]
+    regexp {cells = \[([^\]]*)\]} [read_text [file join $::root signoff primitives.toml]] - block
+    set configured [regexp -all -inline {[A-Za-z0-9_]+} $block]
+    expr {$listed eq $configured ? "equal" : "$listed != $configured"}
+} -result equal
+
+test tile-bad-cell "a tile of a cell not drawn in the run is refused" -body {
+    list [catch {lombias::tile -name tiles_case -cell nokit_pair} message] [string match {tile -cell: 'nokit_pair' is not a primitive drawn in this run*} $message]
+} -result {1 1}
+
+cleanupTests
