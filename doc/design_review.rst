@@ -128,8 +128,9 @@ blocked. The findings of the lombias design review are listed below.
        offset however they are wired, so ``pair_offset`` would pass any
        layout.
      - check cannot fail
-     - The primitives are extracted with ``parasitics = "rc"``, and the
-       pair's common source carries both currents through its own routing.
+     - The primitives are extracted with ``parasitics = "rc"``. Each
+       device's source current runs through that device's own source route
+       to its pin, so an asymmetric route shows as offset.
      - A test layout of the pair with a one-sided source tap, which must show
        a larger offset than the symmetric pair.
      - Built. ``tests/unit/r9.test`` runs a pair with a one-sided source tap
@@ -217,4 +218,6 @@ are listed below with the same columns.
      - The pair bench and the checks of ``signoff/primitives.toml`` on
        ``pair_nfet_medium``.
      - Fixed in the pair primitive. The 1:4 NMOS pair ``pair_nfet_medium``
-       is built and signed off in ``signoff/primitives.toml``.
+       passes DRC, LVS and ``pair_offset`` at every corner in
+       ``signoff/primitives.toml``, whose run stays open for the mirror and
+       cascode rows.

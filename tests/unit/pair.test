@@ -124,13 +124,15 @@ test pair-emit-ratio "a 1:2 pfet pair with minimum devices equals its expected n
 # Variant list
 # ---------------------------------------------------------------------------
 
-test pair-variants "signoff/primitives.toml lists the cells of cells/primitives.tcl in order" -body {
-    source [file join $::root cells primitives.tcl]
-    set listed [lmap call $cells {lindex $call 2}]
-    regexp {cells = \[([^\]]*)\]} [read_text [file join $::root signoff primitives.toml]] - block
-    set configured [regexp -all -inline {[A-Za-z0-9_]+} $block]
-    expr {$listed eq $configured ? "equal" : "$listed != $configured"}
-} -result equal
+foreach config {signoff/primitives.toml tests/cases/r9.toml} {
+    test pair-variants-[file rootname [file tail $config]] "$config lists the cells of cells/primitives.tcl in order" -body {
+        source [file join $::root cells primitives.tcl]
+        set listed [lmap call $cells {lindex $call 2}]
+        regexp {cells = \[([^\]]*)\]} [read_text [file join $::root $config]] - block
+        set configured [regexp -all -inline {[A-Za-z0-9_]+} $block]
+        expr {$listed eq $configured ? "equal" : "$listed != $configured"}
+    } -result equal
+}
 
 test tile-bad-cell "a tile of a cell not drawn in the run is refused" -body {
     list [catch {lombias::tile -name tiles_case -cell nokit_pair} message] [string match {tile -cell: 'nokit_pair' is not a primitive drawn in this run*} $message]
