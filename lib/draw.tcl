@@ -99,7 +99,6 @@ proc lombias::draw_row {type placed islands x0 y0 w l} {
     set columns {}
     set gates {}
     set dummies {}
-    set index 0
     foreach element $placed {
         switch -- [lindex $element 0] {
             term {

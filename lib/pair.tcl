@@ -206,6 +206,7 @@ proc lombias::pair_row {row unit dummies} {
 proc lombias::pair {args} {
     variable pair_ports
     variable output
+    variable outlines
     variable rule
     variable margin_gap
     variable ring_gap
@@ -213,7 +214,7 @@ proc lombias::pair {args} {
     variable vertical_space
 
     set options [pair_check $args]
-    set rows [check_pattern $options]
+    set rows [split [dict get $options -pattern] /]
     dict with options {}
     set name ${-name}
     set type ${-type}
@@ -349,7 +350,6 @@ proc lombias::pair {args} {
         set outer $inner
     }
     lassign $outer X0 Y0 X1 Y1
-    variable outlines
     set outlines($name) $outer
     set index 1
     foreach net $pair_ports {
