@@ -65,6 +65,23 @@ proc lombias::place_row {elements l} {
     return [list $placed $islands]
 }
 
+# Dummies stand on an island of their own at a row end, one diffusion
+# spacing from the row, with gate, source and drain on the source net of the
+# device beside them. A shared source column would put a dummy's terminal on
+# that device's contact and give its finger a different source resistance
+# from the other fingers. Only the column nearest the row is routed, on the
+# side of that device's source bus, and the gate ties go to gate_side.
+proc lombias::end_dummies {elements count end source side gate_side} {
+    set dummies [list [list term $source $side 0]]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend dummies [list gate $source $gate_side 1] [list term $source $side 1]
+    }
+    if {$end eq "left"} {
+        return [concat [lreverse $dummies] [list {break dummy}] $elements]
+    }
+    return [concat $elements [list {break dummy}] $dummies]
+}
+
 # ---------------------------------------------------------------------------
 # Row drawing
 # ---------------------------------------------------------------------------
@@ -167,4 +184,29 @@ proc lombias::draw_row {type placed islands x0 y0 w l} {
     set columns [lmap column $columns { if {![lindex $column 3]} continue; lrange $column 0 2 }]
 
     return [dict create columns $columns gates $gates band_up $band(up) band_down $band(down) y0 $y0 y1 $y1]
+}
+
+# Rows from the bottom, each between its down channel and its up channel,
+# with a pin row below the first and above the last
+proc lombias::draw_rows {layout} {
+    variable ring_gap
+    set width [dict get $layout vertical_width]
+    set up    [channel_depth [dict get $layout bus_count up]]
+    set down  [channel_depth [dict get $layout bus_count down]]
+    set w     [dict get $layout w]
+
+    set pin_bottom $ring_gap
+    set y [expr {$pin_bottom + $width + $down}]
+    set drawn {}
+    foreach plan [dict get $layout plans] {
+        lassign $plan placed islands
+        lappend drawn [draw_row [dict get $layout type] $placed $islands [dict get $layout x0] $y $w [dict get $layout l]]
+        set y [expr {$y + $w + $up + $down}]
+    }
+    set pin_top [expr {$y - $down}]
+    dict set layout drawn      $drawn
+    dict set layout pin_bottom $pin_bottom
+    dict set layout pin_top    $pin_top
+    dict set layout inner_top  [expr {$pin_top + $width + $ring_gap}]
+    return $layout
 }

@@ -9,18 +9,12 @@ proc lombias::tile_defaults {} {
 proc lombias::tile_check {arguments} {
     variable pins
     set options [options tile [tile_defaults] $arguments]
-    set name [dict get $options -name]
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
-        fail tile -name "'$name' is not a cell name; allowed a letter, then letters, digits and underscores"
-    }
+    check_name tile [dict get $options -name]
     if {![info exists pins([dict get $options -cell])]} {
         fail tile -cell "'[dict get $options -cell]' is not a primitive drawn in this run; allowed [join [lsort [array names pins]] {, }]"
     }
     foreach option {-columns -rows} {
-        set value [dict get $options $option]
-        if {![string is integer -strict $value] || $value < 1 || $value > 16} {
-            fail tile $option "'$value' is not allowed; allowed an integer from 1 to 16"
-        }
+        check_integer tile $options $option 1 16
     }
     return $options
 }

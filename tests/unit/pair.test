@@ -58,7 +58,7 @@ foreach {case option value pattern} {
     zero_ratio            -ratio   0       {pair -ratio: '0' is not allowed*}
     unknown_type          -type    nokit   {pair -type: 'nokit' is not allowed; allowed nfet or pfet}
     bad_name              -name    2pair   {pair -name: '2pair' is not a cell name*}
-    bad_ring              -ring    2       {pair -ring: '2' is not allowed; allowed 0 or 1}
+    ring_left_out         -ring    0       {pair -ring: is not an option*}
 } {
     test pair-bad-$case "$option $value is refused in one line and writes nothing" -body {
         lassign [attempt [with $good $option $value]] message written
@@ -87,7 +87,7 @@ foreach {case option value} {
 } {
     test pair-edge-$case "$option $value is accepted" -body {
         dict size [lombias::pair_check [with $good $option $value]]
-    } -result 9
+    } -result 8
 }
 
 test pair-edge-ratio "a 1:4 common-centroid pattern is accepted" -body {
