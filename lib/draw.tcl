@@ -116,6 +116,7 @@ proc lombias::draw_row {type placed islands x0 y0 w l} {
     set columns {}
     set gates {}
     set dummies {}
+    set group 0
     foreach element $placed {
         switch -- [lindex $element 0] {
             term {
@@ -140,21 +141,40 @@ proc lombias::draw_row {type placed islands x0 y0 w l} {
                 }
                 paint poly $x $g0 [expr {$x + $l}] $g1
                 if {$dummy} {
-                    lappend dummies [list $net $side $x [expr {$x + $l}]]
+                    lappend dummies [list $net $side $x [expr {$x + $l}] $group]
                 } else {
                     lappend gates [list $net $side $x [expr {$x + $l}]]
+                    incr group
                 }
             }
         }
     }
 
-    # Dummy gate pads and their tie to the dummy columns
+    # Dummy gate pads, one across the dummies of each row end, because pads
+    # of their own would stand closer than poly.2 at short lengths
+    set half [expr {max(0.5 * $l, 0.5 * $lc + 0.05)}]
+    set pads {}
+    foreach dummy $dummies {
+        lassign $dummy net side a b group
+        set middle [expr {0.5 * ($a + $b)}]
+        if {[dict exists $pads $group]} {
+            set pad [dict get $pads $group]
+            dict set pads $group [lreplace $pad 2 2 [expr {$middle + $half}]]
+        } else {
+            dict set pads $group [list $side [expr {$middle - $half}] [expr {$middle + $half}]]
+        }
+    }
+    foreach {group pad} $pads {
+        lassign $pad side p0 p1
+        lassign $band($side) b0 b1
+        paint poly $p0 $b0 $p1 $b1
+    }
+
+    # Dummy ties to their columns
     foreach dummy $dummies {
         lassign $dummy net side a b
         lassign $band($side) b0 b1
         set middle [expr {0.5 * ($a + $b)}]
-        set half [expr {max(0.5 * ($b - $a), 0.5 * $lc + 0.05)}]
-        paint poly [expr {$middle - $half}] $b0 [expr {$middle + $half}] $b1
         set ties [lmap column $columns {
             lassign $column cnet cside cx -
             if {$cnet ne $net || abs($cx + 0.5 * $lc - $middle) > 0.5 * $l + $lc + $rule(gate_licon_space) + 0.01} continue
@@ -188,25 +208,63 @@ proc lombias::draw_row {type placed islands x0 y0 w l} {
 
 # Rows from the bottom, each between its down channel and its up channel,
 # with a pin row below the first and above the last
-proc lombias::draw_rows {layout} {
+proc lombias::stack_rows {layout} {
     variable ring_gap
     set width [dict get $layout vertical_width]
     set up    [channel_depth [dict get $layout bus_count up]]
     set down  [channel_depth [dict get $layout bus_count down]]
-    set w     [dict get $layout w]
 
     set pin_bottom $ring_gap
     set y [expr {$pin_bottom + $width + $down}]
-    set drawn {}
+    set row_y {}
     foreach plan [dict get $layout plans] {
-        lassign $plan placed islands
-        lappend drawn [draw_row [dict get $layout type] $placed $islands [dict get $layout x0] $y $w [dict get $layout l]]
-        set y [expr {$y + $w + $up + $down}]
+        lappend row_y $y
+        set y [expr {$y + [dict get $layout w] + $up + $down}]
     }
     set pin_top [expr {$y - $down}]
-    dict set layout drawn      $drawn
+    dict set layout row_y      $row_y
     dict set layout pin_bottom $pin_bottom
     dict set layout pin_top    $pin_top
     dict set layout inner_top  [expr {$pin_top + $width + $ring_gap}]
+    return $layout
+}
+
+# Farthest that any diffusion of the rows lies from the ring, along x or y,
+# which for a point inside a rectangular ring is the distance to the ring
+proc lombias::tap_reach {layout} {
+    set reach_x 0
+    set reach_y 0
+    set inner_right [dict get $layout inner_right]
+    set inner_top   [dict get $layout inner_top]
+    foreach plan [dict get $layout plans] y0 [dict get $layout row_y] {
+        set y1 [expr {$y0 + [dict get $layout w]}]
+        set reach_y [expr {max($reach_y, [span_reach $y0 $y1 $inner_top])}]
+        foreach island [lindex $plan 1] {
+            lassign $island a b
+            set x0 [expr {[dict get $layout x0] + $a}]
+            set x1 [expr {[dict get $layout x0] + $b}]
+            set reach_x [expr {max($reach_x, [span_reach $x0 $x1 $inner_right])}]
+        }
+    }
+    return [expr {min($reach_x, $reach_y)}]
+}
+
+# Largest distance from points of [a, b] to the nearer end of [0, size]
+proc lombias::span_reach {a b size} {
+    set middle [expr {0.5 * $size}]
+    if {$a <= $middle && $b >= $middle} {
+        return $middle
+    }
+    return [expr {max(min($a, $size - $a), min($b, $size - $b))}]
+}
+
+proc lombias::draw_rows {layout} {
+    set drawn {}
+    foreach plan [dict get $layout plans] y [dict get $layout row_y] {
+        lassign $plan placed islands
+        lappend drawn [draw_row [dict get $layout type] $placed $islands [dict get $layout x0] $y \
+                           [dict get $layout w] [dict get $layout l]]
+    }
+    dict set layout drawn $drawn
     return $layout
 }

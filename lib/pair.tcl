@@ -184,7 +184,8 @@ proc lombias::pair {args} {
     variable output
     variable rows_drawn
     set options [pair_check $args]
-    set layout [margins [pair_plan $options]]
+    set layout [stack_rows [margins [pair_plan $options]]]
+    check_reach pair $layout
     set name [dict get $layout name]
 
     file delete -force [file join $output $name.mag]

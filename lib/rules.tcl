@@ -52,6 +52,7 @@ proc lombias::load_rules {} {
     set rule(tap_licon_end)     0.12 ;# licon.7
     set rule(nwell_tap_enclose) 0.18 ;# difftap.10
     set rule(via1_overhang)     0.03 ;# via.5a, m2.5 beyond Magic's via1
+    set rule(tap_reach)         14.915;# LU.2, LU.3, as far as Magic grows a tap contact
     set rule(grid)              0.005
 
     foreach name [array names rule] {

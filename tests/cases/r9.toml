@@ -15,6 +15,22 @@ cells = [
     "pair_pfet_medium",
     "pair_pfet_large",
     "pair_nfet_tiled",
+    "pair_nfet_stacked",
+    "pair_pfet_tiled",
+    "pair_nfet_range_short",
+    "pair_pfet_range_short",
+    "pair_nfet_range_wide",
+    "pair_pfet_range_rows",
+    "pair_pfet_range_tiled",
+    "mirror_nfet_small",
+    "mirror_nfet_medium",
+    "mirror_nfet_large",
+    "mirror_pfet_small",
+    "mirror_pfet_medium",
+    "mirror_pfet_large",
+    "mirror_pfet_fanout2",
+    "mirror_pfet_fanout8",
+    "mirror_nfet_tiled",
 ]
 layout     = "build/r9/{cell}.mag"
 schematic  = "build/r9/{cell}.spice"

@@ -1,0 +1,149 @@
+# ---------------------------------------------------------------------------
+# mirror.tcl  multi-output current mirror generator
+# ---------------------------------------------------------------------------
+
+proc lombias::mirror_defaults {} {
+    return [dict create -name mirror -type nfet -w 1 -l 0.5 -fingers 4 -dummies 1 \
+                -outputs 2 -ratio 1]
+}
+
+proc lombias::mirror_ports {outputs} {
+    set ports input
+    for {set k 1} {$k <= $outputs} {incr k} {
+        lappend ports output_$k
+    }
+    return [concat $ports source body]
+}
+
+# ---------------------------------------------------------------------------
+# Option checks
+# ---------------------------------------------------------------------------
+
+# The input's two-finger units sit in the middle of the row, and each output
+# puts half of its units on either side, so both counts must be whole.
+proc lombias::mirror_check {arguments} {
+    set options [options mirror [mirror_defaults] $arguments]
+    check_common mirror $options
+    check_integer mirror $options -outputs 1 64
+    check_integer mirror $options -ratio 1 16
+    set fingers [dict get $options -fingers]
+    set ratio   [dict get $options -ratio]
+    if {$fingers % 2} {
+        fail mirror -fingers "$fingers input fingers are odd; allowed an even number from 2 to 200"
+    }
+    if {($ratio * $fingers) % 4} {
+        fail mirror -ratio "$ratio x $fingers fingers gives each output [expr {$ratio * $fingers}] fingers; allowed a multiple of 4, two units of two fingers on either side"
+    }
+    return $options
+}
+
+# ---------------------------------------------------------------------------
+# Row plan
+# ---------------------------------------------------------------------------
+
+# Units of each output from the input outward on the right, in rounds that
+# turn direction each time; the left half is the mirror image.
+proc lombias::mirror_units {options} {
+    dict with options {}
+    set rounds [expr {${-ratio} * ${-fingers} / 4}]
+    set right {}
+    for {set round 0} {$round < $rounds} {incr round} {
+        set order {}
+        for {set k 1} {$k <= ${-outputs}} {incr k} {
+            lappend order output_$k
+        }
+        if {$round % 2} {
+            set order [lreverse $order]
+        }
+        set right [concat $right $order]
+    }
+    return [concat [lreverse $right] [lrepeat [expr {${-fingers} / 2}] input] $right]
+}
+
+# Up to half of the nets plus one have their bus above the row, the outputs
+# from the first; the source, the input and the remaining outputs lie below.
+proc lombias::mirror_sides {outputs} {
+    set above [expr {min($outputs, ($outputs + 3) / 2)}]
+    set bus  {source {down 0} input {down 1}}
+    set edge {source bottom input bottom}
+    set left {input source}
+    set right {}
+    for {set k 1} {$k <= $outputs} {incr k} {
+        if {$k <= $above} {
+            dict set bus output_$k [list up [expr {$k - 1}]]
+            dict set edge output_$k top
+            lappend right output_$k
+        } else {
+            dict set bus output_$k [list down [expr {$k - $above + 1}]]
+            dict set edge output_$k bottom
+            lappend left output_$k
+        }
+    }
+    return [list $bus $edge $left $right $above [expr {2 + $outputs - $above}]]
+}
+
+# Each unit is two fingers about its drain column, between source columns
+# that it shares with its neighbours. All gates join one strap below the row,
+# which the input vertical ties to the input drain, so the dummies at both
+# ends take their gate ties above it.
+proc lombias::mirror_plan {options} {
+    dict with options {}
+    lassign [mirror_sides ${-outputs}] bus edge left right above below
+    set elements [list [list term source down 0]]
+    foreach net [mirror_units $options] {
+        lassign [dict get $bus $net] side
+        lappend elements [list gate input down 0] [list term $net $side 0] \
+                         [list gate input down 0] [list term source down 0]
+    }
+    set elements [end_dummies $elements ${-dummies} left source down up]
+    set elements [end_dummies $elements ${-dummies} right source down up]
+    lassign [place_row $elements ${-l}] placed islands
+    return [dict create name ${-name} type ${-type} w ${-w} l ${-l} ports [mirror_ports ${-outputs}] \
+                plans [list [list $placed $islands]] length [lindex $islands end 1] \
+                left $left right $right edge $edge bus $bus bus_count [list up $above down $below]]
+}
+
+# ---------------------------------------------------------------------------
+# Subcircuit
+# ---------------------------------------------------------------------------
+
+proc lombias::mirror_subcircuit {options path} {
+    dict with options {}
+    set devices {}
+    for {set j 1} {$j <= ${-fingers}} {incr j} {
+        lappend devices [list I$j input input source body ${-type} ${-w} ${-l}]
+    }
+    for {set k 1} {$k <= ${-outputs}} {incr k} {
+        for {set j 1} {$j <= ${-ratio} * ${-fingers}} {incr j} {
+            lappend devices [list O${k}_$j output_$k input source body ${-type} ${-w} ${-l}]
+        }
+    }
+    for {set j 1} {$j <= 2 * ${-dummies}} {incr j} {
+        lappend devices [list D$j source source source body ${-type} ${-w} ${-l}]
+    }
+    emit $path ${-name} [mirror_ports ${-outputs}] $devices
+}
+
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
+
+proc lombias::mirror {args} {
+    variable output
+    variable rows_drawn
+    set options [mirror_check $args]
+    set layout [stack_rows [margins [mirror_plan $options]]]
+    check_reach mirror $layout
+    set name [dict get $layout name]
+
+    file delete -force [file join $output $name.mag]
+    load $name -silent
+    set layout [draw_rows $layout]
+    set rows_drawn($name) [dict get $layout drawn]
+    verticals $layout [channels $layout]
+    ring_and_pins $layout
+    save [file join $output $name]
+
+    mirror_subcircuit $options [file join $output $name.spice]
+    return $name
+}
