@@ -49,8 +49,11 @@ foreach {case option value pattern} {
     zero_fingers          -fingers 0       {pair -fingers: '0' is not allowed; allowed an integer from 1 to 200}
     fingers_not_divided   -fingers 3       {pair -fingers: 3 fingers do not divide among 2 A units*}
     zero_dummies          -dummies 0       {pair -dummies: '0' is not allowed; allowed an integer from 1 to 8}
-    unbalanced_pattern    -pattern AABB    {pair -pattern: 'AABB' is unbalanced*}
-    unbalanced_rows       -pattern AAAA/BBBB {pair -pattern: 'AAAA/BBBB' is unbalanced: A and B have different centroids in y*}
+    a_left_of_b           -pattern AABB    {pair -pattern: 'AABB' is unbalanced: A and B have different centroids in x*}
+    b_left_of_a           -pattern BBAA    {pair -pattern: 'BBAA' is unbalanced: A and B have different centroids in x*}
+    a_below_b             -pattern AAAA/BBBB {pair -pattern: 'AAAA/BBBB' is unbalanced: A and B have different centroids in y*}
+    b_below_a             -pattern BBBB/AAAA {pair -pattern: 'BBBB/AAAA' is unbalanced: A and B have different centroids in y*}
+    ratio_a_left          -pattern ABBBBB  {pair -pattern: 'ABBBBB' has 1 A and 5 B*}
     unequal_rows          -pattern ABBA/BA {pair -pattern: 'ABBA/BA' has rows of unequal length*}
     garbled_pattern       -pattern ABXA    {pair -pattern: 'ABXA' is not allowed*}
     three_rows            -pattern AB/BA/AB {pair -pattern: 'AB/BA/AB' is not allowed*}
@@ -93,6 +96,51 @@ foreach {case option value} {
 test pair-edge-ratio "a 1:4 common-centroid pattern is accepted" -body {
     lombias::check_pattern [with $good -pattern BBABBBBABB -ratio 4]
 } -result {BBABBBBABB}
+
+foreach {case pattern} {a_left_of_centre ABBBB b_left_of_centre BBBBA} {
+    test pair-bad-ratio-$case "the 1:4 pattern $pattern is unbalanced in x" -body {
+        lassign [attempt [with $good -pattern $pattern -ratio 4 -fingers 1]] message written
+        list [string match "pair -pattern: '$pattern' is unbalanced: A and B have different centroids in x*" $message] $written
+    } -result {1 {}}
+}
+
+# ---------------------------------------------------------------------------
+# Latch-up reach of the ring
+# ---------------------------------------------------------------------------
+
+# Reach of the planned cell, without drawing it
+proc reach {arguments} {
+    set options [lombias::pair_check $arguments]
+    set layout [lombias::stack_rows [lombias::margins [lombias::pair_plan $options]]]
+    list [catch {lombias::check_reach pair $layout} message] $message
+}
+
+# A long single row is bound by its height, a short one by its length.
+foreach {case arguments result} {
+    row_height_inside  {-w 23.9  -fingers 40} 0
+    row_height_past    {-w 23.95 -fingers 40} 1
+    rows_inside        {-type pfet -w 11.95 -fingers 20 -pattern ABBA/BAAB} 0
+    rows_past          {-type pfet -w 12 -fingers 20 -pattern ABBA/BAAB} 1
+    short_row_inside   {-w 30 -fingers 2} 0
+} {
+    test pair-reach-$case "$arguments is [expr {$result ? {refused} : {accepted}}] by the ring's reach" -body {
+        lindex [reach [with $good {*}$arguments]] 0
+    } -result $result
+}
+
+test pair-reach-message "a call past the reach names the distance and the rule" -body {
+    lindex [reach [with $good -w 23.95 -fingers 40]] 1
+} -result {pair -w: 23.95 um fingers in 1 row(s) put diffusion 14.935 um from the ring's tap contact, past the 14.915 um of LU.2 and LU.3; allowed narrower fingers or fewer rows}
+
+foreach {case a b size result} {
+    left_of_middle    1 2 10 2
+    right_of_middle   8 9 10 2
+    across_middle     4 6 10 5.0
+} {
+    test pair-span-$case "the farthest point of $a to $b lies $result from the ends of 0 to $size" -body {
+        lombias::span_reach $a $b $size
+    } -result $result
+}
 
 # ---------------------------------------------------------------------------
 # Emitter
