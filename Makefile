@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layout netlist signoff test unit clean
+.PHONY: all layout netlist signoff density test unit clean
 
 all: signoff
 
@@ -40,6 +40,10 @@ signoff: layout
 	    echo "signoff $$config: wall time $$(( $$(date +%s) - start )) s"; \
 	done; \
 	exit $$status
+
+# The gate-area density table of the primitive guide, from the last run
+density:
+	tclsh doc/density.tcl build/layout build/signoff/primitives/report.json cells/primitives.tcl
 
 # ---------------------------------------------------------------------------
 # Tests
