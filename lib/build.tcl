@@ -19,7 +19,7 @@ if {[catch {source $list} message]} {
 } else {
     foreach call $cells {
         if {[catch {lombias::[lindex $call 0] {*}[lrange $call 1 end]} message]} {
-            puts stderr "build: $message"
+            puts stderr "build: [lindex $call 2]: $message"
             set status 1
         } else {
             puts "built $message"

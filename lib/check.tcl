@@ -9,6 +9,11 @@ proc lombias::fail {primitive option message} {
 # Options as a dict over the defaults, refusing unknown keys
 proc lombias::options {primitive defaults arguments} {
     if {[llength $arguments] % 2} {
+        foreach key $arguments {
+            if {[dict exists $defaults $key] && [dict exists $defaults [lindex $arguments [lsearch $arguments $key]+1]]} {
+                fail $primitive $key "has no value; allowed [join [dict keys $defaults] {, }]"
+            }
+        }
         fail $primitive [lindex $arguments end] "has no value; allowed [join [dict keys $defaults] {, }]"
     }
     set options $defaults
@@ -69,10 +74,10 @@ proc lombias::check_common {primitive options} {
 # contacted tap of the other kind, and the ring is a primitive's only tap.
 # Magic grows the tap contact by 14.915 um in steps, short of the rule's
 # 15 um, so that is the reach the drawing must keep.
-proc lombias::check_reach {primitive layout} {
+proc lombias::check_reach {primitive layout option advice} {
     variable rule
     set reach [expr {[tap_reach $layout] + [ring_width] - $rule(tap_licon_end) - $rule(licon_size)}]
     if {$reach >= $rule(tap_reach)} {
-        fail $primitive -w "[dict get $layout w] um fingers in [llength [dict get $layout plans]] row(s) put diffusion [format %.3f $reach] um from the ring's tap contact, past the $rule(tap_reach) um of LU.2 and LU.3; allowed narrower fingers or fewer rows"
+        fail $primitive $option "[dict get $layout w] um fingers in [llength [dict get $layout plans]] row(s) with [dict get $layout bus_count up] and [dict get $layout bus_count down] buses put diffusion [format %.3f $reach] um from the ring's tap contact, past the $rule(tap_reach) um of LU.2 and LU.3; allowed $advice"
     }
 }

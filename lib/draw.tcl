@@ -12,6 +12,22 @@ proc lombias::paint {layer x0 y0 x1 y1} {
     magic::paint $layer
 }
 
+# Opens an empty cell for a generator in the output folder. Magic keeps a
+# saved cell under its file path, so a cell drawn earlier in the session is
+# deleted first, or the new drawing would not be saved over it.
+proc lombias::new_cell {name} {
+    variable output
+    file mkdir $output
+    addpath $output
+    foreach old [list $name [file join $output $name]] {
+        if {$old in [cellname list allcells]} {
+            cellname delete $old
+        }
+    }
+    file delete -force [file join $output $name.mag]
+    load $name -silent
+}
+
 # Layer names of one polarity
 proc lombias::layers {type} {
     if {$type eq "nfet"} {

@@ -133,11 +133,10 @@ proc lombias::mirror {args} {
     variable rows_drawn
     set options [mirror_check $args]
     set layout [stack_rows [margins [mirror_plan $options]]]
-    check_reach mirror $layout
+    check_reach mirror $layout -outputs "fewer outputs or narrower fingers"
     set name [dict get $layout name]
 
-    file delete -force [file join $output $name.mag]
-    load $name -silent
+    new_cell $name
     set layout [draw_rows $layout]
     set rows_drawn($name) [dict get $layout drawn]
     verticals $layout [channels $layout]

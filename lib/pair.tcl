@@ -185,11 +185,10 @@ proc lombias::pair {args} {
     variable rows_drawn
     set options [pair_check $args]
     set layout [stack_rows [margins [pair_plan $options]]]
-    check_reach pair $layout
+    check_reach pair $layout -w "narrower fingers or one row"
     set name [dict get $layout name]
 
-    file delete -force [file join $output $name.mag]
-    load $name -silent
+    new_cell $name
     set layout [draw_rows $layout]
     set rows_drawn($name) [dict get $layout drawn]
     verticals $layout [channels $layout]

@@ -23,6 +23,9 @@ proc lombias::magic_space {first second} {
 proc lombias::load_rules {} {
     variable rule
     array unset rule
+    if {[tech name] ne "sky130A"} {
+        error "lombias: Magic has technology '[tech name]' loaded; the library needs sky130A, from the kit's sky130A.magicrc"
+    }
 
     # From the technology
     set rule(poly_width)        [magic_width poly]

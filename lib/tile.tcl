@@ -11,7 +11,7 @@ proc lombias::tile_check {arguments} {
     set options [options tile [tile_defaults] $arguments]
     check_name tile [dict get $options -name]
     if {![info exists pins([dict get $options -cell])]} {
-        fail tile -cell "'[dict get $options -cell]' is not a primitive drawn in this run; allowed [join [lsort [array names pins]] {, }]"
+        fail tile -cell "'[dict get $options -cell]' is not a primitive drawn in this session; allowed [join [lsort [array names pins]] {, }], or draw it first"
     }
     foreach option {-columns -rows} {
         check_integer tile $options $option 1 16
@@ -38,8 +38,7 @@ proc lombias::tile {args} {
         fail tile -cell "$source holds no .subckt $cell"
     }
 
-    file delete -force [file join $output $name.mag]
-    load $name -silent
+    new_cell $name
     variable outlines
     lassign $outlines($cell) X0 Y0 X1 Y1
     set band [ring_width]

@@ -66,6 +66,11 @@ test mirror-bad-units "outputs of two fingers cannot split into units on both si
     list [string match {mirror -ratio: 1 x 2 fingers gives each output 2 fingers; allowed a multiple of 4*} $message] $written
 } -result {1 {}}
 
+test mirror-bad-reach "a fan-out whose buses put the row past the ring's reach names -outputs" -body {
+    lassign [attempt [with $good -outputs 64]] message written
+    list [string match {mirror -outputs: 1 um fingers in 1 row(s) with 33 and 33 buses put diffusion * past the 14.915 um of LU.2 and LU.3; allowed fewer outputs or narrower fingers} $message] $written
+} -result {1 {}}
+
 test mirror-bad-missing-value "an option without a value is refused" -body {
     lassign [attempt [concat $good -outputs]] message written
     list [string match {mirror -outputs: has no value*} $message] $written

@@ -79,6 +79,11 @@ test pair-bad-missing-value "an option without a value is refused" -body {
     list [string match {pair -w: has no value*} $message] $written
 } -result {1 {}}
 
+test pair-bad-value-skipped "an option followed by another option is named" -body {
+    lassign [attempt {-name pair_case -w -l 0.5}] message written
+    list [string match {pair -w: has no value*} $message] $written
+} -result {1 {}}
+
 # ---------------------------------------------------------------------------
 # Limits met exactly
 # ---------------------------------------------------------------------------
@@ -112,7 +117,7 @@ foreach {case pattern} {a_left_of_centre ABBBB b_left_of_centre BBBBA} {
 proc reach {arguments} {
     set options [lombias::pair_check $arguments]
     set layout [lombias::stack_rows [lombias::margins [lombias::pair_plan $options]]]
-    list [catch {lombias::check_reach pair $layout} message] $message
+    list [catch {lombias::check_reach pair $layout -w "narrower fingers or one row"} message] $message
 }
 
 # A long single row is bound by its height, a short one by its length.
@@ -130,7 +135,7 @@ foreach {case arguments result} {
 
 test pair-reach-message "a call past the reach names the distance and the rule" -body {
     lindex [reach [with $good -w 23.95 -fingers 40]] 1
-} -result {pair -w: 23.95 um fingers in 1 row(s) put diffusion 14.935 um from the ring's tap contact, past the 14.915 um of LU.2 and LU.3; allowed narrower fingers or fewer rows}
+} -result {pair -w: 23.95 um fingers in 1 row(s) with 2 and 2 buses put diffusion 14.935 um from the ring's tap contact, past the 14.915 um of LU.2 and LU.3; allowed narrower fingers or one row}
 
 foreach {case a b size result} {
     left_of_middle    1 2 10 2
@@ -183,7 +188,7 @@ foreach config {signoff/primitives.toml tests/cases/r9.toml} {
 }
 
 test tile-bad-cell "a tile of a cell not drawn in the run is refused" -body {
-    list [catch {lombias::tile -name tiles_case -cell nokit_pair} message] [string match {tile -cell: 'nokit_pair' is not a primitive drawn in this run*} $message]
+    list [catch {lombias::tile -name tiles_case -cell nokit_pair} message] [string match {tile -cell: 'nokit_pair' is not a primitive drawn in this session*} $message]
 } -result {1 1}
 
 cleanupTests
