@@ -1,0 +1,3 @@
+* sigma test case, the lines of a sampled pair deck that sigma.tcl reads
+.option seed=7
+.param MC_MM_SWITCH=1
