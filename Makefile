@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layout netlist signoff density test unit clean
+.PHONY: all layout netlist signoff density sigma test unit clean
 
 all: signoff
 
@@ -44,6 +44,11 @@ signoff: layout
 # The gate-area density table of the primitive guide, from the last run
 density:
 	tclsh doc/density.tcl build/layout build/signoff/primitives/report.json cells/primitives.tcl
+
+# The pair offset sigma of the primitive guide, from 30 mismatch samples
+sigma: layout
+	signoff sim signoff/primitives.toml pair --samples 30
+	tclsh doc/sigma.tcl build/signoff/primitives.sim.pair/spec 30
 
 # ---------------------------------------------------------------------------
 # Tests

@@ -14,14 +14,17 @@ proc lombias::paint {layer x0 y0 x1 y1} {
 
 # Opens an empty cell for a generator in the output folder. Magic keeps a
 # saved cell under its file path, so a cell drawn earlier in the session is
-# deleted first, or the new drawing would not be saved over it.
-proc lombias::new_cell {name} {
+# deleted first, or the new drawing would not be saved over it. A cell that
+# a tile of the session uses cannot be deleted, and would be painted over.
+proc lombias::new_cell {primitive name} {
     variable output
     file mkdir $output
     addpath $output
     foreach old [list $name [file join $output $name]] {
+        if {$old ni [cellname list allcells]} continue
+        cellname delete $old
         if {$old in [cellname list allcells]} {
-            cellname delete $old
+            fail $primitive -name "$name is used by a tile drawn in this session; allowed a new name, or a new session"
         }
     }
     file delete -force [file join $output $name.mag]

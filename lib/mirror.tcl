@@ -136,7 +136,7 @@ proc lombias::mirror {args} {
     check_reach mirror $layout -outputs "fewer outputs or narrower fingers"
     set name [dict get $layout name]
 
-    new_cell $name
+    new_cell mirror $name
     set layout [draw_rows $layout]
     set rows_drawn($name) [dict get $layout drawn]
     verticals $layout [channels $layout]

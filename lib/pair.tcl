@@ -188,7 +188,7 @@ proc lombias::pair {args} {
     check_reach pair $layout -w "narrower fingers or one row"
     set name [dict get $layout name]
 
-    new_cell $name
+    new_cell pair $name
     set layout [draw_rows $layout]
     set rows_drawn($name) [dict get $layout drawn]
     verticals $layout [channels $layout]

@@ -38,7 +38,7 @@ proc lombias::tile {args} {
         fail tile -cell "$source holds no .subckt $cell"
     }
 
-    new_cell $name
+    new_cell tile $name
     variable outlines
     lassign $outlines($cell) X0 Y0 X1 Y1
     set band [ring_width]

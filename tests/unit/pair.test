@@ -187,6 +187,38 @@ foreach config {signoff/primitives.toml tests/cases/r9.toml} {
     } -result equal
 }
 
+# ---------------------------------------------------------------------------
+# Drawing again in one session
+# ---------------------------------------------------------------------------
+
+test pair-redraw "a cell drawn again in the session is saved again" -body {
+    set folder [makeDirectory redraw]
+    set saved $lombias::output
+    set lombias::output $folder
+    lombias::pair -name pair_redraw -fingers 2
+    set first [file size [file join $folder pair_redraw.mag]]
+    lombias::pair -name pair_redraw -fingers 4
+    set lombias::output $saved
+    list [expr {[file size [file join $folder pair_redraw.mag]] > $first}] \
+        [regexp -all {\nXA} [read_text [file join $folder pair_redraw.spice]]]
+} -cleanup {
+    removeDirectory redraw
+} -result {1 4}
+
+test pair-redraw-tiled "a cell that a tile uses is not drawn over" -body {
+    set folder [makeDirectory redraw]
+    set saved $lombias::output
+    set lombias::output $folder
+    lombias::pair -name pair_under_tile -fingers 2
+    lombias::tile -name tiles_over_pair -cell pair_under_tile -columns 2
+    set failed [catch {lombias::pair -name pair_under_tile -fingers 4} message]
+    set lombias::output $saved
+    list $failed [string match {pair -name: pair_under_tile is used by a tile drawn in this session*} $message] \
+        [regexp -all {\nXA} [read_text [file join $folder pair_under_tile.spice]]]
+} -cleanup {
+    removeDirectory redraw
+} -result {1 1 2}
+
 test tile-bad-cell "a tile of a cell not drawn in the run is refused" -body {
     list [catch {lombias::tile -name tiles_case -cell nokit_pair} message] [string match {tile -cell: 'nokit_pair' is not a primitive drawn in this session*} $message]
 } -result {1 1}
