@@ -287,3 +287,27 @@ proc lombias::draw_rows {layout} {
     dict set layout drawn $drawn
     return $layout
 }
+
+# ---------------------------------------------------------------------------
+# Planned cell
+# ---------------------------------------------------------------------------
+
+# Places a row plan between its margins and channels, and refuses it where
+# the ring cannot reach its diffusion, naming the option to change.
+proc lombias::lay_out {primitive plan option advice} {
+    set layout [stack_rows [margins $plan]]
+    check_reach $primitive $layout $option $advice
+    return $layout
+}
+
+proc lombias::draw_cell {primitive layout} {
+    variable output
+    variable rows_drawn
+    set name [dict get $layout name]
+    new_cell $primitive $name
+    set layout [draw_rows $layout]
+    set rows_drawn($name) [dict get $layout drawn]
+    verticals $layout [channels $layout]
+    ring_and_pins $layout
+    save [file join $output $name]
+}

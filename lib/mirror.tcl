@@ -130,19 +130,9 @@ proc lombias::mirror_subcircuit {options path} {
 
 proc lombias::mirror {args} {
     variable output
-    variable rows_drawn
     set options [mirror_check $args]
-    set layout [stack_rows [margins [mirror_plan $options]]]
-    check_reach mirror $layout -outputs "fewer outputs or narrower fingers"
-    set name [dict get $layout name]
-
-    new_cell mirror $name
-    set layout [draw_rows $layout]
-    set rows_drawn($name) [dict get $layout drawn]
-    verticals $layout [channels $layout]
-    ring_and_pins $layout
-    save [file join $output $name]
-
-    mirror_subcircuit $options [file join $output $name.spice]
-    return $name
+    set layout [lay_out mirror [mirror_plan $options] -outputs "fewer outputs or narrower fingers"]
+    draw_cell mirror $layout
+    mirror_subcircuit $options [file join $output [dict get $layout name].spice]
+    return [dict get $layout name]
 }

@@ -182,19 +182,9 @@ proc lombias::pair_subcircuit {layout path} {
 
 proc lombias::pair {args} {
     variable output
-    variable rows_drawn
     set options [pair_check $args]
-    set layout [stack_rows [margins [pair_plan $options]]]
-    check_reach pair $layout -w "narrower fingers or one row"
-    set name [dict get $layout name]
-
-    new_cell pair $name
-    set layout [draw_rows $layout]
-    set rows_drawn($name) [dict get $layout drawn]
-    verticals $layout [channels $layout]
-    ring_and_pins $layout
-    save [file join $output $name]
-
-    pair_subcircuit $layout [file join $output $name.spice]
-    return $name
+    set layout [lay_out pair [pair_plan $options] -w "narrower fingers or one row"]
+    draw_cell pair $layout
+    pair_subcircuit $layout [file join $output [dict get $layout name].spice]
+    return [dict get $layout name]
 }

@@ -116,8 +116,7 @@ foreach {case pattern} {a_left_of_centre ABBBB b_left_of_centre BBBBA} {
 # Reach of the planned cell, without drawing it
 proc reach {arguments} {
     set options [lombias::pair_check $arguments]
-    set layout [lombias::stack_rows [lombias::margins [lombias::pair_plan $options]]]
-    list [catch {lombias::check_reach pair $layout -w "narrower fingers or one row"} message] $message
+    list [catch {lombias::lay_out pair [lombias::pair_plan $options] -w "narrower fingers or one row"} message] $message
 }
 
 # A long single row is bound by its height, a short one by its length.
