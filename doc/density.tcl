@@ -5,17 +5,12 @@
 # Prints the guide's density table from the emitted subcircuits and the
 # cell areas of a signoff run: tclsh doc/density.tcl LAYOUT REPORT CELLS.
 package require json
+source [file join [file dirname [file normalize [info script]]] text.tcl]
 
 namespace eval density {}
 
 proc density::read_text {path} {
-    if {![file readable $path]} {
-        error "density: cannot read $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
+    return [read_whole density $path]
 }
 
 # Gate area of a cell's devices in um2, dummies left out, tiles summed

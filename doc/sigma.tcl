@@ -5,6 +5,8 @@
 # Prints the guide's sigma table from the sample logs that
 # "signoff sim signoff/primitives.toml pair --samples 30" leaves:
 # tclsh doc/sigma.tcl SPEC SAMPLES, with SPEC the run's spec folder.
+source [file join [file dirname [file normalize [info script]]] text.tcl]
+
 namespace eval sigma {
     variable positions {
         pair_nfet_small pair_nfet_medium pair_nfet_large
@@ -14,13 +16,7 @@ namespace eval sigma {
 }
 
 proc sigma::read_text {path} {
-    if {![file readable $path]} {
-        error "sigma: cannot read $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
+    return [read_whole sigma $path]
 }
 
 # Offsets of one sample, after checking that its deck ran with mismatch on

@@ -1,0 +1,14 @@
+# ---------------------------------------------------------------------------
+# text.tcl  file reading shared by the guide's table scripts
+# ---------------------------------------------------------------------------
+
+# Reads a whole file, or stops with the script's name and the path.
+proc read_whole {script path} {
+    if {![file readable $path]} {
+        error "$script: cannot read $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
