@@ -4,8 +4,8 @@
 
 # Each entry is a generator call. The medium pairs are the ones the core of
 # lombias takes: the 1:4 NMOS beta-multiplier pair and the W/L 40 PMOS pair.
-# The range cells hold the short-length, many-dummy corners of the pair's
-# option range, and no bench needs them. The PMOS mirror is also drawn at
+# The range cells hold the short-length, many-dummy and odd-length corners
+# of the option range, and no bench needs them. The PMOS mirror is also drawn at
 # fan-outs 2 and 8 at its medium size for the sizing study.
 
 set cells {
@@ -23,6 +23,8 @@ set cells {
     {pair   -name pair_nfet_range_wide   -type nfet -w 7.5 -l 0.18 -fingers 2  -dummies 2 -pattern ABBA}
     {pair   -name pair_pfet_range_rows   -type pfet -w 7.5 -l 0.15 -fingers 2  -dummies 3 -pattern AB/BA}
     {tile   -name pair_pfet_range_tiled  -cell pair_pfet_range_rows -columns 2}
+    {pair   -name pair_nfet_range_odd    -type nfet -w 1   -l 0.175 -fingers 2 -pattern ABBA}
+    {pair   -name pair_pfet_range_odd    -type pfet -w 1   -l 0.165 -fingers 2 -pattern ABBA}
     {mirror -name mirror_nfet_small      -type nfet -w 1   -l 0.5  -fingers 2  -ratio 2 -outputs 2}
     {mirror -name mirror_nfet_medium     -type nfet -w 4   -l 2    -fingers 4  -outputs 4}
     {mirror -name mirror_nfet_large      -type nfet -w 8   -l 2    -fingers 8  -outputs 2}
@@ -32,4 +34,6 @@ set cells {
     {mirror -name mirror_pfet_fanout2    -type pfet -w 5   -l 1    -fingers 4  -outputs 2}
     {mirror -name mirror_pfet_fanout8    -type pfet -w 5   -l 1    -fingers 4  -outputs 8}
     {tile   -name mirror_nfet_tiled      -cell mirror_nfet_small -columns 2 -rows 2}
+    {mirror -name mirror_nfet_range_odd  -type nfet -w 1   -l 0.435 -fingers 2  -ratio 2 -outputs 1}
+    {mirror -name mirror_pfet_range_odd  -type pfet -w 1   -l 0.165 -fingers 4  -outputs 3 -dummies 2}
 }

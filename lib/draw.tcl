@@ -7,6 +7,13 @@ proc lombias::snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
+# A middle that falls between grid points is taken down to the grid, so
+# that shapes centred on it keep their width after snap.
+proc lombias::on_grid {value} {
+    variable rule
+    return [expr {floor($value / $rule(grid) + 1e-6) * $rule(grid)}]
+}
+
 proc lombias::paint {layer x0 y0 x1 y1} {
     box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
     magic::paint $layer
@@ -170,17 +177,26 @@ proc lombias::draw_row {type placed islands x0 y0 w l} {
     }
 
     # Dummy gate pads, one across the dummies of each row end, because pads
-    # of their own would stand closer than poly.2 at short lengths
-    set half [expr {max(0.5 * $l, 0.5 * $lc + 0.05)}]
+    # of their own would stand closer than poly.2 at short lengths. A short
+    # gate's pad widens about its middle, taken down to the grid, so that an
+    # odd length on the 5 nm grid leaves contact and pad their full size.
+    set pad_half [expr {0.5 * $lc + 0.05}]
     set pads {}
     foreach dummy $dummies {
         lassign $dummy net side a b group
-        set middle [expr {0.5 * ($a + $b)}]
+        set middle [on_grid [expr {0.5 * ($a + $b)}]]
+        if {$b - $a >= 2 * $pad_half} {
+            set p0 $a
+            set p1 $b
+        } else {
+            set p0 [expr {$middle - $pad_half}]
+            set p1 [expr {$middle + $pad_half}]
+        }
         if {[dict exists $pads $group]} {
             set pad [dict get $pads $group]
-            dict set pads $group [lreplace $pad 2 2 [expr {$middle + $half}]]
+            dict set pads $group [lreplace $pad 2 2 $p1]
         } else {
-            dict set pads $group [list $side [expr {$middle - $half}] [expr {$middle + $half}]]
+            dict set pads $group [list $side $p0 $p1]
         }
     }
     foreach {group pad} $pads {
@@ -193,7 +209,7 @@ proc lombias::draw_row {type placed islands x0 y0 w l} {
     foreach dummy $dummies {
         lassign $dummy net side a b
         lassign $band($side) b0 b1
-        set middle [expr {0.5 * ($a + $b)}]
+        set middle [on_grid [expr {0.5 * ($a + $b)}]]
         set ties [lmap column $columns {
             lassign $column cnet cside cx -
             if {$cnet ne $net || abs($cx + 0.5 * $lc - $middle) > 0.5 * $l + $lc + $rule(gate_licon_space) + 0.01} continue

@@ -73,7 +73,7 @@ proc lombias::ring_and_pins {layout} {
     set index 1
     foreach net [dict get $layout ports] {
         if {$net eq "body"} {
-            set xc [expr {0.5 * ($X0 + $X1)}]
+            set xc [on_grid [expr {0.5 * ($X0 + $X1)}]]
             set yc [expr {$Y1 - 0.5 * [ring_width]}]
             via1 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
             paint m2 [expr {$xc - $half - $e}] $yc [expr {$xc + $half + $e}] $Y1

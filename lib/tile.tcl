@@ -6,12 +6,13 @@ proc lombias::tile_defaults {} {
     return [dict create -name tiles -cell "" -columns 2 -rows 1]
 }
 
+# Only a primitive's own ring steps the tiles, so a tile is not tiled again.
 proc lombias::tile_check {arguments} {
-    variable pins
+    variable outlines
     set options [options tile [tile_defaults] $arguments]
     check_name tile [dict get $options -name]
-    if {![info exists pins([dict get $options -cell])]} {
-        fail tile -cell "'[dict get $options -cell]' is not a primitive drawn in this session; allowed [join [lsort [array names pins]] {, }], or draw it first"
+    if {![info exists outlines([dict get $options -cell])]} {
+        fail tile -cell "'[dict get $options -cell]' is not a primitive drawn in this session; allowed [join [lsort [array names outlines]] {, }], or draw it first"
     }
     foreach option {-columns -rows} {
         check_integer tile $options $option 1 16

@@ -22,6 +22,8 @@ cells = [
     "pair_nfet_range_wide",
     "pair_pfet_range_rows",
     "pair_pfet_range_tiled",
+    "pair_nfet_range_odd",
+    "pair_pfet_range_odd",
     "mirror_nfet_small",
     "mirror_nfet_medium",
     "mirror_nfet_large",
@@ -31,6 +33,8 @@ cells = [
     "mirror_pfet_fanout2",
     "mirror_pfet_fanout8",
     "mirror_nfet_tiled",
+    "mirror_nfet_range_odd",
+    "mirror_pfet_range_odd",
 ]
 layout     = "build/r9/{cell}.mag"
 schematic  = "build/r9/{cell}.spice"

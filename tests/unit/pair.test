@@ -218,6 +218,19 @@ test pair-redraw-tiled "a cell that a tile uses is not drawn over" -body {
     removeDirectory redraw
 } -result {1 1 2}
 
+test tile-bad-tile "a tile of a tile is refused" -body {
+    set folder [makeDirectory tiles]
+    set saved $lombias::output
+    set lombias::output $folder
+    lombias::pair -name pair_in_tile -fingers 2
+    lombias::tile -name tiles_once -cell pair_in_tile -columns 2
+    set failed [catch {lombias::tile -name tiles_twice -cell tiles_once} message]
+    set lombias::output $saved
+    list $failed [string match {tile -cell: 'tiles_once' is not a primitive drawn in this session*} $message]
+} -cleanup {
+    removeDirectory tiles
+} -result {1 1}
+
 test tile-bad-cell "a tile of a cell not drawn in the run is refused" -body {
     list [catch {lombias::tile -name tiles_case -cell nokit_pair} message] [string match {tile -cell: 'nokit_pair' is not a primitive drawn in this session*} $message]
 } -result {1 1}
