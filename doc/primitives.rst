@@ -192,7 +192,10 @@ diffusion with the pair's edge finger and leave that finger without a source,
 so the diffusion spacing is the exact rule that the layout keeps. The
 dummies of one row end share one poly strip in the gate band, which carries
 their gate contacts. Strips of their own stood closer than poly.2 allows at
-lengths under 0.2 um.
+lengths under 0.2 um. A gate shorter than 0.27 um has its strip widened
+about its middle, taken down to the 5 nm grid, because at a length that is an
+odd multiple of 5 nm the middle falls between grid points, and a contact
+centred there lost its cut or its poly enclosure (licon.8).
 
 Device A's columns rise into a channel above each row and device B's fall
 into a channel below it. Each channel holds a metal-2 drain bus and source
@@ -436,8 +439,8 @@ point.
      - 10 uA
 
 The tiles and range cells below are signed off for DRC, LVS and extraction.
-The range cells hold the short-length, many-dummy and two-row corners of the
-pair's option range, and no bench needs them. The benches measure
+The range cells hold the short-length, many-dummy, two-row and odd-length
+corners of the option range, and no bench needs them. The benches measure
 ``pair_nfet_tiled`` and ``mirror_nfet_tiled`` at the small cell's current,
 and no bench measures the other tiles.
 
@@ -465,6 +468,14 @@ and no bench measures the other tiles.
      - ``-type pfet -w 7.5 -l 0.15 -fingers 2 -dummies 3 -pattern AB/BA``
    * - ``pair_pfet_range_tiled``
      - ``pair_pfet_range_rows``, 2 by 1
+   * - ``pair_nfet_range_odd``
+     - ``-type nfet -w 1 -l 0.175 -fingers 2 -pattern ABBA``
+   * - ``pair_pfet_range_odd``
+     - ``-type pfet -w 1 -l 0.165 -fingers 2 -pattern ABBA``
+   * - ``mirror_nfet_range_odd``
+     - ``-type nfet -w 1 -l 0.435 -fingers 2 -ratio 2 -outputs 1``
+   * - ``mirror_pfet_range_odd``
+     - ``-type pfet -w 1 -l 0.165 -fingers 4 -outputs 3 -dummies 2``
 
 8 Results
 ---------
@@ -473,9 +484,9 @@ and no bench measures the other tiles.
 ~~~~~~~~~~~~~~~~
 
 The figures of this section come from ``signoff run signoff/primitives.toml``
-on a clean clone at commit ``551a43f``, which ended in ``SIGNOFF OPEN`` with
+on a clean clone at commit ``c1f4c2a``, which ended in ``SIGNOFF OPEN`` with
 only the two cascode rows open. DRC (KLayout and Magic's full rules), LVS and
-extraction with wire resistance passed for all 23 cells, the lock check
+extraction with wire resistance passed for all 27 cells, the lock check
 passed, and the ``dummy_spacing`` fault failed DRC on ``difftap.3`` as it
 must. The worst values are taken from each corner's ``run.log``, in the order
 the benches print them.
@@ -585,7 +596,7 @@ the seven corners, against the limit of 1%.
 The sigma below comes from one run of ``make sigma``, which calls
 ``signoff sim signoff/primitives.toml pair --samples 30`` at TT with mismatch
 on and seeds 1 to 30, on a clean clone at commit ``c584ea5``. The pair cells
-of that commit equal those of ``551a43f``. The bench prints the offset
+of that commit equal those of ``c1f4c2a`` apart from timestamps. The bench prints the offset
 without its sign, so ``doc/sigma.tcl`` gives the RMS over the samples, which
 stands for the sigma where the systematic offset is small beside it. Thirty
 samples place the RMS within about 0.75 to 1.25 times the true sigma in 95%
@@ -715,6 +726,14 @@ over its ``area_um2`` from the run of section 8.1, as printed by
      - 9.0
      - 638.6
      - 1.4
+   * - ``pair_nfet_range_odd``
+     - 0.7
+     - 97.1
+     - 0.7
+   * - ``pair_pfet_range_odd``
+     - 0.7
+     - 98.9
+     - 0.7
    * - ``mirror_nfet_small``
      - 5.0
      - 125.9
@@ -751,6 +770,14 @@ over its ``area_um2`` from the run of section 8.1, as printed by
      - 20.0
      - 472.2
      - 4.2
+   * - ``mirror_nfet_range_odd``
+     - 2.6
+     - 79.9
+     - 3.3
+   * - ``mirror_pfet_range_odd``
+     - 2.6
+     - 147.4
+     - 1.8
 
 
 10 Wire resistance case
