@@ -593,14 +593,14 @@ the seven corners, against the limit of 1%.
 8.4 Pair offset sigma
 ~~~~~~~~~~~~~~~~~~~~~
 
-The sigma below comes from one run of ``make sigma``, which calls
-``signoff sim signoff/primitives.toml pair --samples 30`` at TT with mismatch
+The sigma below comes from one run of ``signoff sim signoff/primitives.toml
+pair --samples 30``, the first step of ``make sigma``, at TT with mismatch
 on and seeds 1 to 30, on a clean clone at commit ``c584ea5``. The pair cells
-of that commit equal those of ``c1f4c2a`` apart from timestamps. The bench prints the offset
-without its sign, so ``doc/sigma.tcl`` gives the RMS over the samples, which
-stands for the sigma where the systematic offset is small beside it. Thirty
-samples place the RMS within about 0.75 to 1.25 times the true sigma in 95%
-of runs.
+of that commit equal those of ``c1f4c2a`` apart from timestamps. The bench
+prints the offset without its sign, so ``doc/sigma.tcl``, the second step,
+gives the RMS over the samples, which stands for the sigma where the
+systematic offset is small beside it. Thirty samples place the RMS within
+about 0.75 to 1.25 times the true sigma in 95% of runs.
 
 .. list-table::
    :header-rows: 1
