@@ -9,12 +9,14 @@ proc lombias::fail {primitive option message} {
 # Options as a dict over the defaults, refusing unknown keys
 proc lombias::options {primitive defaults arguments} {
     if {[llength $arguments] % 2} {
-        foreach key $arguments {
-            if {[dict exists $defaults $key] && [dict exists $defaults [lindex $arguments [lsearch $arguments $key]+1]]} {
-                fail $primitive $key "has no value; allowed [join [dict keys $defaults] {, }]"
+        set missing [lindex $arguments end]
+        foreach key [lrange $arguments 0 end-1] next [lrange $arguments 1 end] {
+            if {[dict exists $defaults $key] && [dict exists $defaults $next]} {
+                set missing $key
+                break
             }
         }
-        fail $primitive [lindex $arguments end] "has no value; allowed [join [dict keys $defaults] {, }]"
+        fail $primitive $missing "has no value; allowed [join [dict keys $defaults] {, }]"
     }
     set options $defaults
     foreach {key value} $arguments {
