@@ -7,8 +7,8 @@ proc lombias::snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
-# A middle that falls between grid points is taken down to the grid, so
-# that shapes centred on it keep their width after snap.
+# A dummy's middle that falls between grid points is taken down to the
+# grid, so that shapes centred on it keep their width after snap.
 proc lombias::on_grid {value} {
     variable rule
     return [expr {floor($value / $rule(grid) + 1e-6) * $rule(grid)}]
@@ -167,7 +167,7 @@ proc lombias::draw_row {type placed islands x0 y0 w l} {
                 }
                 paint poly $x $g0 [expr {$x + $l}] $g1
                 if {$dummy} {
-                    lappend dummies [list $net $side $x [expr {$x + $l}] $group]
+                    lappend dummies [list $net $side $x [expr {$x + $l}] $group [on_grid [expr {$x + 0.5 * $l}]]]
                 } else {
                     lappend gates [list $net $side $x [expr {$x + $l}]]
                     incr group
@@ -183,8 +183,7 @@ proc lombias::draw_row {type placed islands x0 y0 w l} {
     set pad_half [expr {0.5 * $lc + 0.05}]
     set pads {}
     foreach dummy $dummies {
-        lassign $dummy net side a b group
-        set middle [on_grid [expr {0.5 * ($a + $b)}]]
+        lassign $dummy net side a b group middle
         if {$b - $a >= 2 * $pad_half} {
             set p0 $a
             set p1 $b
@@ -207,9 +206,8 @@ proc lombias::draw_row {type placed islands x0 y0 w l} {
 
     # Dummy ties to their columns
     foreach dummy $dummies {
-        lassign $dummy net side a b
+        lassign $dummy net side a b group middle
         lassign $band($side) b0 b1
-        set middle [on_grid [expr {0.5 * ($a + $b)}]]
         set ties [lmap column $columns {
             lassign $column cnet cside cx -
             if {$cnet ne $net || abs($cx + 0.5 * $lc - $middle) > 0.5 * $l + $lc + $rule(gate_licon_space) + 0.01} continue
