@@ -267,9 +267,10 @@ from the row, end it on both sides with their gates, sources and drains on
 
 All gates join one poly strap below the row, which reaches the input's
 vertical, where the input's drain bus joins it as the diode connection. The
-source bus and the input bus lie below the row, with the outputs beyond the
-first half of the nets, and the remaining outputs lie above it. Nets below
-the row have their pins on the bottom edge and nets above it on the top edge.
+first outputs, up to half of all the nets rounded up, have their buses above
+the row. The source, the input and the other outputs have theirs below it.
+Nets below the row have their pins on the bottom edge and nets above it on
+the top edge.
 A fan-out of 8 thus has five buses on each side.
 
 6 Tiling

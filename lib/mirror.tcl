@@ -60,8 +60,8 @@ proc lombias::mirror_units {options} {
     return [concat [lreverse $right] [lrepeat [expr {${-fingers} / 2}] input] $right]
 }
 
-# Up to half of the nets plus one have their bus above the row, the outputs
-# from the first; the source, the input and the remaining outputs lie below.
+# The first outputs, up to half of all the nets rounded up, have their buses
+# above the row. The source, the input and the other outputs lie below it.
 proc lombias::mirror_sides {outputs} {
     set above [expr {min($outputs, ($outputs + 3) / 2)}]
     set bus  {source {down 0} input {down 1}}
