@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layout netlist signoff density sigma test unit clean
+.PHONY: all layout netlist signoff density density-check sigma test unit clean
 
 all: signoff
 
@@ -45,6 +45,10 @@ signoff: layout
 density:
 	tclsh doc/density.tcl build/layout build/signoff/primitives/report.json cells/primitives.tcl
 
+# The library's 40% density bar on the cells that it holds, after a run
+density-check:
+	tclsh doc/density.tcl --check cells/density_misses.txt build/layout build/signoff/primitives/report.json cells/primitives.tcl
+
 # The pair offset sigma of the primitive guide, from 30 mismatch samples
 sigma: layout
 	signoff sim signoff/primitives.toml pair --samples 30
@@ -57,7 +61,7 @@ sigma: layout
 unit: layout
 	$(MAGIC) tests/unit/all.tcl
 
-test: unit signoff
+test: unit signoff density-check
 
 clean:
 	rm -rf build

@@ -41,11 +41,11 @@ proc lombias::check_integer {primitive options option low high} {
     }
 }
 
-proc lombias::check_size {primitive options} {
+proc lombias::check_size {primitive options {length -l}} {
     variable rule
     set type [dict get $options -type]
     lassign [bin_range $type] lmin lmax wmin wmax
-    foreach {option low high} [list -w $wmin $wmax -l $lmin $lmax] {
+    foreach {option low high} [list -w $wmin $wmax $length $lmin $lmax] {
         set value [dict get $options $option]
         if {![string is double -strict $value]} {
             fail $primitive $option "'$value' is not a number; allowed $low to $high um"
@@ -57,8 +57,8 @@ proc lombias::check_size {primitive options} {
             fail $primitive $option "$value is off the $rule(grid) um grid; allowed $low to $high um on that grid"
         }
     }
-    if {![in_bins $type [dict get $options -w] [dict get $options -l]]} {
-        fail $primitive -w "w [dict get $options -w] with l [dict get $options -l] falls in no model bin of [model $type]"
+    if {![in_bins $type [dict get $options -w] [dict get $options $length]]} {
+        fail $primitive -w "w [dict get $options -w] with [string range $length 1 end] [dict get $options $length] falls in no model bin of [model $type]"
     }
 }
 
@@ -80,6 +80,6 @@ proc lombias::check_reach {primitive layout option advice} {
     variable rule
     set reach [expr {[tap_reach $layout] + [ring_width] - $rule(tap_licon_end) - $rule(licon_size)}]
     if {$reach >= $rule(tap_reach)} {
-        fail $primitive $option "[dict get $layout w] um fingers in [llength [dict get $layout plans]] row(s) with [dict get $layout bus_count up] and [dict get $layout bus_count down] buses put diffusion [format %.3f $reach] um from the ring's tap contact, past the $rule(tap_reach) um of LU.2 and LU.3; allowed $advice"
+        fail $primitive $option "[dict get $layout w] um fingers in [llength [dict get $layout plans]] row(s) put diffusion [format %.3f $reach] um from the ring's tap contact, past the $rule(tap_reach) um of LU.2 and LU.3; allowed $advice"
     }
 }

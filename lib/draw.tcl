@@ -50,11 +50,15 @@ proc lombias::layers {type} {
 # Row placement
 # ---------------------------------------------------------------------------
 
-# A row is a list of elements: {term NET SIDE TIED}, {gate NET SIDE DUMMY}
-# and {break}. A tied column belongs to dummies only and is joined to its net
-# by local interconnect alone, so that it opens no second path to the bus. Placement adds the left x of each contact column or gate, and
-# returns {placed islands}, with islands as {x0 x1} of diffusion.
-proc lombias::place_row {elements l} {
+# A row is a list of elements: {term NET SIDE TIED}, {gate NET SIDE DUMMY
+# LENGTH}, {join}, {node NAME} and {break}. A tied column belongs to dummies
+# only and is joined to its net by local interconnect alone, so that it
+# opens no second path to the track. A join is uncontacted diffusion between
+# two gates in series, one poly spacing long. A node is a contact column
+# between two gates in series that no track takes, labelled NAME on its
+# local interconnect so that benches can probe it after extraction. Placement adds the left x of each contact
+# column or gate, and returns {placed islands}, with islands as {x0 x1}.
+proc lombias::place_row {elements} {
     variable rule
     set x 0.0
     set open 0
@@ -77,7 +81,14 @@ proc lombias::place_row {elements l} {
             }
             gate {
                 lappend placed [concat $element $x]
-                set x [expr {$x + $l + $rule(gate_licon_space)}]
+                set x [expr {$x + [lindex $element 4] + $rule(gate_licon_space)}]
+            }
+            join {
+                set x [expr {$x + $rule(poly_space) - $rule(gate_licon_space)}]
+            }
+            node {
+                lappend placed [concat $element $x]
+                set x [expr {$x + $rule(licon_size) + $rule(gate_licon_space)}]
             }
             break {
                 set end [expr {$last + $rule(licon_size) + $rule(diff_licon_end)}]
@@ -95,12 +106,21 @@ proc lombias::place_row {elements l} {
 # spacing from the row, with gate, source and drain on the source net of the
 # device beside them. A shared source column would put a dummy's terminal on
 # that device's contact and give its finger a different source resistance
-# from the other fingers. Only the column nearest the row is routed, on the
-# side of that device's source bus, and the gate ties go to gate_side.
-proc lombias::end_dummies {elements count end source side gate_side} {
+# from the other fingers. Each dummy is a finger of the given gate lengths in
+# series, as the row's own fingers are. Only the column nearest the row is
+# routed, on the side of that device's source track, and the gate ties go to
+# gate_side.
+proc lombias::end_dummies {elements count end source side gate_side lengths} {
+    set finger {}
+    foreach length $lengths {
+        if {[llength $finger]} {
+            lappend finger join
+        }
+        lappend finger [list gate $source $gate_side 1 $length]
+    }
     set dummies [list [list term $source $side 0]]
     for {set i 0} {$i < $count} {incr i} {
-        lappend dummies [list gate $source $gate_side 1] [list term $source $side 1]
+        set dummies [concat $dummies $finger [list [list term $source $side 1]]]
     }
     if {$end eq "left"} {
         return [concat [lreverse $dummies] [list {break dummy}] $elements]
@@ -112,24 +132,16 @@ proc lombias::end_dummies {elements count end source side gate_side} {
 # Row drawing
 # ---------------------------------------------------------------------------
 
-# Vertical offsets of one side's channel from the diffusion edge: the gate
-# band and the first bus. The band clears a poly end cap by the poly spacing.
-proc lombias::band_offsets {} {
-    variable rule
-    set low  [expr {$rule(poly_endcap) + $rule(poly_space)}]
-    set high [expr {$low + $rule(licon_size) + 2 * $rule(li_licon_end)}]
-    return [list $low $high]
-}
-
 # Draw one placed row with its diffusion from y0 to y0 + w. Returns a dict of
 # what the router needs: term columns and gate extents of each side.
-proc lombias::draw_row {type placed islands x0 y0 w l} {
+proc lombias::draw_row {type placed islands x0 y0 w bands} {
     variable rule
     array set layer [layers $type]
-    lassign [band_offsets] band_low band_high
     set y1 [expr {$y0 + $w}]
-    set band(up)   [list [expr {$y1 + $band_low}] [expr {$y1 + $band_high}]]
-    set band(down) [list [expr {$y0 - $band_high}] [expr {$y0 - $band_low}]]
+    lassign [dict get $bands up] low high
+    set band(up)   [list [expr {$y1 + $low}] [expr {$y1 + $high}]]
+    lassign [dict get $bands down] low high
+    set band(down) [list [expr {$y0 - $high}] [expr {$y0 - $low}]]
     set lc $rule(licon_size)
     set inset $rule(diff_licon_end)
 
@@ -142,6 +154,7 @@ proc lombias::draw_row {type placed islands x0 y0 w l} {
     set columns {}
     set gates {}
     set dummies {}
+    set nodes {}
     set group 0
     foreach element $placed {
         switch -- [lindex $element 0] {
@@ -155,7 +168,7 @@ proc lombias::draw_row {type placed islands x0 y0 w l} {
                 }
             }
             gate {
-                lassign $element - net side dummy x
+                lassign $element - net side dummy l x
                 set x [expr {$x0 + $x}]
                 lassign $band($side) b0 b1
                 if {$side eq "up"} {
@@ -172,6 +185,12 @@ proc lombias::draw_row {type placed islands x0 y0 w l} {
                     lappend gates [list $net $side $x [expr {$x + $l}]]
                     incr group
                 }
+            }
+            node {
+                lassign $element - name x
+                set x [expr {$x0 + $x}]
+                paint li $x [expr {$y0 - $rule(li_licon_end) + $inset}] [expr {$x + $lc}] [expr {$y1 + $rule(li_licon_end) - $inset}]
+                lappend nodes $name $x
             }
         }
     }
@@ -208,13 +227,18 @@ proc lombias::draw_row {type placed islands x0 y0 w l} {
     foreach dummy $dummies {
         lassign $dummy net side a b group middle
         lassign $band($side) b0 b1
+        set reach [expr {0.5 * ($b - $a) + $lc + $rule(gate_licon_space) + 0.01}]
         set ties [lmap column $columns {
             lassign $column cnet cside cx -
-            if {$cnet ne $net || abs($cx + 0.5 * $lc - $middle) > 0.5 * $l + $lc + $rule(gate_licon_space) + 0.01} continue
+            if {$cnet ne $net || abs($cx + 0.5 * $lc - $middle) > $reach} continue
             set cx
         }]
-        set left  [tcl::mathfunc::min {*}$ties]
-        set right [expr {[tcl::mathfunc::max {*}$ties] + $lc}]
+
+        # A gate between two series neighbours has no column of its own and
+        # takes its tie through the shared pad.
+        if {![llength $ties]} continue
+        set left  [expr {min([tcl::mathfunc::min {*}$ties], $middle - 0.5 * $lc)}]
+        set right [expr {max([tcl::mathfunc::max {*}$ties] + $lc, $middle + 0.5 * $lc)}]
         if {$side eq "up"} {
             paint li $left $y1 $right $b1
             foreach cx $ties { paint li $cx $y1 [expr {$cx + $lc}] $b1 }
@@ -236,29 +260,34 @@ proc lombias::draw_row {type placed islands x0 y0 w l} {
     }
     set columns [lmap column $columns { if {![lindex $column 3]} continue; lrange $column 0 2 }]
 
+    # Nodes between series gates, labelled at their middles
+    foreach {name x} $nodes {
+        paint $layer(contact) $x [expr {$y0 + $inset}] [expr {$x + $lc}] [expr {$y1 - $inset}]
+        set middle [snap [expr {$x + 0.5 * $lc}]]
+        box values ${middle}um [snap [expr {$y0 + 0.5 * $w}]]um ${middle}um [snap [expr {$y0 + 0.5 * $w}]]um
+        label $name c li
+    }
+
     return [dict create columns $columns gates $gates band_up $band(up) band_down $band(down) y0 $y0 y1 $y1]
 }
 
-# Rows from the bottom, each between its down channel and its up channel,
-# with a pin row below the first and above the last
+# Rows from the bottom, each between its down and up bands and channels
 proc lombias::stack_rows {layout} {
-    variable ring_gap
-    set width [dict get $layout vertical_width]
-    set up    [channel_depth [dict get $layout bus_count up]]
-    set down  [channel_depth [dict get $layout bus_count down]]
-
-    set pin_bottom $ring_gap
-    set y [expr {$pin_bottom + $width + $down}]
+    variable ring_gap_y
+    variable row_gap
+    set up   [side_depth $layout up]
+    set down [side_depth $layout down]
+    set y [expr {$ring_gap_y + $down}]
     set row_y {}
     foreach plan [dict get $layout plans] {
+        if {[llength $row_y]} {
+            set y [expr {$y + $up + $row_gap + $down}]
+        }
         lappend row_y $y
-        set y [expr {$y + [dict get $layout w] + $up + $down}]
+        set y [expr {$y + [dict get $layout w]}]
     }
-    set pin_top [expr {$y - $down}]
-    dict set layout row_y      $row_y
-    dict set layout pin_bottom $pin_bottom
-    dict set layout pin_top    $pin_top
-    dict set layout inner_top  [expr {$pin_top + $width + $ring_gap}]
+    dict set layout row_y     $row_y
+    dict set layout inner_top [expr {$y + $up + $ring_gap_y}]
     return $layout
 }
 
@@ -295,8 +324,7 @@ proc lombias::draw_rows {layout} {
     set drawn {}
     foreach plan [dict get $layout plans] y [dict get $layout row_y] {
         lassign $plan placed islands
-        lappend drawn [draw_row [dict get $layout type] $placed $islands [dict get $layout x0] $y \
-                           [dict get $layout w] [dict get $layout l]]
+        lappend drawn [draw_row [dict get $layout type] $placed $islands [dict get $layout x0] $y [dict get $layout w] [dict get $layout band]]
     }
     dict set layout drawn $drawn
     return $layout
@@ -306,7 +334,7 @@ proc lombias::draw_rows {layout} {
 # Planned cell
 # ---------------------------------------------------------------------------
 
-# Places a row plan between its margins and channels, and refuses it where
+# Places a row plan between its margins and bands, and refuses it where
 # the ring cannot reach its diffusion, naming the option to change.
 proc lombias::lay_out {primitive plan option advice} {
     set layout [stack_rows [margins $plan]]
@@ -321,7 +349,9 @@ proc lombias::draw_cell {primitive layout} {
     new_cell $primitive $name
     set layout [draw_rows $layout]
     set rows_drawn($name) [dict get $layout drawn]
-    verticals $layout [channels $layout]
-    ring_and_pins $layout
+    set ports [tracks $layout]
+    set ports [straps $layout $ports]
+    verticals $layout $ports
+    ring_and_pins $layout $ports
     save [file join $output $name]
 }

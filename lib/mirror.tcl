@@ -60,47 +60,44 @@ proc lombias::mirror_units {options} {
     return [concat [lreverse $right] [lrepeat [expr {${-fingers} / 2}] input] $right]
 }
 
-# The first outputs, up to half of all the nets rounded up, have their buses
-# above the row. The source, the input and the other outputs lie below it.
+# The input and the source leave the cell on its left side and the outputs
+# on its right. In channel mode the first outputs, up to half of all the
+# nets rounded up, have their tracks above the row, and the source, the
+# input and the other outputs below it.
 proc lombias::mirror_sides {outputs} {
     set above [expr {min($outputs, ($outputs + 3) / 2)}]
     set bus  {source {down 0} input {down 1}}
-    set edge {source bottom input bottom}
-    set left {input source}
     set right {}
     for {set k 1} {$k <= $outputs} {incr k} {
         if {$k <= $above} {
             dict set bus output_$k [list up [expr {$k - 1}]]
-            dict set edge output_$k top
-            lappend right output_$k
         } else {
             dict set bus output_$k [list down [expr {$k - $above + 1}]]
-            dict set edge output_$k bottom
-            lappend left output_$k
         }
+        lappend right output_$k
     }
-    return [list $bus $edge $left $right $above [expr {2 + $outputs - $above}]]
+    return [list $bus {input source} $right $above [expr {2 + $outputs - $above}]]
 }
 
 # Each unit is two fingers about its drain column, between source columns
 # that it shares with its neighbours. All gates join one strap below the row,
-# which the input vertical ties to the input drain, so the dummies at both
+# which the input vertical ties to the input track, so the dummies at both
 # ends take their gate ties above it.
 proc lombias::mirror_plan {options} {
     dict with options {}
-    lassign [mirror_sides ${-outputs}] bus edge left right above below
+    lassign [mirror_sides ${-outputs}] bus left right above below
     set elements [list [list term source down 0]]
     foreach net [mirror_units $options] {
         lassign [dict get $bus $net] side
-        lappend elements [list gate input down 0] [list term $net $side 0] \
-                         [list gate input down 0] [list term source down 0]
+        lappend elements [list gate input down 0 ${-l}] [list term $net $side 0] \
+                         [list gate input down 0 ${-l}] [list term source down 0]
     }
-    set elements [end_dummies $elements ${-dummies} left source down up]
-    set elements [end_dummies $elements ${-dummies} right source down up]
-    lassign [place_row $elements ${-l}] placed islands
+    set elements [end_dummies $elements ${-dummies} left source down up [list ${-l}]]
+    set elements [end_dummies $elements ${-dummies} right source down up [list ${-l}]]
+    lassign [place_row $elements] placed islands
     return [dict create name ${-name} type ${-type} w ${-w} l ${-l} ports [mirror_ports ${-outputs}] \
                 plans [list [list $placed $islands]] length [lindex $islands end 1] \
-                left $left right $right edge $edge bus $bus bus_count [list up $above down $below]]
+                left $left right $right bus $bus bus_count [list up $above down $below] wide source]
 }
 
 # ---------------------------------------------------------------------------

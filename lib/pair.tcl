@@ -78,29 +78,30 @@ proc lombias::pair_nets {letter} {
 # that every finger of either device has a source column of its own and sees
 # the same contact resistance. An odd island in the right half of the row is
 # mirrored, so the row stays symmetric.
-proc lombias::island {letter fingers mirrored} {
+proc lombias::island {letter fingers mirrored l} {
     lassign [pair_nets $letter] drain gate source side
     set terms [expr {$mirrored ? [list $drain $source] : [list $source $drain]}]
     set elements {}
     for {set i 0} {$i <= $fingers} {incr i} {
         lappend elements [list term [lindex $terms [expr {$i % 2}]] $side 0]
         if {$i < $fingers} {
-            lappend elements [list gate $gate $side 0]
+            lappend elements [list gate $gate $side 0 $l]
         }
     }
     return $elements
 }
 
 # Left dummies take their gate tie below the row and right dummies above it,
-# away from the straps of A (above, to the left) and B (below, to the right).
-proc lombias::pair_dummies {elements count end} {
+# away from the straps of A (above, leaving to the left) and B (below,
+# leaving to the right).
+proc lombias::pair_dummies {elements count end l} {
     set outer [lindex $elements [expr {$end eq "left" ? 0 : "end"}]]
     lassign $outer - net side
     lassign [pair_nets [string toupper [string index $net end]]] - - source
-    return [end_dummies $elements $count $end $source $side [expr {$end eq "left" ? "down" : "up"}]]
+    return [end_dummies $elements $count $end $source $side [expr {$end eq "left" ? "down" : "up"}] [list $l]]
 }
 
-proc lombias::pair_row {row unit dummies} {
+proc lombias::pair_row {row unit dummies l} {
     set length [string length $row]
     set elements {}
     set start 0
@@ -119,23 +120,23 @@ proc lombias::pair_row {row unit dummies} {
             if {[llength $elements]} {
                 lappend elements break
             }
-            set elements [concat $elements [island [string index $run 0] $chunk [expr {$chunk == 1 && $right}]]]
+            set elements [concat $elements [island [string index $run 0] $chunk [expr {$chunk == 1 && $right}] $l]]
         }
         incr start $size
     }
-    return [pair_dummies [pair_dummies $elements $dummies left] $dummies right]
+    return [pair_dummies [pair_dummies $elements $dummies left $l] $dummies right $l]
 }
 
-# A's gate, drain and source verticals stand in the left margin and reach
-# the top edge, B's in the right margin and reach the bottom edge. Each side
-# of a row has its device's drain bus nearest the diffusion, then its source.
+# A's gate, drain and source leave the cell on its left side and B's on its
+# right. Over the diffusion the tracks lie B source, B drain, A drain and A
+# source from the bottom, and in channel mode A's lie above each row.
 proc lombias::pair_plan {options} {
     dict with options {}
     set unit [expr {${-fingers} / [string length [string map {B "" / ""} ${-pattern}]]}]
     set plans {}
     set length 0
     foreach row [lreverse [split ${-pattern} /]] {
-        lassign [place_row [pair_row $row $unit ${-dummies}] ${-l}] placed islands
+        lassign [place_row [pair_row $row $unit ${-dummies} ${-l}]] placed islands
         lappend plans [list $placed $islands]
         set length [expr {max($length, [lindex $islands end 1])}]
     }
@@ -143,9 +144,8 @@ proc lombias::pair_plan {options} {
     return [dict create name ${-name} type ${-type} w ${-w} l ${-l} ports $pair_ports \
                 plans $plans length $length \
                 left {gate_a drain_a source_a} right {gate_b drain_b source_b} \
-                edge {gate_a top drain_a top source_a top gate_b bottom drain_b bottom source_b bottom} \
                 bus {drain_a {up 0} source_a {up 1} drain_b {down 0} source_b {down 1}} \
-                bus_count {up 2 down 2}]
+                bus_count {up 2 down 2} wide {source_a source_b}]
 }
 
 # ---------------------------------------------------------------------------

@@ -56,15 +56,14 @@ proc lombias::ring {type x0 y0 x1 y1} {
 # Ring and pins of a primitive
 # ---------------------------------------------------------------------------
 
-# Each port's metal 2 runs from its pin row over the ring to the cell edge,
-# where it is labelled. The body pin sits on the ring at the top centre.
-proc lombias::ring_and_pins {layout} {
+# Each port is labelled where its metal 2 crosses the ring at a side edge.
+# The body pin sits on the ring at the top centre.
+proc lombias::ring_and_pins {layout ports} {
     variable rule
     variable outlines
-    set name  [dict get $layout name]
-    set width [dict get $layout vertical_width]
-    set e     $rule(via1_overhang)
-    set half  [expr {0.5 * $rule(via1_size)}]
+    set name [dict get $layout name]
+    set e    $rule(via1_overhang)
+    set half [expr {0.5 * $rule(via1_size)}]
 
     set outer [ring [dict get $layout type] 0 0 [dict get $layout inner_right] [dict get $layout inner_top]]
     lassign $outer X0 Y0 X1 Y1
@@ -78,14 +77,8 @@ proc lombias::ring_and_pins {layout} {
             via1 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
             paint m2 [expr {$xc - $half - $e}] $yc [expr {$xc + $half + $e}] $Y1
             pin $name body $index [expr {$xc - $half - $e}] [expr {$Y1 - 2 * $half}] [expr {$xc + $half + $e}] $Y1
-        } elseif {[dict get $layout edge $net] eq "top"} {
-            set xv [dict get $layout vertical $net]
-            paint m2 $xv [dict get $layout pin_top] [expr {$xv + $width}] $Y1
-            pin $name $net $index $xv [expr {$Y1 - $width}] [expr {$xv + $width}] $Y1
         } else {
-            set xv [dict get $layout vertical $net]
-            paint m2 $xv $Y0 [expr {$xv + $width}] [expr {[dict get $layout pin_bottom] + $width}]
-            pin $name $net $index $xv $Y0 [expr {$xv + $width}] [expr {$Y0 + $width}]
+            pin $name $net $index {*}[dict get $ports pins $net]
         }
         incr index
     }

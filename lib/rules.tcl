@@ -49,12 +49,15 @@ proc lombias::load_rules {} {
     set rule(diff_licon_end)    0.06 ;# licon.5c
     set rule(poly_endcap)       0.13 ;# poly.8
     set rule(polycont_diff)     0.19 ;# licon.14
+    set rule(polycont_pdiff)    0.235;# licon.9 with psdm.5a
     set rule(li_licon_end)      0.08 ;# li.5
     set rule(m1_mcon_side)      0.03 ;# ct.4
     set rule(m1_mcon_end)       0.06 ;# m1.5
     set rule(tap_licon_end)     0.12 ;# licon.7
     set rule(nwell_tap_enclose) 0.18 ;# difftap.10
     set rule(via1_overhang)     0.03 ;# via.5a, m2.5 beyond Magic's via1
+    set rule(m2_wide_width)     3.0  ;# met2.3b, width above which
+    set rule(m2_wide_space)     0.28 ;# met2.3b
     set rule(tap_reach)         14.915;# LU.2, LU.3, as far as Magic grows a tap contact
     set rule(grid)              0.005
 

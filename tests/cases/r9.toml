@@ -35,6 +35,17 @@ cells = [
     "mirror_nfet_tiled",
     "mirror_nfet_range_odd",
     "mirror_pfet_range_odd",
+    "cascode_nfet_small",
+    "cascode_nfet_medium",
+    "cascode_nfet_large",
+    "cascode_pfet_small",
+    "cascode_pfet_medium",
+    "cascode_pfet_large",
+    "cascode_pfet_output",
+    "cascode_nfet_tiled",
+    "cascode_pfet_row",
+    "cascode_nfet_range_short",
+    "cascode_pfet_range_odd",
 ]
 layout     = "build/r9/{cell}.mag"
 schematic  = "build/r9/{cell}.spice"

@@ -13,11 +13,11 @@ set report [file join $cases report.json]
 # gate in 8 um2 is 25%. Three tiles of it have 6.0 um2 in 20 um2, 30%.
 test density-pair "a dummy is left out of the gate area" -body {
     density::density_rows $cases $report unit_pair
-} -result {{unit_pair 2.0 8.0 25.0}}
+} -result {{unit_pair 2.0 8.0 25.0 2 2.0}}
 
 test density-tiles "the tiles of a cell add up" -body {
     density::density_rows $cases $report unit_tiles
-} -result {{unit_tiles 6.0 20.0 30.0}}
+} -result {{unit_tiles 6.0 20.0 30.0 6 2.0}}
 
 foreach {case folder path cell pattern} {
     missing_report   cases  nokit.json   unit_pair  {density: cannot read *nokit.json}
@@ -33,5 +33,46 @@ foreach {case folder path cell pattern} {
 test density-missing-subcircuit "a cell without its subcircuit stops the table" -body {
     list [catch {density::gate_area $cases nokit} message] [string match {density: cannot read *nokit.spice} $message]
 } -result {1 1}
+
+test density-stack "both devices of a stacked finger count and its dummies do not" -body {
+    density::density_rows $cases $report unit_stack
+} -result {{unit_stack 3.0 10.0 30.0 2 2.0}}
+
+# ---------------------------------------------------------------------------
+# Density bar
+# ---------------------------------------------------------------------------
+
+foreach {case row misses failures} {
+    just_below        {held 39.99 100.0 39.99 16 4.0}  {}                       1
+    at_bar            {held 40.0  100.0 40.0  16 4.0}  {}                       0
+    fingers_under     {held 10.0  100.0 10.0  15 4.0}  {}                       0
+    width_under       {held 10.0  100.0 10.0  16 3.995} {}                      0
+    listed_below      {held 39.99 100.0 39.99 16 4.0}  {held {one row}}         0
+    listed_but_met    {held 40.0  100.0 40.0  16 4.0}  {held {one row}}         1
+    listed_not_held   {held 10.0  100.0 10.0  15 4.0}  {held {one row}}         1
+} {
+    test density-bar-$case "the bar counts $failures failure(s) for $case" -body {
+        lindex [density::check [list $row] $misses] 1
+    } -result $failures
+}
+
+test density-bar-both-orders "a failing cell is found before and after a passing one" -body {
+    set low  {low  30.0 100.0 30.0 20 5.0}
+    set high {high 50.0 100.0 50.0 20 5.0}
+    list [lindex [density::check [list $low $high] {}] 1] [lindex [density::check [list $high $low] {}] 1]
+} -result {1 1}
+
+test density-bar-real-cells "the bar holds the pfet pair by its total fingers" -body {
+    lindex [density::check {{pair_pfet_medium 80.0 204.0 39.2 16 5.0}} {}] 0
+} -result {{density: pair_pfet_medium 39.2% is below the 40.0% bar}}
+
+foreach {case path pattern} {
+    missing  nokit.txt           {density: cannot read *nokit.txt}
+    garbled  misses_garbled.txt  {density: * has an unread line: pair_nfet_large}
+} {
+    test density-misses-$case "a $case list of misses stops the check" -body {
+        list [catch {density::read_misses [file join $cases $path]} message] [string match $pattern $message]
+    } -result {1 1}
+}
 
 cleanupTests

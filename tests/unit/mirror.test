@@ -66,9 +66,9 @@ test mirror-bad-units "outputs of two fingers cannot split into units on both si
     list [string match {mirror -ratio: 1 x 2 fingers gives each output 2 fingers; allowed a multiple of 4*} $message] $written
 } -result {1 {}}
 
-test mirror-bad-reach "a fan-out whose buses put the row past the ring's reach names -outputs" -body {
+test mirror-bad-reach "a fan-out whose tracks put the row past the ring's reach names -outputs" -body {
     lassign [attempt [with $good -outputs 64]] message written
-    list [string match {mirror -outputs: 1 um fingers in 1 row(s) with 33 and 33 buses put diffusion * past the 14.915 um of LU.2 and LU.3; allowed fewer outputs or narrower fingers} $message] $written
+    list [string match {mirror -outputs: 1 um fingers in 1 row(s) put diffusion * past the 14.915 um of LU.2 and LU.3; allowed fewer outputs or narrower fingers} $message] $written
 } -result {1 {}}
 
 test mirror-bad-missing-value "an option without a value is refused" -body {
@@ -114,12 +114,12 @@ test mirror-units-centroids "every output of a fan-out 5 mirror has the input's 
     set offsets
 } -result {input 0.0 output_1 0.0 output_2 0.0 output_3 0.0 output_4 0.0 output_5 0.0}
 
-test mirror-sides-balanced "a fan-out 8 mirror has five buses on each side" -body {
-    lrange [lombias::mirror_sides 8] 4 5
+test mirror-sides-balanced "a fan-out 8 mirror has five channel tracks on each side" -body {
+    lrange [lombias::mirror_sides 8] 3 4
 } -result {5 5}
 
-test mirror-sides-single "a single output has its bus above and the source and input below" -body {
-    lassign [lombias::mirror_sides 1] bus edge left right above below
+test mirror-sides-single "a single output has its track above and the source and input below" -body {
+    lassign [lombias::mirror_sides 1] bus left right above below
     list $bus $left $right $above $below
 } -result {{source {down 0} input {down 1} output_1 {up 0}} {input source} output_1 1 2}
 

@@ -121,10 +121,10 @@ proc reach {arguments} {
 
 # A long single row is bound by its height, a short one by its length.
 foreach {case arguments result} {
-    row_height_inside  {-w 23.9  -fingers 40} 0
-    row_height_past    {-w 23.95 -fingers 40} 1
-    rows_inside        {-type pfet -w 11.95 -fingers 20 -pattern ABBA/BAAB} 0
-    rows_past          {-type pfet -w 12 -fingers 20 -pattern ABBA/BAAB} 1
+    row_height_inside  {-w 27.8  -fingers 40} 0
+    row_height_past    {-w 27.85 -fingers 40} 1
+    rows_inside        {-type pfet -w 13.92  -fingers 40 -pattern ABBA/BAAB} 0
+    rows_past          {-type pfet -w 13.925 -fingers 40 -pattern ABBA/BAAB} 1
     short_row_inside   {-w 30 -fingers 2} 0
 } {
     test pair-reach-$case "$arguments is [expr {$result ? {refused} : {accepted}}] by the ring's reach" -body {
@@ -133,8 +133,8 @@ foreach {case arguments result} {
 }
 
 test pair-reach-message "a call past the reach names the distance and the rule" -body {
-    lindex [reach [with $good -w 23.95 -fingers 40]] 1
-} -result {pair -w: 23.95 um fingers in 1 row(s) with 2 and 2 buses put diffusion 14.935 um from the ring's tap contact, past the 14.915 um of LU.2 and LU.3; allowed narrower fingers or one row}
+    lindex [reach [with $good -w 27.85 -fingers 40]] 1
+} -result {pair -w: 27.85 um fingers in 1 row(s) put diffusion 14.915 um from the ring's tap contact, past the 14.915 um of LU.2 and LU.3; allowed narrower fingers or one row}
 
 foreach {case a b size result} {
     left_of_middle    1 2 10 2

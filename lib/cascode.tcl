@@ -1,0 +1,174 @@
+# ---------------------------------------------------------------------------
+# cascode.tcl  wide-swing cascode mirror generator
+# ---------------------------------------------------------------------------
+
+proc lombias::cascode_defaults {} {
+    return [dict create -name cascode -type nfet -w 1 -l 1 -lc 0.5 -fingers 4 -dummies 1 \
+                -outputs 2 -reference 1]
+}
+
+proc lombias::cascode_ports {outputs} {
+    set ports {gate cascode}
+    for {set k 1} {$k <= $outputs} {incr k} {
+        lappend ports output_$k
+    }
+    return [concat $ports source body]
+}
+
+# ---------------------------------------------------------------------------
+# Option checks
+# ---------------------------------------------------------------------------
+
+# Each finger is a mirror gate and a cascode gate in series on one
+# diffusion, so the cascode takes the mirror's width and only its own length.
+# The reference's units stand on both sides of the bias unit and each output
+# puts half of its units on either side, so the fingers come in fours.
+proc lombias::cascode_check {arguments} {
+    set options [options cascode [cascode_defaults] $arguments]
+    check_common cascode $options
+    check_integer cascode $options -outputs 1 64
+    check_integer cascode $options -reference 0 1
+    check_size cascode $options -lc
+    set fingers [dict get $options -fingers]
+    if {$fingers % 4} {
+        fail cascode -fingers "$fingers fingers is no multiple of 4; allowed 4 to 200 in steps of 4, two units of two fingers on either side"
+    }
+    return $options
+}
+
+# ---------------------------------------------------------------------------
+# Row plan
+# ---------------------------------------------------------------------------
+
+# The reference's units stand about the bias unit in the middle of the row,
+# and the outputs' units follow outward in rounds that turn direction each
+# time; the left half is the mirror image of the right.
+proc lombias::cascode_units {options} {
+    dict with options {}
+    set rounds [expr {${-fingers} / 4}]
+    set right {}
+    for {set round 0} {$round < $rounds} {incr round} {
+        set order {}
+        for {set k 1} {$k <= ${-outputs}} {incr k} {
+            lappend order output_$k
+        }
+        if {$round % 2} {
+            set order [lreverse $order]
+        }
+        set right [concat $right $order]
+    }
+    set middle {}
+    if {${-reference}} {
+        set half [lrepeat $rounds gate]
+        set middle [concat $half cascode $half]
+    }
+    return [concat [lreverse $right] $middle $right]
+}
+
+# The gate and the source leave the cell on its left side, the cascode gate
+# and the outputs on its right. In channel mode the cascode track and the
+# first outputs lie above the row, the source, the gate and the others below.
+proc lombias::cascode_sides {options} {
+    dict with options {}
+    set bus {source {down 0}}
+    set up 0
+    set down 1
+    if {${-reference}} {
+        dict set bus gate    {down 1}
+        dict set bus cascode {up 0}
+        set up 1
+        set down 2
+    }
+    set above [expr {(${-outputs} + 1) / 2}]
+    set right cascode
+    for {set k 1} {$k <= ${-outputs}} {incr k} {
+        if {$k <= $above} {
+            dict set bus output_$k [list up $up]
+            incr up
+        } else {
+            dict set bus output_$k [list down $down]
+            incr down
+        }
+        lappend right output_$k
+    }
+    return [list $bus {gate source} $right $up $down]
+}
+
+# Each unit is two stacked fingers about a drain column, the mirror gate on
+# the source side and the cascode gate on the drain side, with a node column
+# between them that carries the subcircuit's name for it. Mirror gates join a strap below the row and
+# cascode gates one above it. The bias unit is diode-connected through both
+# of its gates, so all four take the cascode strap.
+proc lombias::cascode_plan {options} {
+    dict with options {}
+    lassign [cascode_sides $options] bus left right above below
+    set elements [list [list term source down 0]]
+    set count {}
+    foreach net [cascode_units $options] {
+        lassign [dict get $bus $net] side
+        set mirror [expr {$net eq "cascode" ? {cascode up} : {gate down}}]
+        set inner  [list gate {*}$mirror 0 ${-l}]
+        set outer  [list gate cascode up 0 ${-lc}]
+        set device [string map {gate 0 cascode bias output_ ""} $net]
+        dict incr count $device 2
+        set second [list node middle_${device}_[dict get $count $device]]
+        set first  [list node middle_${device}_[expr {[dict get $count $device] - 1}]]
+        lappend elements $inner $first $outer [list term $net $side 0] \
+                         $outer $second $inner [list term source down 0]
+    }
+    set lengths [list ${-l} ${-lc}]
+    set elements [end_dummies $elements ${-dummies} left source down up $lengths]
+    set elements [end_dummies $elements ${-dummies} right source down down $lengths]
+    lassign [place_row $elements] placed islands
+    return [dict create name ${-name} type ${-type} w ${-w} l ${-l} ports [cascode_ports ${-outputs}] \
+                plans [list [list $placed $islands]] length [lindex $islands end 1] \
+                left $left right $right bus $bus bus_count [list up $above down $below] wide source]
+}
+
+# ---------------------------------------------------------------------------
+# Subcircuit
+# ---------------------------------------------------------------------------
+
+# Each stacked finger has a node of its own between its two gates, named
+# middle_K_J for finger J of output K, with K = 0 for the reference.
+proc lombias::cascode_subcircuit {options path} {
+    dict with options {}
+    set devices {}
+    set drains {}
+    if {${-reference}} {
+        lappend drains 0 gate
+    }
+    for {set k 1} {$k <= ${-outputs}} {incr k} {
+        lappend drains $k output_$k
+    }
+    foreach {k drain} $drains {
+        for {set j 1} {$j <= ${-fingers}} {incr j} {
+            lappend devices [list M${k}_$j middle_${k}_$j gate source body ${-type} ${-w} ${-l}] \
+                            [list C${k}_$j $drain cascode middle_${k}_$j body ${-type} ${-w} ${-lc}]
+        }
+    }
+    if {${-reference}} {
+        for {set j 1} {$j <= 2} {incr j} {
+            lappend devices [list B${j}_1 middle_bias_$j cascode source body ${-type} ${-w} ${-l}] \
+                            [list B${j}_2 cascode cascode middle_bias_$j body ${-type} ${-w} ${-lc}]
+        }
+    }
+    for {set j 1} {$j <= 2 * ${-dummies}} {incr j} {
+        lappend devices [list D${j}_1 middle_dummy_$j source source body ${-type} ${-w} ${-l}] \
+                        [list D${j}_2 source source middle_dummy_$j body ${-type} ${-w} ${-lc}]
+    }
+    emit $path ${-name} [cascode_ports ${-outputs}] $devices
+}
+
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
+
+proc lombias::cascode {args} {
+    variable output
+    set options [cascode_check $args]
+    set layout [lay_out cascode [cascode_plan $options] -w "narrower fingers"]
+    draw_cell cascode $layout
+    cascode_subcircuit $options [file join $output [dict get $layout name].spice]
+    return [dict get $layout name]
+}
