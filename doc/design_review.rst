@@ -219,5 +219,5 @@ are listed below with the same columns.
        ``pair_nfet_medium``.
      - Fixed in the pair primitive. The 1:4 NMOS pair ``pair_nfet_medium``
        passes DRC, LVS and ``pair_offset`` at every corner in
-       ``signoff/primitives.toml``, whose run stays open for the two
-       cascode rows.
+       ``signoff/primitives.toml``, whose run at commit ``b44db65`` ends in
+       ``SIGNOFF PASS``.

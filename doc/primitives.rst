@@ -702,12 +702,15 @@ and no bench measures the other tiles.
 ~~~~~~~~~~~~~~~~
 
 The figures of this section come from ``signoff run signoff/primitives.toml``
-on a clean clone at commit ``c1f4c2a``, which ended in ``SIGNOFF OPEN`` with
-only the two cascode rows open. DRC (KLayout and Magic's full rules), LVS and
-extraction with wire resistance passed for all 27 cells, the lock check
-passed, and the ``dummy_spacing`` fault failed DRC on ``difftap.3`` as it
-must. The worst values are taken from each corner's ``run.log``, in the order
-the benches print them.
+in the project folder at commit ``b44db65``, which ended in
+``SIGNOFF PASS``. DRC (KLayout and Magic's full rules), LVS and extraction
+with wire resistance passed for all 38 cells, the lock check passed, the four
+rows held at all seven corners, and the ``dummy_spacing`` fault failed DRC as
+it must. The run took 263 s on eight cores. The worst values are taken from
+each corner's ``run.log``, in the order the benches print them. The run noted
+that an operating point of the cascode bench converged only through
+ngspice's transient fallback. That is the start of the bench's ramp at
+``ff_hot``, which reaches the first point of the rows 18 ms later.
 
 9.2 Pair offset
 ~~~~~~~~~~~~~~~
@@ -726,36 +729,40 @@ corners, against the limit of 200 uV.
    * - ``pair_nfet_small``
      - 1.07
      - ``ff_hot``
-     - 112.2
+     - 66.5
    * - ``pair_nfet_medium``
-     - 101.8
+     - 47.8
      - ``ff_hot``
-     - 590.9
+     - 309.5
    * - ``pair_nfet_large``
-     - 0.003
+     - 13.3
      - ``fs_cold``
-     - 617.8
+     - 327.2
    * - ``pair_pfet_small``
      - 2.03
      - ``ff_hot``
-     - 114.7
+     - 68.3
    * - ``pair_pfet_medium``
-     - 0.002
+     - 2.95
      - ``ff_hot``
-     - 482.6
+     - 238.8
    * - ``pair_pfet_large``
-     - 0.002
-     - ``ss_hot``
-     - 1114.8
+     - 0.005
+     - ``ff_cold``
+     - 746.5
    * - ``pair_nfet_tiled``, each tile
      - 1.07
      - ``ff_hot``
-     - 219.3
+     - 128.1
 
-The offsets of the two-row pairs are at the bench's numerical floor, because
-those cells are symmetric under a half turn with A and B exchanged. The
+The offset of the two-row ``pair_pfet_large`` is at the bench's numerical
+floor, because the cell is symmetric under a half turn with A and B
+exchanged. The one-row pairs are symmetric about their middle but not under
+that turn, since A's tracks lie above B's, and they show up to 13.3 uV. The
 offset of the 1:4 pair is the drop of its wide side's 10 uA in source wiring
-that both sides have in equal measure.
+that both sides have in equal measure. It was 101.8 uV in the channel-routed
+layout of the run at ``c1f4c2a`` and is 47.8 uV on the source tracks over the
+diffusion.
 
 9.3 Mirror ratio
 ~~~~~~~~~~~~~~~~
@@ -772,51 +779,208 @@ the seven corners, against the limit of 1%.
      - Corner
      - Area (um2)
    * - ``mirror_nfet_small``
-     - 0.090
+     - 0.091
      - ``ff_cold``
-     - 125.9
+     - 94.7
    * - ``mirror_nfet_medium``
-     - 0.148
+     - 0.188
      - ``ff_cold``
-     - 740.8
+     - 356.2
    * - ``mirror_nfet_large``
-     - 0.110
+     - 0.026
      - ``ff_cold``
-     - 975.9
+     - 668.1
    * - ``mirror_pfet_small``
-     - 0.176
+     - 0.177
      - ``ff_cold``
-     - 128.5
+     - 96.9
    * - ``mirror_pfet_medium``
-     - 0.186
+     - 0.211
      - ``ff_cold``
-     - 506.2
+     - 246.5
    * - ``mirror_pfet_large``
-     - 0.088
+     - 0.034
      - ``ff_cold``
-     - 984.8
+     - 676.2
    * - ``mirror_pfet_fanout2``
-     - 0.214
+     - 0.229
      - ``ff_cold``
-     - 295.4
+     - 167.3
    * - ``mirror_pfet_fanout8``
-     - 0.115
+     - 0.252
      - ``ff_cold``
-     - 1060.7
+     - 404.9
    * - ``mirror_nfet_tiled``, each tile
-     - 0.090
+     - 0.091
      - ``ff_cold``
-     - 472.2
+     - 352.4
+
+9.4 Cascode ratio, compliance and drain matching
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cascode bench ramps each output's headroom from 0.22 V to 1.4 V over
+59 ms and reads every figure from the ramp at 10 mV steps.
+``ratio_error_pct`` is each output's error at vdd / 2, and ``compliance_pct``
+is the difference between its largest and smallest current over 0.4 to
+1.4 V, as a share of the design current. The table gives the worst of each
+over every output and the seven corners, against the limits of 1% and 2%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Cell
+     - Worst ratio error (%)
+     - Corner
+     - Worst compliance (%)
+     - Corner
+     - Area (um2)
+   * - ``cascode_nfet_small``
+     - 0.448
+     - ``ff_cold``
+     - 0.494
+     - ``ff_cold``
+     - 310.7
+   * - ``cascode_nfet_medium``
+     - 0.545
+     - ``ff_cold``
+     - 0.382
+     - ``ff_cold``
+     - 1810.5
+   * - ``cascode_nfet_large``
+     - 0.273
+     - ``ff_cold``
+     - 0.140
+     - ``ff_cold``
+     - 2086.1
+   * - ``cascode_pfet_small``
+     - 0.185
+     - ``ff_hot``
+     - 0.880
+     - ``sf_cold``
+     - 315.7
+   * - ``cascode_pfet_medium``
+     - 0.077
+     - ``ff_cold``
+     - 0.063
+     - ``sf_cold``
+     - 2996.5
+   * - ``cascode_pfet_large``
+     - 0.087
+     - ``ff_cold``
+     - 0.060
+     - ``ff_hot``
+     - 2847.7
+   * - ``cascode_pfet_row``, each output
+     - 0.306
+     - ``ff_cold``
+     - 0.063
+     - ``sf_cold``
+     - 2703.5
+
+The row of source outputs is fed by the gate lines of
+``cascode_pfet_medium`` and judged against that cell's input current, so its
+ratio error includes the matching between two cells. It read 1.65% at TT
+before the source tracks took the spare height of the diffusion, because the
+drop along the medium cell's source track, over 200 um long, raised the reference's
+source potential against the row's.
+
+The bench prints each size's reference mirror drain-source voltage and each
+output's offset from it, first finger of each device, at 0.4 V and 1.4 V of
+headroom. The table gives them at TT and their range over the seven
+corners. The reference's voltage does not depend on the outputs, so it is
+the same at both ends. Every output's mirror device stays within 7.3 mV of
+the reference at every corner except the large pfet size at 0.4 V in the
+hot corners, where its 345 mV of mirror drain voltage leaves its cascode
+55 mV, out of saturation, and the offset reaches 13.3 mV at ``ff_hot``. Its
+compliance there is still 0.06%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Cell
+     - Reference VDS at TT (mV)
+     - Reference VDS, corners (mV)
+     - Offset at 0.4 V, TT (mV)
+     - Offset at 1.4 V, TT (mV)
+     - Offset, all corners (mV)
+   * - ``cascode_nfet_small``
+     - 157.4
+     - 146.1 to 178.6
+     - -2.40, -2.44
+     - 5.40, 5.36
+     - -2.78 to 6.34
+   * - ``cascode_nfet_medium``
+     - 139.9
+     - 129.7 to 160.3
+     - -2.15 to -2.28
+     - 4.79 to 4.92
+     - -2.58 to 6.23
+   * - ``cascode_nfet_large``
+     - 220.0
+     - 204.0 to 252.7
+     - -2.62, -2.65
+     - 5.08, 5.10
+     - -2.94 to 6.42
+   * - ``cascode_pfet_small``
+     - 144.8
+     - 133.1 to 161.4
+     - -3.94, -4.03
+     - 1.42, 1.51
+     - -4.46 to 2.54
+   * - ``cascode_pfet_medium``
+     - 226.7
+     - 208.1 to 255.7
+     - -4.66 to -4.70
+     - 1.54 to 1.59
+     - -4.97 to 2.42
+   * - ``cascode_pfet_large``
+     - 309.2
+     - 287.5 to 344.8
+     - -7.21, -7.24
+     - 1.53, 1.56
+     - -13.34 to 2.44
+
+The source size also holds at the block's worst headroom, a source at 1.4 V
+from 1.62 V. The bench prints ``source_compliance_pct``, the change of each
+of the medium pfet mirror's four outputs and the row's four outputs over the
+whole ramp from 0.22 V, and the table gives the worst of the eight at each
+1.62 V corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Corner
+     - VDD (V)
+     - Worst change, 0.22 to 1.4 V (%)
+     - Outputs
+   * - ``ss_cold``
+     - 1.62
+     - 0.300
+     - medium and row, all eight
+   * - ``ss_hot``
+     - 1.62
+     - 0.588
+     - medium and row, all eight
+   * - ``sf_cold``
+     - 1.62
+     - 0.294
+     - medium and row, all eight
+   * - ``fs_cold``
+     - 1.62
+     - 0.319
+     - medium and row, all eight
 
 9.5 Pair offset sigma
 ~~~~~~~~~~~~~~~~~~~~~
 
-The sigma below comes from one run of ``signoff sim signoff/primitives.toml
-pair --samples 30``, the first step of ``make sigma``, at TT with mismatch
-on and seeds 1 to 30, on a clean clone at commit ``c584ea5``. The pair cells
-of that commit equal those of ``c1f4c2a`` apart from timestamps. The bench
-prints the offset without its sign, so ``doc/sigma.tcl``, the second step,
-gives the RMS over the samples, which stands for the sigma where the
+The sigma below comes from one run of ``make sigma`` in the project folder
+at commit ``b44db65``. Its first step, ``signoff sim signoff/primitives.toml
+pair --samples 30``, runs at TT with mismatch on and seeds 1 to 30. The
+bench prints the offset without its sign, so ``doc/sigma.tcl``, the second
+step, gives the RMS over the samples, which stands for the sigma where the
 systematic offset is small beside it. Thirty samples place the RMS within
 about 0.75 to 1.25 times the true sigma in 95% of runs.
 
@@ -830,173 +994,308 @@ about 0.75 to 1.25 times the true sigma in 95% of runs.
      - Largest (uV)
    * - ``pair_nfet_small``
      - 1
-     - 8199
-     - 20078
+     - 9091
+     - 21320
    * - ``pair_nfet_medium``
      - 20 A, 80 B
-     - 1171
-     - 2539
+     - 1048
+     - 2264
    * - ``pair_nfet_large``
      - 64
-     - 650
-     - 1444
+     - 678
+     - 1696
    * - ``pair_pfet_small``
      - 1
-     - 8071
-     - 21302
+     - 7977
+     - 22655
    * - ``pair_pfet_medium``
      - 40
-     - 1463
-     - 3346
+     - 1611
+     - 3710
    * - ``pair_pfet_large``
      - 160
-     - 701
-     - 1709
+     - 632
+     - 1640
    * - ``pair_nfet_tiled``, tile 1
      - 1
-     - 5384
-     - 12070
+     - 8445
+     - 19572
    * - ``pair_nfet_tiled``, tile 2
      - 1
-     - 6695
-     - 13389
+     - 6307
+     - 13941
 
 As a hand check, the kit's matching constant for the pfet threshold is
 5.856 mV um, and its spread between two devices of area A is that constant
 times the square root of 2/A. For ``pair_pfet_large``, with 160 um2 a side,
-that is 5.856 x sqrt(2/160) = 0.655 mV, against 0.701 mV measured. The kit
+that is 5.856 x sqrt(2/160) = 0.655 mV, against 0.632 mV measured. The kit
 scales the nfet threshold spread further by the finger's width and length,
 by 1.51 at 1 um by 0.5 um, 1.10 at 2.5 um by 2 um and 1.06 at 4 um by 2 um,
 so the small nfet pair's 4.75 mV by area alone becomes 7.15 mV. Every size
-then lies within 0.75 to 1.27 times its estimate. The three estimates of the
-small nfet pair (the lone cell and two tiles) pool to 6.86 mV.
+then lies within 0.88 to 1.27 times its estimate. The three estimates of the
+small nfet pair (the lone cell and two tiles) pool to 8.04 mV.
 
 10 Gate-area density
 --------------------
 
 The block's area depends on how densely the primitives draw their gates. The
 table gives each signed-off cell's gate area (devices only, dummies left out)
-over its ``area_um2`` from the run of section 9.1, as printed by
-``make density``. As a check, ``pair_nfet_large`` has 16 fingers of 4 um by
-2 um, 128 um2, in 617.8 um2, which is 20.7%.
+over its ``area_um2``, before and after the tracks moved over the diffusion.
+The before columns are those of the run at ``c1f4c2a``, with the channel
+routing and the two-row patterns of ``pair_nfet_large`` and
+``pair_pfet_medium``. The after columns come from the run of section 9.1, as
+printed by ``make density``, and the cascode cells are new. As a check,
+``pair_pfet_large`` has 32 fingers of 5 um by 2 um, 320 um2, in 746.5 um2,
+which is 42.9%.
+
+The library's bar is 40% for every cell of 16 fingers or more whose fingers
+are all at least 4 um wide. ``make density-check``, part of ``make test``,
+prints each such cell's density against the bar and fails when one falls
+below it unless ``cells/density_misses.txt`` lists it with its reason. Two
+cells are listed. ``pair_nfet_large`` reaches 39.1%, and ``pair_pfet_medium``,
+the W/L 40 core pair at 1 um length, 33.5%. A probe that joined each run of
+one device into one island drew ``pair_nfet_large`` near 41%, but gave A in
+``ABBA`` more source columns than B, so the two-finger islands of section 4.3
+stay. ``mirror_pfet_medium`` meets the bar at 40.6%.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 30 14 14 14 14 14
 
    * - Cell
      - Gate area (um2)
-     - Cell area (um2)
-     - Density (%)
+     - Before, area (um2)
+     - Before (%)
+     - After, area (um2)
+     - After (%)
    * - ``pair_nfet_small``
      - 2.0
      - 112.2
      - 1.8
+     - 66.5
+     - 3.0
    * - ``pair_nfet_medium``
      - 100.0
      - 590.9
      - 16.9
+     - 309.5
+     - 32.3
    * - ``pair_nfet_large``
      - 128.0
      - 617.8
      - 20.7
+     - 327.2
+     - 39.1
    * - ``pair_pfet_small``
      - 2.0
      - 114.7
      - 1.7
+     - 68.3
+     - 2.9
    * - ``pair_pfet_medium``
      - 80.0
      - 482.6
      - 16.6
+     - 238.8
+     - 33.5
    * - ``pair_pfet_large``
      - 320.0
      - 1114.8
      - 28.7
+     - 746.5
+     - 42.9
    * - ``pair_nfet_tiled``
      - 4.0
      - 219.3
      - 1.8
+     - 128.1
+     - 3.1
    * - ``pair_nfet_stacked``
      - 4.0
      - 214.9
      - 1.9
+     - 127.2
+     - 3.1
    * - ``pair_pfet_tiled``
      - 18.0
      - 930.7
      - 1.9
+     - 540.6
+     - 3.3
    * - ``pair_nfet_range_short``
      - 0.7
      - 104.5
      - 0.7
+     - 59.0
+     - 1.2
    * - ``pair_pfet_range_short``
      - 0.6
      - 104.9
      - 0.6
+     - 58.9
+     - 1.0
    * - ``pair_nfet_range_wide``
      - 5.4
      - 192.1
      - 2.8
+     - 81.2
+     - 6.6
    * - ``pair_pfet_range_rows``
      - 4.5
      - 329.2
      - 1.4
+     - 201.7
+     - 2.2
    * - ``pair_pfet_range_tiled``
      - 9.0
      - 638.6
      - 1.4
+     - 388.3
+     - 2.3
    * - ``pair_nfet_range_odd``
      - 0.7
      - 97.1
      - 0.7
+     - 51.9
+     - 1.3
    * - ``pair_pfet_range_odd``
      - 0.7
      - 98.9
      - 0.7
+     - 53.0
+     - 1.2
    * - ``mirror_nfet_small``
      - 5.0
      - 125.9
      - 4.0
+     - 94.7
+     - 5.3
    * - ``mirror_nfet_medium``
      - 160.0
      - 740.8
      - 21.6
+     - 356.2
+     - 44.9
    * - ``mirror_nfet_large``
      - 384.0
      - 975.9
      - 39.3
+     - 668.1
+     - 57.5
    * - ``mirror_pfet_small``
      - 5.0
      - 128.5
      - 3.9
+     - 96.9
+     - 5.2
    * - ``mirror_pfet_medium``
      - 100.0
      - 506.2
      - 19.8
+     - 246.5
+     - 40.6
    * - ``mirror_pfet_large``
      - 384.0
      - 984.8
      - 39.0
+     - 676.2
+     - 56.8
    * - ``mirror_pfet_fanout2``
      - 60.0
      - 295.4
      - 20.3
+     - 167.3
+     - 35.9
    * - ``mirror_pfet_fanout8``
      - 180.0
      - 1060.7
      - 17.0
+     - 404.9
+     - 44.5
    * - ``mirror_nfet_tiled``
      - 20.0
      - 472.2
      - 4.2
+     - 352.4
+     - 5.7
    * - ``mirror_nfet_range_odd``
      - 2.6
      - 79.9
      - 3.3
+     - 59.5
+     - 4.4
    * - ``mirror_pfet_range_odd``
      - 2.6
      - 147.4
      - 1.8
-
+     - 105.1
+     - 2.5
+   * - ``cascode_nfet_small``
+     - 21.0
+     - new
+     - new
+     - 310.7
+     - 6.8
+   * - ``cascode_nfet_medium``
+     - 930.0
+     - new
+     - new
+     - 1810.5
+     - 51.4
+   * - ``cascode_nfet_large``
+     - 1125.0
+     - new
+     - new
+     - 2086.1
+     - 53.9
+   * - ``cascode_pfet_small``
+     - 21.0
+     - new
+     - new
+     - 315.7
+     - 6.7
+   * - ``cascode_pfet_medium``
+     - 1860.0
+     - new
+     - new
+     - 2996.5
+     - 62.1
+   * - ``cascode_pfet_large``
+     - 1800.0
+     - new
+     - new
+     - 2847.7
+     - 63.2
+   * - ``cascode_pfet_output``
+     - 360.0
+     - new
+     - new
+     - 683.3
+     - 52.7
+   * - ``cascode_nfet_tiled``
+     - 189.0
+     - new
+     - new
+     - 2618.1
+     - 7.2
+   * - ``cascode_pfet_row``
+     - 1440.0
+     - new
+     - new
+     - 2703.5
+     - 53.3
+   * - ``cascode_nfet_range_short``
+     - 5.4
+     - new
+     - new
+     - 212.4
+     - 2.5
+   * - ``cascode_pfet_range_odd``
+     - 1.4
+     - new
+     - new
+     - 33.1
+     - 4.1
 
 11 Wire resistance case
 ------------------------
@@ -1004,7 +1303,7 @@ over its ``area_um2`` from the run of section 9.1, as printed by
 The offset row only sees layout when wire resistance is extracted, so the
 configuration sets ``parasitics = "rc"``. The unit test ``r9.test`` draws
 ``pair_nfet_small`` with device A's source columns tapped to metal only at
-their top end and runs the same pair bench at TT on it. In the ``make test``
-of the run of section 9.1 it gave 14.7 uV against 0.97 uV for the symmetric
-pair, and the test requires the one-sided offset to exceed twice the
-symmetric one.
+their top end and runs the same pair bench at TT on it. In a ``make unit``
+run on the sources of commit ``b44db65`` it gave 14.7 uV against 0.98 uV for
+the symmetric pair, and the test requires the one-sided offset to exceed
+twice the symmetric one.
