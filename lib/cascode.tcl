@@ -8,11 +8,7 @@ proc lombias::cascode_defaults {} {
 }
 
 proc lombias::cascode_ports {outputs} {
-    set ports {gate cascode}
-    for {set k 1} {$k <= $outputs} {incr k} {
-        lappend ports output_$k
-    }
-    return [concat $ports source body]
+    return [concat gate cascode [output_nets $outputs] source body]
 }
 
 # ---------------------------------------------------------------------------
@@ -46,17 +42,7 @@ proc lombias::cascode_check {arguments} {
 proc lombias::cascode_units {options} {
     dict with options {}
     set rounds [expr {${-fingers} / 4}]
-    set right {}
-    for {set round 0} {$round < $rounds} {incr round} {
-        set order {}
-        for {set k 1} {$k <= ${-outputs}} {incr k} {
-            lappend order output_$k
-        }
-        if {$round % 2} {
-            set order [lreverse $order]
-        }
-        set right [concat $right $order]
-    }
+    set right  [output_rounds ${-outputs} $rounds]
     set middle {}
     if {${-reference}} {
         set half [lrepeat $rounds gate]

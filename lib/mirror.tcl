@@ -8,11 +8,7 @@ proc lombias::mirror_defaults {} {
 }
 
 proc lombias::mirror_ports {outputs} {
-    set ports input
-    for {set k 1} {$k <= $outputs} {incr k} {
-        lappend ports output_$k
-    }
-    return [concat $ports source body]
+    return [concat input [output_nets $outputs] source body]
 }
 
 # ---------------------------------------------------------------------------
@@ -41,22 +37,10 @@ proc lombias::mirror_check {arguments} {
 # Row plan
 # ---------------------------------------------------------------------------
 
-# Units of each output from the input outward on the right, in rounds that
-# turn direction each time; the left half is the mirror image.
+# The input's units stand in the middle, and the outputs' units outward
 proc lombias::mirror_units {options} {
     dict with options {}
-    set rounds [expr {${-ratio} * ${-fingers} / 4}]
-    set right {}
-    for {set round 0} {$round < $rounds} {incr round} {
-        set order {}
-        for {set k 1} {$k <= ${-outputs}} {incr k} {
-            lappend order output_$k
-        }
-        if {$round % 2} {
-            set order [lreverse $order]
-        }
-        set right [concat $right $order]
-    }
+    set right [output_rounds ${-outputs} [expr {${-ratio} * ${-fingers} / 4}]]
     return [concat [lreverse $right] [lrepeat [expr {${-fingers} / 2}] input] $right]
 }
 
