@@ -56,8 +56,9 @@ proc lombias::layers {type} {
 # opens no second path to the track. A join is uncontacted diffusion between
 # two gates in series, one poly spacing long. A node is a contact column
 # between two gates in series that no track takes, labelled NAME on its
-# local interconnect so that benches can probe it after extraction. Placement adds the left x of each contact
-# column or gate, and returns {placed islands}, with islands as {x0 x1}.
+# local interconnect so that benches can probe it after extraction.
+# Placement adds the left x of each contact column, gate or node, and returns
+# {placed islands}, with islands as {x0 x1}.
 proc lombias::place_row {elements} {
     variable rule
     set x 0.0
@@ -233,10 +234,6 @@ proc lombias::draw_row {type placed islands x0 y0 w bands} {
             if {$cnet ne $net || abs($cx + 0.5 * $lc - $middle) > $reach} continue
             set cx
         }]
-
-        # A gate between two series neighbours has no column of its own and
-        # takes its tie through the shared pad.
-        if {![llength $ties]} continue
         set left  [expr {min([tcl::mathfunc::min {*}$ties], $middle - 0.5 * $lc)}]
         set right [expr {max([tcl::mathfunc::max {*}$ties] + $lc, $middle + 0.5 * $lc)}]
         if {$side eq "up"} {
