@@ -334,7 +334,10 @@ proc lombias::draw_rows {layout} {
 # Places a row plan between its margins and bands, and refuses it where
 # the ring cannot reach its diffusion, naming the option to change.
 proc lombias::lay_out {primitive plan option advice} {
-    set layout [stack_rows [margins $plan]]
+    set layout [margins $plan]
+    dict set layout track_mode [track_mode $layout]
+    dict set layout band       [dict create up [band_offsets $layout up] down [band_offsets $layout down]]
+    set layout [stack_rows $layout]
     check_reach $primitive $layout $option $advice
     return $layout
 }

@@ -190,8 +190,6 @@ proc lombias::margins {layout} {
     dict set layout vertical       $vertical
     dict set layout vertical_width $vertical_width
     dict set layout inner_right    [expr {$right_end + $depth(right) + $ring_gap}]
-    dict set layout track_mode     [track_mode $layout]
-    dict set layout band           [dict create up [band_offsets $layout up] down [band_offsets $layout down]]
     return $layout
 }
 

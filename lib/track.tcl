@@ -11,6 +11,13 @@ proc lombias::pin_edge {layout net} {
     return [list right [expr {[dict get $layout inner_right] + $band}]]
 }
 
+# Edge x of a net's pin and its box over the ring, from y0 to y1
+proc lombias::pin_box {layout net y0 y1} {
+    lassign [pin_edge $layout $net] side edge
+    set inner [expr {$side eq "left" ? $edge + [ring_width] : $edge - [ring_width]}]
+    return [list $edge [list [expr {min($edge, $inner)}] $y0 [expr {max($edge, $inner)}] $y1]]
+}
+
 # First row in which a net has routed columns; its track there is the pin.
 proc lombias::pin_row {layout net} {
     set index 0
@@ -71,14 +78,10 @@ proc lombias::tracks {layout} {
                 dict lappend reach $net $t0 $t1
             }
             if {$index == [pin_row $layout $net]} {
-                lassign [pin_edge $layout $net] side edge
-                if {$side eq "left"} {
-                    set x_low $edge
-                    dict set pins $net [list $edge $t0 [expr {$edge + [ring_width]}] $t1]
-                } else {
-                    set x_high $edge
-                    dict set pins $net [list [expr {$edge - [ring_width]}] $t0 $edge $t1]
-                }
+                lassign [pin_box $layout $net $t0 $t1] edge box
+                set x_low  [expr {min($x_low, $edge)}]
+                set x_high [expr {max($x_high, $edge)}]
+                dict set pins $net $box
             }
             paint m2 $x_low $t0 $x_high $t1
         }
@@ -134,14 +137,9 @@ proc lombias::straps {layout ports} {
             set t0 [expr {0.5 * ($g0 + $g1) - 0.5 * $rule(via1_size) - $e}]
             set t1 [expr {$t0 + $rule(via1_size) + 2 * $e}]
             via1 [expr {$xv + $e}] [expr {$t0 + $e}] [expr {$xv + $width - $e}] [expr {$t1 - $e}]
-            lassign [pin_edge $layout $net] side edge
-            if {$side eq "left"} {
-                paint m2 $edge $t0 [expr {$xv + $width}] $t1
-                dict set pins $net [list $edge $t0 [expr {$edge + [ring_width]}] $t1]
-            } else {
-                paint m2 $xv $t0 $edge $t1
-                dict set pins $net [list [expr {$edge - [ring_width]}] $t0 $edge $t1]
-            }
+            lassign [pin_box $layout $net $t0 $t1] edge box
+            paint m2 [expr {min($edge, $xv)}] $t0 [expr {max($edge, $xv + $width)}] $t1
+            dict set pins $net $box
         }
     }
     return [dict create reach $reach pins $pins]
