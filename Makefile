@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layout netlist signoff density density-check sigma test unit clean
+.PHONY: all layout netlist signoff density density-check sigma layout-check layout-cases test unit clean
 
 all: signoff
 
@@ -55,13 +55,26 @@ sigma: layout
 	tclsh doc/sigma.tcl build/signoff/primitives.sim.pair/spec 30
 
 # ---------------------------------------------------------------------------
+# Layout check
+# ---------------------------------------------------------------------------
+
+# Guard rings and common centroids of every primitive cell that was built
+layout-check: layout
+	LAYOUT_CHECK_FILES="$$(ls build/layout/*.mag)" LAYOUT_CHECK_WORK=build/layout_check \
+	    $(MAGIC) checks/layout.tcl
+
+# Redraws the committed test layouts of the check from their scripts
+layout-cases:
+	$(MAGIC) tests/cases/layout/all.tcl
+
+# ---------------------------------------------------------------------------
 # Tests
 # ---------------------------------------------------------------------------
 
 unit: layout
 	$(MAGIC) tests/unit/all.tcl
 
-test: unit signoff density-check
+test: unit layout-check signoff density-check
 
 clean:
 	rm -rf build

@@ -1,0 +1,250 @@
+# ---------------------------------------------------------------------------
+# layout.tcl  guard-ring and common-centroid check of primitive layouts
+# ---------------------------------------------------------------------------
+
+# Run in Magic from the project root. LAYOUT_CHECK_FILES lists the .mag
+# files to check and LAYOUT_CHECK_WORK the folder for their extraction,
+# because Magic passes a script no arguments.
+set here [file dirname [file normalize [info script]]]
+foreach part {files geometry devices} {
+    source [file join $here layout_$part.tcl]
+}
+
+namespace eval layout_check {
+    # Tap within this distance of an instance may close its ring, so that a
+    # neighbouring tile's ring counts and a ring around a whole block does not
+    variable margin_um 1.0
+    variable limit_um  0.005
+
+    variable tap_layers {
+        nfet {psubdiff psubdiffcont mvpsubdiff mvpsubdiffcont}
+        pfet {nsubdiff nsubdiffcont mvnsubdiff mvnsubdiffcont}
+    }
+    variable tap_names {nfet {p+ tap in the substrate} pfet {n+ tap in the n-well}}
+}
+
+proc layout_check::units {} {
+    return [format %.6g [magic::cif scale out]]
+}
+
+proc layout_check::reset {} {
+    foreach name {layouts bounds flat analyses} {
+        variable $name
+        array unset $name
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Extraction
+# ---------------------------------------------------------------------------
+
+# Magic extracts the whole hierarchy of the top cell into the work folder.
+proc layout_check::extract_cell {path work} {
+    file delete -force $work
+    file mkdir $work
+    set cell [file rootname [file tail $path]]
+    magic::addpath [file dirname $path]
+    if {[catch {magic::load [file rootname $path]} message]} {
+        fail "Magic cannot load $path: $message"
+    }
+    magic::extract path $work
+    if {[catch {magic::extract all} message]} {
+        fail "Magic cannot extract $cell: $message"
+    }
+    if {![file exists [file join $work $cell.ext]]} {
+        fail "Magic wrote no extraction of $cell into $work"
+    }
+}
+
+# Devices of a primitive cell with their sides, once for every cell
+proc layout_check::analyse {cell work} {
+    variable analyses
+    if {![info exists analyses($cell)]} {
+        set layout [read_layout $cell]
+        if {[llength [dict get $layout uses]]} {
+            fail "primitive $cell holds subcells, whose devices the check does not read"
+        }
+        set extraction [read_extraction [file join $work $cell.ext]]
+        set analyses($cell) [devices $cell $extraction]
+    }
+    return $analyses($cell)
+}
+
+# ---------------------------------------------------------------------------
+# Guard rings
+# ---------------------------------------------------------------------------
+
+# Failures of the ring around the devices of one kind in an instance. An
+# opening is reported where free space crosses the outline of the
+# instance's own tap, or of the instance where it draws none.
+proc layout_check::ring {top child transform kind gates} {
+    variable margin_um
+    variable tap_layers
+    variable tap_names
+    set margin [expr {round($margin_um / [units])}]
+    lassign [place $transform [bounds $child]] x0 y0 x1 y1
+    set box [list [expr {$x0 - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]]
+    set wells [clip [flatten $top nwell] $box]
+    set other [expr {$kind eq "nfet" ? "pfet" : "nfet"}]
+    set select [expr {$kind eq "nfet" ? "subtract" : "intersect"}]
+    set taps [clip [flatten $top [dict get $tap_layers $kind]] $box]
+    set name [dict get $tap_names $kind]
+    set own [lmap rect [flatten $child [dict get $tap_layers $kind]] {place $transform $rect}]
+    set outline [expr {[llength $own] ? [enclosing $own] : [list $x0 $y0 $x1 $y1]}]
+    lassign $outline - y0 - y1
+
+    lassign [bands $box $taps $wells $select [list $y0 $y1]] ys covered
+    if {![llength [join $covered]]} {
+        set found [clip [flatten $top [dict get $tap_layers $other]] $box]
+        set instead [expr {[llength $found] ? ", only [lindex [dict get $tap_names $other] 0] tap" : ""}]
+        return [list "ring around the $kind devices has no $name$instead"]
+    }
+    lassign [reach $box $ys $covered] free reached
+    foreach gate $gates {
+        if {[touches $gate $ys $free $reached]} {
+            set openings [openings $outline $ys $free $reached]
+            if {![llength $openings]} {
+                return [list "ring of $name does not enclose the $kind gate at ([micro [lindex $gate 0]], [micro [lindex $gate 1]]) um"]
+            }
+            lassign [lindex $openings 0] edge a b
+            set axis [expr {$edge in {bottom top} ? "x" : "y"}]
+            set more [expr {[llength $openings] > 1 ? ", and at [expr {[llength $openings] - 1}] more places" : ""}]
+            return [list "ring of $name is open on the $edge edge at $axis [micro $a] to [micro $b] um$more"]
+        }
+    }
+    return {}
+}
+
+# ---------------------------------------------------------------------------
+# One cell
+# ---------------------------------------------------------------------------
+
+# Checks one layout file. Returns {failures summary}: a line for each failure
+# and one line on the cell.
+proc layout_check::check_file {path work} {
+    variable limit_um
+    variable folders
+    reset
+    set cell [file rootname [file tail $path]]
+    set folders [list [file dirname $path]]
+    set failures {}
+    set worst {}
+    set count 0
+    if {[catch {
+        if {![file exists $path]} {
+            fail "cannot read $path"
+        }
+        read_layout $cell
+        set found [instances $cell layout_check::kind]
+        if {![llength $found]} {
+            fail "holds no primitive: no cell has the ports of a pair, a mirror or a cascode mirror"
+        }
+        extract_cell $path $work
+        foreach instance $found {
+            lassign $instance where child transform
+            if {$child ne $cell} {
+                set where "$where ($child)"
+            }
+            lassign [analyse $child $work] devices problems
+            foreach problem $problems {
+                lappend failures "$where: $problem"
+            }
+
+            # Rings
+            set gates [dict create]
+            foreach device $devices {
+                foreach rect [dict get $device rects] {
+                    dict lappend gates [dict get $device kind] [place $transform $rect]
+                }
+            }
+            dict for {kind rects} $gates {
+                foreach problem [ring $cell $child $transform $kind $rects] {
+                    lappend failures "$where: $problem"
+                }
+            }
+
+            # Centroids, in the primitive's own axes
+            set ports [dict get [read_layout $child] ports]
+            set kind [kind $ports]
+            set centroids [centroids $devices]
+            foreach side [dict get [roles $kind $ports] required] {
+                if {![dict exists $centroids $side]} {
+                    lappend failures "$where: $kind has no device on side $side"
+                }
+            }
+            lassign [comparisons $kind $centroids $ports] reference others
+            foreach side $others {
+                if {![dict exists $centroids $side] || ![dict exists $centroids $reference]} continue
+                lassign [dict get $centroids $reference] - rx ry
+                lassign [dict get $centroids $side] - sx sy
+                set dx [expr {($sx - $rx) * [units]}]
+                set dy [expr {($sy - $ry) * [units]}]
+                set offset [expr {max(abs($dx), abs($dy))}]
+                if {![llength $worst] || $offset > [lindex $worst 0]} {
+                    set worst [list $offset "$side against $reference in $where"]
+                }
+                if {abs($dx) > $limit_um + 1e-9 || abs($dy) > $limit_um + 1e-9} {
+                    lappend failures [format "%s: centroid of %s is offset from %s by dx %.2f nm and dy %.2f nm, past %.0f nm; %s at (%.5f, %.5f) um, %s at (%.5f, %.5f) um" \
+                        $where $side $reference [expr {$dx * 1e3}] [expr {$dy * 1e3}] [expr {$limit_um * 1e3}] \
+                        $reference [expr {$rx * [units]}] [expr {$ry * [units]}] \
+                        $side [expr {$sx * [units]}] [expr {$sy * [units]}]]
+                }
+            }
+            incr count
+        }
+    } message options]} {
+        if {[dict get $options -errorcode] ne "LAYOUT_CHECK"} {
+            set message "the check stopped: $message"
+        }
+        lappend failures "$cell: $message"
+    }
+    if {[llength $failures]} {
+        set summary "$cell: [llength $failures] failure(s)"
+    } else {
+        set summary "$cell: $count primitive instance(s), rings closed"
+        if {[llength $worst]} {
+            append summary [format ", largest centroid offset %.2f nm (%s)" [expr {[lindex $worst 0] * 1e3}] [lindex $worst 1]]
+        }
+    }
+    return [list $failures $summary]
+}
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+
+proc layout_check::now {} {
+    return [expr {[info commands ::clock] ne "" ? [::clock milliseconds] : [::orig_clock milliseconds]}]
+}
+
+# Checks every file, prints a line for each failure and each cell, and
+# returns the number of failures.
+proc layout_check::run {paths work} {
+    set total 0
+    if {![llength $paths]} {
+        puts "FAIL layout check: no layout files given"
+        return 1
+    }
+    foreach path $paths {
+        set start [now]
+        set cell [file rootname [file tail $path]]
+        lassign [check_file $path [file join $work $cell]] failures summary
+        foreach line $failures {
+            puts "FAIL $line"
+        }
+        set seconds [expr {([now] - $start) / 1000.0}]
+        puts [format "%s %s, %.2f s" [expr {[llength $failures] ? "fail" : "pass"}] $summary $seconds]
+        incr total [llength $failures]
+    }
+    puts "layout check: [llength $paths] cell(s), $total failure(s)"
+    return $total
+}
+
+if {[info exists ::env(LAYOUT_CHECK_FILES)]} {
+    set work [expr {[info exists ::env(LAYOUT_CHECK_WORK)] ? $::env(LAYOUT_CHECK_WORK) : "build/layout_check"}]
+    set failures [layout_check::run $::env(LAYOUT_CHECK_FILES) [file normalize $work]]
+    if {$failures} {
+        exit 1
+    }
+    quit -noprompt
+}

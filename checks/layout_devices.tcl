@@ -1,0 +1,262 @@
+# ---------------------------------------------------------------------------
+# layout_devices.tcl  gates, sides and centroids of a primitive
+# ---------------------------------------------------------------------------
+
+namespace eval layout_check {
+    variable analyses
+    array set analyses {}
+
+    # Gate layers of the kit's Magic technology by device kind
+    variable gate_layers {
+        nfet {nmos nmoslvt nnmos mvnmos mvnnmos scnmos npd npass}
+        pfet {pmos pmoslvt pmosmvt pmoshvt mvpmos scpmos scpmoshvt ppu}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Kinds of primitive
+# ---------------------------------------------------------------------------
+
+# Kind of primitive that a set of ports names, or "" for another cell
+proc layout_check::kind {ports} {
+    if {"cascode" in $ports && "gate" in $ports && [outputs $ports] ne ""} {
+        return cascode
+    }
+    if {"input" in $ports && [outputs $ports] ne ""} {
+        return mirror
+    }
+    if {"drain_a" in $ports && "drain_b" in $ports} {
+        return pair
+    }
+    return ""
+}
+
+proc layout_check::outputs {ports} {
+    set names [lsearch -all -inline -regexp $ports {^output_[0-9]+$}]
+    return [lsort -dictionary $names]
+}
+
+# Side of each port whose diffusion names a side, the rails whose gate marks
+# a dummy, and the sides that must hold devices
+proc layout_check::roles {kind ports} {
+    set outputs [outputs $ports]
+    switch -- $kind {
+        pair {
+            return [dict create sides {drain_a a source_a a drain_b b source_b b} \
+                        rails {source_a source_b body} required {a b}]
+        }
+        mirror {
+            set sides [dict create input input]
+            foreach output $outputs {
+                dict set sides $output $output
+            }
+            return [dict create sides $sides rails {source body} required [concat input $outputs]]
+        }
+        cascode {
+            set sides [dict create gate input cascode bias]
+            foreach output $outputs {
+                dict set sides $output $output
+            }
+            return [dict create sides $sides rails {source body} required $outputs]
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Gates
+# ---------------------------------------------------------------------------
+
+# Gate regions of a cell's own paint as {kind layer rects}, one for each
+# connected region of one gate layer
+proc layout_check::gate_regions {cell} {
+    variable gate_layers
+    set layout [read_layout $cell]
+    set regions {}
+    dict for {kind layers} $gate_layers {
+        foreach layer $layers {
+            if {![dict exists $layout paint $layer]} continue
+            set rects [dict get $layout paint $layer]
+            set count [llength $rects]
+            set parent [indices $rects]
+            for {set i 0} {$i < $count} {incr i} {
+                lassign [lindex $rects $i] a0 b0 a1 b1
+                for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                    lassign [lindex $rects $j] c0 d0 c1 d1
+                    set side_x [expr {($a1 == $c0 || $c1 == $a0) && min($b1, $d1) > max($b0, $d0)}]
+                    set side_y [expr {($b1 == $d0 || $d1 == $b0) && min($a1, $c1) > max($a0, $c0)}]
+                    if {$side_x || $side_y} {
+                        set p [root $parent $i]
+                        set q [root $parent $j]
+                        lset parent $q $p
+                    }
+                }
+            }
+            set members [dict create]
+            for {set i 0} {$i < $count} {incr i} {
+                dict lappend members [root $parent $i] [lindex $rects $i]
+            }
+            dict for {- group} $members {
+                lappend regions [list $kind $layer $group]
+            }
+        }
+    }
+    return $regions
+}
+
+proc layout_check::root {parent i} {
+    while {[lindex $parent $i] != $i} {
+        set i [lindex $parent $i]
+    }
+    return $i
+}
+
+# ---------------------------------------------------------------------------
+# Devices and sides
+# ---------------------------------------------------------------------------
+
+proc layout_check::micro {value} {
+    return [format %.3f [expr {$value * [units]}]]
+}
+
+# Every extracted device of a primitive with its kind, its gate rectangles
+# and its side, or "dummy". Returns {devices failures}.
+proc layout_check::devices {cell extraction} {
+    set layout [read_layout $cell]
+    set ports [dict get $layout ports]
+    set roles [roles [kind $ports] $ports]
+    set regions [gate_regions $cell]
+    set claimed [lrepeat [llength $regions] 0]
+    set failures {}
+
+    # Gate of each device
+    set devices {}
+    foreach device [dict get $extraction devices] {
+        set x [dict get $device x]
+        set y [dict get $device y]
+        set where "device at ([micro $x], [micro $y]) um"
+        set found -1
+        foreach region $regions index [indices $regions] {
+            foreach rect [lindex $region 2] {
+                lassign $rect x0 y0 x1 y1
+                if {$x >= $x0 && $x < $x1 && $y >= $y0 && $y < $y1} {
+                    set found $index
+                }
+            }
+        }
+        if {$found < 0} {
+            lappend failures "$where has no gate on a MOS gate layer"
+            continue
+        }
+        lset claimed $found [expr {[lindex $claimed $found] + 1}]
+        lassign [lindex $regions $found] kind layer rects
+        set area 0
+        foreach rect $rects {
+            lassign $rect x0 y0 x1 y1
+            incr area [expr {($x1 - $x0) * ($y1 - $y0)}]
+        }
+        set extracted [expr {[dict get $device length] * [dict get $device width]}]
+        if {$area != $extracted} {
+            lappend failures "$where has [format %.4f [expr {$area * [units] ** 2}]] um2 of $layer, but extraction gives [micro [dict get $device width]] by [micro [dict get $device length]] um"
+            continue
+        }
+        dict set device kind $kind
+        dict set device rects $rects
+        dict set device where $where
+        lappend devices $device
+    }
+    foreach region $regions count $claimed {
+        if {$count != 1} {
+            lassign [lindex $region 2 0] x0 y0
+            lappend failures "gate of [lindex $region 1] at ([micro $x0], [micro $y0]) um is claimed by $count extracted devices"
+        }
+    }
+
+    # Side of each device from the ports on its diffusion. A device whose
+    # gate sits on a rail is a dummy. Other devices that share a diffusion
+    # net that is no port, such as the middle of a cascode finger, share
+    # one side.
+    set sides [dict get $roles sides]
+    set groups [indices $devices]
+    foreach device $devices i [indices $devices] {
+        if {[dict get $device gate] in [dict get $roles rails]} continue
+        foreach other $devices j [indices $devices] {
+            if {$j <= $i || [dict get $other gate] in [dict get $roles rails]} continue
+            foreach net [dict get $device nets] {
+                if {$net ni $ports && $net in [dict get $other nets]} {
+                    lset groups [root $groups $j] [root $groups $i]
+                }
+            }
+        }
+    }
+    set found [dict create]
+    foreach device $devices i [indices $devices] {
+        foreach net [dict get $device nets] {
+            if {[dict exists $sides $net]} {
+                dict lappend found [root $groups $i] [dict get $sides $net]
+            }
+        }
+    }
+    set assigned {}
+    foreach device $devices i [indices $devices] {
+        set group [root $groups $i]
+        set named [expr {[dict exists $found $group] ? [lsort -unique [dict get $found $group]] : {}}]
+        if {[dict get $device gate] in [dict get $roles rails]} {
+            dict set device side dummy
+        } elseif {[llength $named] == 1} {
+            dict set device side [lindex $named 0]
+        } elseif {[llength $named] == 0} {
+            lappend failures "[dict get $device where] (gate [dict get $device gate], diffusion [join [dict get $device nets] {, }]) belongs to no side"
+            continue
+        } else {
+            lappend failures "[dict get $device where] (gate [dict get $device gate]) joins sides [join $named { and }]"
+            continue
+        }
+        lappend assigned $device
+    }
+    return [list $assigned $failures]
+}
+
+# ---------------------------------------------------------------------------
+# Centroids
+# ---------------------------------------------------------------------------
+
+# Gate area and area-weighted centre of each side, dummies left out, as
+# {side {area x y}} in layout units
+proc layout_check::centroids {devices} {
+    set sums [dict create]
+    foreach device $devices {
+        set side [dict get $device side]
+        if {$side eq "dummy"} continue
+        foreach rect [dict get $device rects] {
+            lassign $rect x0 y0 x1 y1
+            set area [expr {($x1 - $x0) * ($y1 - $y0)}]
+            lassign [expr {[dict exists $sums $side] ? [dict get $sums $side] : {0 0 0}}] a sx sy
+            dict set sums $side [list [expr {$a + $area}] \
+                                     [expr {$sx + $area * ($x0 + $x1) / 2.0}] \
+                                     [expr {$sy + $area * ($y0 + $y1) / 2.0}]]
+        }
+    }
+    set centroids [dict create]
+    dict for {side sum} $sums {
+        lassign $sum a sx sy
+        dict set centroids $side [list $a [expr {$sx / $a}] [expr {$sy / $a}]]
+    }
+    return $centroids
+}
+
+# Sides that are held to the reference side's centroid: the other side of a
+# pair, each output and the cascode bias unit against the input, or, for a
+# cascode mirror without its reference side, each output against the first
+proc layout_check::comparisons {kind centroids ports} {
+    if {$kind eq "pair"} {
+        return {a {b}}
+    }
+    set others [outputs $ports]
+    if {[dict exists $centroids bias]} {
+        lappend others bias
+    }
+    if {[dict exists $centroids input]} {
+        return [list input $others]
+    }
+    return [list [lindex $others 0] [lrange $others 1 end]]
+}

@@ -1,0 +1,261 @@
+# ---------------------------------------------------------------------------
+# layout_files.tcl  reads Magic layouts and their extractions
+# ---------------------------------------------------------------------------
+
+namespace eval layout_check {
+    variable folders {}
+    variable layouts
+    array set layouts {}
+
+    # Record keywords of Magic's extraction format that the check passes by
+    variable ext_records {
+        timestamp version tech style scale resistclasses parameters substrate
+        node attr equiv merge cap subcap killnode resist distance use abstract
+    }
+}
+
+proc layout_check::fail {message} {
+    return -code error -errorcode LAYOUT_CHECK $message
+}
+
+proc layout_check::read_text {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+proc layout_check::find {cell} {
+    variable folders
+    foreach folder $folders {
+        set path [file join $folder $cell.mag]
+        if {[file exists $path]} {
+            return $path
+        }
+    }
+    fail "cannot read $cell.mag in [join $folders {, }]"
+}
+
+proc layout_check::integers {path number values} {
+    foreach value $values {
+        if {![string is integer -strict $value]} {
+            fail "$path line $number has '$value' where a coordinate belongs"
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Layout files
+# ---------------------------------------------------------------------------
+
+# A layout as a dict: its paint by layer, its ports, its uses and its
+# magscale. Every line must be one that Magic writes, and the file must reach
+# its end marker, so that a truncated or garbled file stops the check.
+proc layout_check::read_layout {cell} {
+    variable layouts
+    if {[info exists layouts($cell)]} {
+        return $layouts($cell)
+    }
+    set path [find $cell]
+    set lines [split [read_text $path] \n]
+    if {[string trim [lindex $lines 0]] ne "magic"} {
+        fail "$path is not a Magic layout: its first line is '[lindex $lines 0]'"
+    }
+
+    set layout [dict create path $path ports {} uses {} magscale {1 1}]
+    set paint [dict create]
+    set section ""
+    set label ""
+    set use {}
+    set ended 0
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {$ended} {
+            fail "$path line $number follows the end marker"
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [lindex $words 0]
+        switch -- $keyword {
+            tech {
+                if {[lindex $words 1] ne [magic::tech name]} {
+                    fail "$path is drawn in technology '[lindex $words 1]', not the loaded [magic::tech name]"
+                }
+            }
+            magscale {
+                integers $path $number [lrange $words 1 2]
+                dict set layout magscale [lrange $words 1 2]
+            }
+            timestamp {
+                integers $path $number [lrange $words 1 1]
+            }
+            << {
+                if {![regexp {^<< (\S+) >>$} $line - section]} {
+                    fail "$path line $number is not read: $line"
+                }
+                if {$section eq "end"} {
+                    set ended 1
+                }
+            }
+            rect {
+                if {[llength $words] != 5} {
+                    fail "$path line $number is not read: $line"
+                }
+                integers $path $number [lrange $words 1 4]
+                if {$section in {"" labels properties}} {
+                    fail "$path line $number has a rectangle outside a layer section"
+                }
+                dict lappend paint $section [lrange $words 1 4]
+            }
+            rlabel - flabel {
+                set fields [lrange $words 1 end]
+                if {[lindex $fields 1] eq "s"} {
+                    set fields [lreplace $fields 1 1]
+                }
+                set count [expr {$keyword eq "rlabel" ? 7 : 12}]
+                if {[llength $fields] < $count} {
+                    fail "$path line $number is not read: $line"
+                }
+                integers $path $number [lrange $fields 1 4]
+                set label [join [lrange $fields [expr {$count - 1}] end]]
+            }
+            port {
+                if {$label eq ""} {
+                    fail "$path line $number gives a port to no label"
+                }
+                integers $path $number [lrange $words 1 1]
+                if {$label ni [dict get $layout ports]} {
+                    dict lappend layout ports $label
+                }
+                set label ""
+            }
+            use {
+                if {[llength $words] < 3} {
+                    fail "$path line $number is not read: $line"
+                }
+                set use [dict create cell [lindex $words 1] id [lindex $words 2] transform {}]
+            }
+            transform {
+                if {$use eq {} || [llength $words] != 7} {
+                    fail "$path line $number is not read: $line"
+                }
+                integers $path $number [lrange $words 1 6]
+                dict set use transform [lrange $words 1 6]
+                dict lappend layout uses $use
+                set use {}
+            }
+            box {
+                integers $path $number [lrange $words 1 4]
+            }
+            string {
+                if {$section ne "properties"} {
+                    fail "$path line $number is not read: $line"
+                }
+            }
+            array - tri {
+                fail "$path line $number holds '$keyword', which the check does not read"
+            }
+            default {
+                fail "$path line $number is not read: $line"
+            }
+        }
+    }
+    if {!$ended} {
+        fail "$path ends before its << end >> marker"
+    }
+    dict set layout paint $paint
+    set layouts($cell) [rescale $layout]
+    return $layouts($cell)
+}
+
+# Magic saves a cell at the coarsest scale that holds its coordinates, so a
+# file's units may be a multiple of Magic's internal units, which the
+# extraction uses.
+proc layout_check::rescale {layout} {
+    lassign [dict get $layout magscale] a b
+    lassign [magic::tech lambda] A B
+    if {($B * $a) % ($A * $b)} {
+        fail "[dict get $layout path] has magscale $a $b, finer than Magic's internal $A $B"
+    }
+    set factor [expr {($B * $a) / ($A * $b)}]
+    if {$factor == 1} {
+        return $layout
+    }
+    set paint [dict create]
+    dict for {layer rects} [dict get $layout paint] {
+        dict set paint $layer [lmap rect $rects {lmap value $rect {expr {$value * $factor}}}]
+    }
+    dict set layout paint $paint
+    dict set layout uses [lmap use [dict get $layout uses] {
+        set transform [dict get $use transform]
+        lset transform 2 [expr {[lindex $transform 2] * $factor}]
+        lset transform 5 [expr {[lindex $transform 5] * $factor}]
+        dict set use transform $transform
+    }]
+    return $layout
+}
+
+# ---------------------------------------------------------------------------
+# Extraction files
+# ---------------------------------------------------------------------------
+
+# Ports and MOS devices of one extracted cell. A device is its model, the
+# lower-left corner of its gate, its length and width in layout units, its
+# gate net and its diffusion nets.
+proc layout_check::read_extraction {path} {
+    variable ext_records
+    set ports {}
+    set devices {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        set words [regexp -all -inline {"[^"]*"|\S+} $line]
+        set words [lmap word $words {string trim $word \"}]
+        set keyword [lindex $words 0]
+        if {$keyword eq "port"} {
+            lappend ports [lindex $words 1]
+            continue
+        }
+        if {$keyword ne "device"} {
+            if {$keyword ni $ext_records} {
+                fail "$path line $number is not read: $line"
+            }
+            continue
+        }
+        if {[lindex $words 1] ne "msubckt"} {
+            fail "$path line $number is a [lindex $words 1] device, which the check does not read"
+        }
+        lassign [lrange $words 2 6] model x0 y0 x1 y1
+        integers $path $number [list $x0 $y0 $x1 $y1]
+        set length ""
+        set width ""
+        set rest [lrange $words 7 end]
+        while {[llength $rest] && [regexp {^(\w+)=(.*)$} [lindex $rest 0] - key value]} {
+            if {$key eq "l"} { set length $value }
+            if {$key eq "w"} { set width $value }
+            set rest [lrange $rest 1 end]
+        }
+        if {![string is integer -strict $length] || ![string is integer -strict $width]} {
+            fail "$path line $number gives no whole length and width: $line"
+        }
+        # Substrate, then name, length and attributes of the gate and of
+        # each diffusion terminal
+        set terminals [lrange $rest 1 end]
+        if {[llength $terminals] < 6 || [llength $terminals] % 3} {
+            fail "$path line $number is not read: $line"
+        }
+        set nets {}
+        foreach {net - -} [lrange $terminals 3 end] {
+            lappend nets $net
+        }
+        lappend devices [dict create model $model x $x0 y $y0 length $length width $width \
+                             gate [lindex $terminals 0] nets $nets]
+    }
+    return [dict create ports $ports devices $devices]
+}

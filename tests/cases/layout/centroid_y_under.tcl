@@ -1,0 +1,10 @@
+# ---------------------------------------------------------------------------
+# centroid_y_under.tcl  B's centroid 4.9 nm from A's in y
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
+sketch::start centroid_y_under
+sketch::near_limit 0.51 0.98 y
+sketch::ring psubdiff 7
+sketch::finish centroid_y_under
