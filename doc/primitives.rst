@@ -23,8 +23,8 @@ kit's continuous models, which run from 0.42 um to 1010 um in width and from
 0.15 um to 20.2 um in length for both polarities.
 
 This release of the guide covers the common-centroid pair, the
-multi-output mirror, the wide-swing cascode mirror and the tiling of all
-three.
+multi-output mirror, the wide-swing cascode mirror, the tiling of all three
+and the layout check of their guard rings and centroids.
 
 2 Using the library
 -------------------
@@ -1307,3 +1307,208 @@ their top end and runs the same pair bench at TT on it. In a ``make unit``
 run on the sources of commit ``b44db65`` it gave 14.7 uV against 0.98 uV for
 the symmetric pair, and the test requires the one-sided offset to exceed
 twice the symmetric one.
+
+12 Layout check
+---------------
+
+``checks/layout.tcl`` checks in Magic that every primitive instance in a
+layout lies inside a closed guard ring of the right tap, and that the sides of
+each primitive share one gate-area centroid. It reads the layout and its
+extraction, never the generator's options, so it serves the block as well as
+the library. ``make layout-check`` runs it on every cell in ``build/layout``
+as part of ``make test``, and ``make layout-cases`` redraws its test layouts.
+A run on other files names them in ``LAYOUT_CHECK_FILES`` and a work folder
+in ``LAYOUT_CHECK_WORK``.
+
+.. code-block:: sh
+
+   LAYOUT_CHECK_FILES="layout/my_pair.mag layout/my_tiles.mag" LAYOUT_CHECK_WORK=check \
+       magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+       /work/main/checks/layout.tcl
+
+12.1 What it reads
+~~~~~~~~~~~~~~~~~~
+
+The check reads each ``.mag`` file and its subcells as text. Every line must
+be one that Magic writes and the file must reach its end marker, so a cut or
+garbled file fails. Arrays and non-Manhattan paint are not read and fail.
+Coordinates are brought to Magic's internal units, which the extraction
+uses. Magic then extracts the whole hierarchy into a folder of its own for
+each file.
+
+A cell is a primitive instance when its ports name one. The check does not
+open a primitive, and opens every other cell to find the primitives inside.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40
+
+   * - Primitive
+     - Ports that name it
+   * - Pair
+     - ``drain_a`` and ``drain_b``
+   * - Mirror
+     - ``input`` and at least one ``output_K``
+   * - Cascode mirror
+     - ``gate``, ``cascode`` and at least one ``output_K``
+
+Each extracted MOS device of a primitive is matched to the connected region
+of one gate layer (``nmos``, ``pmos`` or another gate layer of the kit's
+technology) that holds its corner, and the region's area must equal the
+extracted length times width. A region that no device or two devices claim,
+or a device without a region, fails.
+
+A device whose gate lies on ``source``, ``source_a``, ``source_b`` or
+``body`` is a dummy and is left out of the centroids. Every other device
+takes its side from the ports on its diffusion, as the table below gives.
+Devices that share a diffusion net that is no port, such as the two gates of
+a cascode finger on their middle node, share one side. A device that reaches
+no side, or two, fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 20
+
+   * - Primitive
+     - Port on the diffusion
+     - Side
+   * - Pair
+     - ``drain_a`` or ``source_a``
+     - ``a``
+   * - Pair
+     - ``drain_b`` or ``source_b``
+     - ``b``
+   * - Mirror
+     - ``input``
+     - ``input``
+   * - Cascode mirror
+     - ``gate``
+     - ``input``
+   * - Cascode mirror
+     - ``cascode``
+     - ``bias``
+   * - Mirror and cascode mirror
+     - ``output_K``
+     - ``output_K``
+
+Each side's centroid is the area-weighted centre of the gate rectangles of
+its devices. Side ``b`` is held to ``a``, and each output and the bias unit to
+``input``. A cascode mirror drawn with ``-reference 0`` has no input side,
+and its outputs are held to ``output_1``. The limit is 5 nm in x and in y, in
+the primitive's own axes. Every side that the ports name must hold a device,
+except the input of a cascode mirror.
+
+For the ring, the check takes the tap of the whole layout that lies within
+1 um of the instance's outline. An nfet device needs p+ tap (``psubdiff``
+and its contacts) outside the n-well, and a pfet device n+ tap
+(``nsubdiff`` and its contacts) inside it. The ring is closed when free space
+from the edge of that area reaches no gate of the instance. A neighbouring
+tile's ring that lies on the shared edge therefore closes a tile's side, and a
+ring around a whole block does not count for the primitives inside it.
+
+12.2 What it reports
+~~~~~~~~~~~~~~~~~~~~
+
+Each failure is one line that starts with ``FAIL`` and names the file's cell,
+the instance path with its cell, and the ring or the side with its numbers.
+Each file then gets a ``pass`` or ``fail`` line with its count of primitive
+instances, the largest centroid offset and the check's run time, and the last
+line counts the files and the failures. The command exits non-zero on any
+failure. The lines below are those of the test layouts of section 12.4.
+
+.. code-block:: text
+
+   FAIL ring_gap: ring of p+ tap in the substrate is open on the bottom edge at x 3.000 to 3.300 um
+   FAIL ring_wrong_tap: ring around the nfet devices has no p+ tap in the substrate, only n+ tap
+   FAIL pair_aabb: centroid of b is offset from a by dx 2800.00 nm and dy 0.00 nm, past 5 nm; a at (2.35000, 0.50000) um, b at (5.15000, 0.50000) um
+   FAIL pair_no_side: device at (8.400, 0.000) um (gate gate_a, diffusion a_1620_0#, a_1780_0#) belongs to no side
+
+12.3 What it does not check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The check does not look at the ring's contacts and metal, at the tap's reach
+under the latch-up rules, which DRC checks, or at devices outside
+primitives. It does not compare the sizes of the sides, so a ratio pair or a
+pair whose devices differ in width passes when the centroids agree. It does
+not check that the routes of the two sides match, which the pair's offset row
+sees after extraction with wire resistance, nor where the dummies lie. A
+rotated instance is compared in its own axes.
+
+12.4 Test layouts
+~~~~~~~~~~~~~~~~~
+
+The test layouts lie in ``tests/cases/layout``, each drawn by the script of
+its name beside it, and ``layout.test`` checks each against the line it must
+give. Their fingers are 0.5 um by 1 um on a 1.4 um pitch, bare diffusion and
+poly labelled on each piece, inside tap alone, because the check reads
+nothing else. The unit test also redraws them all and compares the files. The
+table gives what each layout holds and what the check must say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 34
+
+   * - Layout
+     - Drawing
+     - Result
+   * - ``pair_clean``
+     - Pair ``ABBA`` between dummies, closed p+ tap ring
+     - Pass, 0.00 nm
+   * - ``ring_gap``
+     - ``pair_clean`` with 0.3 um cut from the bottom side
+     - Open on the bottom edge at x 3.0 to 3.3 um
+   * - ``ring_wrong_tap``
+     - ``pair_clean`` inside n+ tap
+     - No p+ tap
+   * - ``ring_outside_well``
+     - pfet pair with its n+ tap outside the n-well
+     - No n+ tap in the n-well
+   * - ``tile_open``
+     - Two tiles of a cell whose ring lacks its left side
+     - The left tile fails, the right one passes
+   * - ``pair_aabb``, ``pair_bbaa``
+     - A left of B, and right of it
+     - dx +2800 nm, and -2800 nm
+   * - ``centroid_x_over``, ``centroid_y_over``
+     - Centre B finger of 1.02 um between outer ones of 0.49 um, moved 10 nm
+     - 5.10 nm in x, and in y
+   * - ``centroid_x_under``, ``centroid_y_under``
+     - Centre B finger of 0.98 um between outer ones of 0.51 um, moved 10 nm
+     - Pass, 4.90 nm
+   * - ``mirror_offset``
+     - Mirror with its output left of its input
+     - dx -2800 nm for ``output_1``
+   * - ``mirror_worst_first``, ``mirror_worst_last``
+     - Mirror with one finger of one output moved 5 nm
+     - Pass, largest offset 2.50 nm on the moved output
+   * - ``pair_no_side``
+     - ``pair_clean`` and a finger without labels on its diffusion
+     - Device on no side
+   * - ``no_primitive``
+     - Fingers of side A only
+     - No primitive
+   * - ``garbled``
+     - ``pair_clean`` cut after two fifths of its file
+     - Line 39 not read
+   * - ``missing_cell``
+     - No file
+     - Cannot read
+
+The centroids of ``pair_aabb`` are also worked by hand in the test. The A
+gates at x 1.4 and 2.8 um are centred at 1.65 and 3.05 um, so A's centroid is
+(2.35, 0.5) um. The B gates at 4.2 and 5.6 um put B's at (5.15, 0.5) um,
+2800 nm to the right. The test fails when the printed centroids differ from
+these by more than 0.5 nm. Moving a finger of 1.02 um between two of 0.49 um
+by 10 nm moves the side's centroid by 10 nm times 1.02 / 2.0, which is the
+5.1 nm of the table.
+
+12.5 Result on the primitives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make layout-check`` on the cells built from commit ``7c5d944`` passed all
+38 cells, 101 primitive instances in all, tiles included. Every compared
+side lies on its reference centroid to the printed 0.01 nm. Three cells have
+nothing to compare, ``cascode_pfet_output``, ``cascode_pfet_range_odd`` and
+the four tiles of ``cascode_pfet_row``, because each is one output without
+its reference side. The whole run took 2.5 s, and the check took 0.16 s on
+``cascode_pfet_medium``, the largest cell at 2997 um2.
