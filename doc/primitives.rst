@@ -1432,7 +1432,10 @@ primitives. It does not compare the sizes of the sides, so a ratio pair or a
 pair whose devices differ in width passes when the centroids agree. It does
 not check that the routes of the two sides match, which the pair's offset row
 sees after extraction with wire resistance, nor where the dummies lie. A
-rotated instance is compared in its own axes.
+rotated instance is compared in its own axes. Subcells are looked for only
+in the folder of the file checked, and all files of one run share one Magic
+session, so two files of one cell name from different folders cannot be
+checked in one run.
 
 12.4 Test layouts
 ~~~~~~~~~~~~~~~~~
