@@ -1497,7 +1497,7 @@ table gives what each layout holds and what the check must say.
      - No file
      - Cannot read
 
-The centroids of ``pair_aabb`` are also worked by hand in the test. The A
+The test also holds a hand calculation of the centroids of ``pair_aabb``. The A
 gates at x 1.4 and 2.8 um are centred at 1.65 and 3.05 um, so A's centroid is
 (2.35, 0.5) um. The B gates at 4.2 and 5.6 um put B's at (5.15, 0.5) um,
 2800 nm to the right. The test fails when the printed centroids differ from
