@@ -64,8 +64,8 @@ proc layout_check::analyse {cell work} {
         if {[llength [dict get $layout uses]]} {
             fail "primitive $cell holds subcells, whose devices the check does not read"
         }
-        set extraction [read_extraction [file join $work $cell.ext]]
-        set analyses($cell) [devices $cell $extraction]
+        set extracted [read_extraction [file join $work $cell.ext]]
+        set analyses($cell) [devices $cell $extracted]
     }
     return $analyses($cell)
 }
@@ -135,7 +135,7 @@ proc layout_check::check_file {path work} {
             fail "cannot read $path"
         }
         read_layout $cell
-        set found [instances $cell layout_check::kind]
+        set found [instances $cell]
         if {![llength $found]} {
             fail "holds no primitive: no cell has the ports of a pair, a mirror or a cascode mirror"
         }

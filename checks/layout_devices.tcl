@@ -120,7 +120,7 @@ proc layout_check::micro {value} {
 
 # Every extracted device of a primitive with its kind, its gate rectangles
 # and its side, or "dummy". Returns {devices failures}.
-proc layout_check::devices {cell extraction} {
+proc layout_check::devices {cell extracted} {
     set layout [read_layout $cell]
     set ports [dict get $layout ports]
     set roles [roles [kind $ports] $ports]
@@ -130,7 +130,7 @@ proc layout_check::devices {cell extraction} {
 
     # Gate of each device
     set devices {}
-    foreach device [dict get $extraction devices] {
+    foreach device $extracted {
         set x [dict get $device x]
         set y [dict get $device y]
         set where "device at ([micro $x], [micro $y]) um"
@@ -154,8 +154,8 @@ proc layout_check::devices {cell extraction} {
             lassign $rect x0 y0 x1 y1
             incr area [expr {($x1 - $x0) * ($y1 - $y0)}]
         }
-        set extracted [expr {[dict get $device length] * [dict get $device width]}]
-        if {$area != $extracted} {
+        set product [expr {[dict get $device length] * [dict get $device width]}]
+        if {$area != $product} {
             lappend failures "$where has [format %.4f [expr {$area * [units] ** 2}]] um2 of $layer, but extraction gives [micro [dict get $device width]] by [micro [dict get $device length]] um"
             continue
         }

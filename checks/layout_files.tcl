@@ -9,8 +9,8 @@ namespace eval layout_check {
 
     # Record keywords of Magic's extraction format that the check passes by
     variable ext_records {
-        timestamp version tech style scale resistclasses parameters substrate
-        node attr equiv merge cap subcap killnode resist distance use abstract
+        timestamp version tech style scale resistclasses parameters port
+        substrate node attr equiv merge cap subcap killnode resist distance use abstract
     }
 }
 
@@ -204,12 +204,11 @@ proc layout_check::rescale {layout} {
 # Extraction files
 # ---------------------------------------------------------------------------
 
-# Ports and MOS devices of one extracted cell. A device is its model, the
-# lower-left corner of its gate, its length and width in layout units, its
-# gate net and its diffusion nets.
+# MOS devices of one extracted cell. A device is the lower-left corner of
+# its gate, its length and width in layout units, its gate net and its
+# diffusion nets.
 proc layout_check::read_extraction {path} {
     variable ext_records
-    set ports {}
     set devices {}
     set number 0
     foreach line [split [read_text $path] \n] {
@@ -218,10 +217,6 @@ proc layout_check::read_extraction {path} {
         set words [regexp -all -inline {"[^"]*"|\S+} $line]
         set words [lmap word $words {string trim $word \"}]
         set keyword [lindex $words 0]
-        if {$keyword eq "port"} {
-            lappend ports [lindex $words 1]
-            continue
-        }
         if {$keyword ne "device"} {
             if {$keyword ni $ext_records} {
                 fail "$path line $number is not read: $line"
@@ -231,7 +226,7 @@ proc layout_check::read_extraction {path} {
         if {[lindex $words 1] ne "msubckt"} {
             fail "$path line $number is a [lindex $words 1] device, which the check does not read"
         }
-        lassign [lrange $words 2 6] model x0 y0 x1 y1
+        lassign [lrange $words 3 6] x0 y0 x1 y1
         integers $path $number [list $x0 $y0 $x1 $y1]
         set length ""
         set width ""
@@ -254,8 +249,8 @@ proc layout_check::read_extraction {path} {
         foreach {net - -} [lrange $terminals 3 end] {
             lappend nets $net
         }
-        lappend devices [dict create model $model x $x0 y $y0 length $length width $width \
+        lappend devices [dict create x $x0 y $y0 length $length width $width \
                              gate [lindex $terminals 0] nets $nets]
     }
-    return [dict create ports $ports devices $devices]
+    return $devices
 }

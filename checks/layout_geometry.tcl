@@ -102,20 +102,20 @@ proc layout_check::flatten {cell layers} {
     return $rects
 }
 
-# Every instance, down the hierarchy, of a cell for which the script KIND
-# names a kind, as {path cell transform}; such an instance is not opened.
-proc layout_check::instances {cell kind {path ""} {transform {1 0 0 0 1 0}}} {
+# Every primitive instance down the hierarchy, as {path cell transform}.
+# A primitive is not opened.
+proc layout_check::instances {cell {path ""} {transform {1 0 0 0 1 0}}} {
     set layout [read_layout $cell]
     if {$path eq ""} {
         set path $cell
     }
-    if {[{*}$kind [dict get $layout ports]] ne ""} {
+    if {[kind [dict get $layout ports]] ne ""} {
         return [list [list $path $cell $transform]]
     }
     set found {}
     foreach use [dict get $layout uses] {
         set child [dict get $use cell]
-        lappend found {*}[instances $child $kind "$path/[dict get $use id]" \
+        lappend found {*}[instances $child "$path/[dict get $use id]" \
                               [compose $transform [dict get $use transform]]]
     }
     return $found
