@@ -342,16 +342,26 @@ proc lombias::lay_out {primitive plan option advice} {
     return $layout
 }
 
-proc lombias::draw_cell {primitive layout} {
-    variable output
-    variable rows_drawn
-    set name [dict get $layout name]
-    new_cell $primitive $name
-    set layout [draw_rows $layout]
-    set rows_drawn($name) [dict get $layout drawn]
+# Tracks, straps and verticals of the drawn rows. Returns each net's reach
+# on its vertical and its pin box.
+proc lombias::draw_routes {layout} {
     set ports [tracks $layout]
     set ports [straps $layout $ports]
     verticals $layout $ports
-    ring_and_pins $layout $ports
+    return $ports
+}
+
+# The planned layout is kept by cell name, so that a tile can draw the
+# cell again without its ring.
+proc lombias::draw_cell {primitive layout} {
+    variable output
+    variable rows_drawn
+    variable planned
+    set name [dict get $layout name]
+    new_cell $primitive $name
+    set planned($name) $layout
+    set layout [draw_rows $layout]
+    set rows_drawn($name) [dict get $layout drawn]
+    ring_and_pins $layout [draw_routes $layout]
     save [file join $output $name]
 }

@@ -7,80 +7,101 @@ proc lombias::ring_width {} {
     return [expr {$rule(licon_size) + 2 * $rule(tap_licon_end)}]
 }
 
-# Ring around the inner box {x0 y0 x1 y1}: a p+ tap in the substrate for nfet,
-# an n+ tap in the n-well for pfet, contacted to metal 1 all round. Returns
-# the ring's outer box, which is the cell edge.
-proc lombias::ring {type x0 y0 x1 y1} {
+# Rings around inner boxes {x0 y0 x1 y1}: a p+ tap in the substrate for
+# nfet, an n+ tap in the n-well for pfet, contacted to metal 1 all round.
+# Rings that overlap merge into one drawing. Returns the outer box of each
+# ring, which is the cell edge of a primitive.
+proc lombias::rings {type boxes} {
     variable rule
     array set layer [layers $type]
     set band [ring_width]
-    set X0 [expr {$x0 - $band}]
-    set Y0 [expr {$y0 - $band}]
-    set X1 [expr {$x1 + $band}]
-    set Y1 [expr {$y1 + $band}]
 
-    # Four sides of one band, each drawn at an offset from the outer edge
-    set sides {}
-    # The metals enclose the corner contacts on both outer edges too.
+    # Offset from the outer edge and width of each layer's band. The metals
+    # enclose the corner contacts on both outer edges too.
     set li_inset [expr {$rule(tap_licon_end) - $rule(li_licon_end)}]
     set m1_inset [expr {$rule(tap_licon_end) - $rule(m1_mcon_end)}]
-    foreach {inset width} [list 0 $band \
-                               $rule(tap_licon_end) $rule(licon_size) \
-                               $li_inset [expr {$rule(licon_size) + 2 * $rule(li_licon_end)}] \
-                               $m1_inset [expr {$rule(licon_size) + 2 * $rule(m1_mcon_end)}]] {
-        set a0 [expr {$X0 + $inset}]
-        set b0 [expr {$Y0 + $inset}]
-        set a1 [expr {$X1 - $inset}]
-        set b1 [expr {$Y1 - $inset}]
-        lappend sides [list \
-            [list $a0 $b0 $a1 [expr {$b0 + $width}]] \
-            [list $a0 [expr {$b1 - $width}] $a1 $b1] \
-            [list $a0 $b0 [expr {$a0 + $width}] $b1] \
-            [list [expr {$a1 - $width}] $b0 $a1 $b1]]
+    set insets [list 0 $band \
+                     $rule(tap_licon_end) $rule(licon_size) \
+                     $li_inset [expr {$rule(licon_size) + 2 * $rule(li_licon_end)}] \
+                     $m1_inset [expr {$rule(licon_size) + 2 * $rule(m1_mcon_end)}]]
+
+    set outers {}
+    set wells  {}
+    set sides  {{} {} {} {}}
+    foreach box $boxes {
+        lassign $box x0 y0 x1 y1
+        set X0 [expr {$x0 - $band}]
+        set Y0 [expr {$y0 - $band}]
+        set X1 [expr {$x1 + $band}]
+        set Y1 [expr {$y1 + $band}]
+        lappend outers [list $X0 $Y0 $X1 $Y1]
+        set e $rule(nwell_tap_enclose)
+        lappend wells [list [expr {$X0 - $e}] [expr {$Y0 - $e}] [expr {$X1 + $e}] [expr {$Y1 + $e}]]
+
+        # Four sides of one band, each drawn at an offset from the outer edge
+        set k 0
+        foreach {inset width} $insets {
+            set a0 [expr {$X0 + $inset}]
+            set b0 [expr {$Y0 + $inset}]
+            set a1 [expr {$X1 - $inset}]
+            set b1 [expr {$Y1 - $inset}]
+            lset sides $k [concat [lindex $sides $k] [list \
+                [list $a0 $b0 $a1 [expr {$b0 + $width}]] \
+                [list $a0 [expr {$b1 - $width}] $a1 $b1] \
+                [list $a0 $b0 [expr {$a0 + $width}] $b1] \
+                [list [expr {$a1 - $width}] $b0 $a1 $b1]]]
+            incr k
+        }
     }
     lassign $sides tap cut local metal
 
+    # Contacts of all rings last, so that no later paint splits them
     if {$type eq "pfet"} {
-        set e $rule(nwell_tap_enclose)
-        paint nwell [expr {$X0 - $e}] [expr {$Y0 - $e}] [expr {$X1 + $e}] [expr {$Y1 + $e}]
+        foreach box $wells { paint nwell {*}$box }
     }
     foreach box $tap   { paint $layer(tap) {*}$box }
     foreach box $local { paint li {*}$box }
     foreach box $metal { paint m1 {*}$box }
     foreach box $cut   { paint $layer(tapcontact) {*}$box }
     foreach box $cut   { paint mcon {*}$box }
-    return [list $X0 $Y0 $X1 $Y1]
+    return $outers
 }
 
 # ---------------------------------------------------------------------------
 # Ring and pins of a primitive
 # ---------------------------------------------------------------------------
 
-# Each port is labelled where its metal 2 crosses the ring at a side edge.
-# The body pin sits on the ring at the top centre.
-proc lombias::ring_and_pins {layout ports} {
-    variable rule
-    variable outlines
-    set name [dict get $layout name]
-    set e    $rule(via1_overhang)
-    set half [expr {0.5 * $rule(via1_size)}]
-
-    set outer [ring [dict get $layout type] 0 0 [dict get $layout inner_right] [dict get $layout inner_top]]
-    lassign $outer X0 Y0 X1 Y1
-    set outlines($name) $outer
-
+# Each port is labelled where its metal 2 crosses the ring at a side edge,
+# numbered by its place in the port list.
+proc lombias::port_pins {layout ports} {
     set index 1
     foreach net [dict get $layout ports] {
-        if {$net eq "body"} {
-            set xc [on_grid [expr {0.5 * ($X0 + $X1)}]]
-            set yc [expr {$Y1 - 0.5 * [ring_width]}]
-            via1 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
-            paint m2 [expr {$xc - $half - $e}] $yc [expr {$xc + $half + $e}] $Y1
-            pin $name body $index [expr {$xc - $half - $e}] [expr {$Y1 - 2 * $half}] [expr {$xc + $half + $e}] $Y1
-        } else {
-            pin $name $net $index {*}[dict get $ports pins $net]
+        if {$net ne "body"} {
+            pin [dict get $layout name] $net $index {*}[dict get $ports pins $net]
         }
         incr index
     }
+}
+
+# The body pin sits on the ring at the top centre of the outer box.
+proc lombias::body_pin {cell index outer} {
+    variable rule
+    lassign $outer X0 Y0 X1 Y1
+    set e    $rule(via1_overhang)
+    set half [expr {0.5 * $rule(via1_size)}]
+    set xc   [on_grid [expr {0.5 * ($X0 + $X1)}]]
+    set yc   [expr {$Y1 - 0.5 * [ring_width]}]
+    via1 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+    paint m2 [expr {$xc - $half - $e}] $yc [expr {$xc + $half + $e}] $Y1
+    pin $cell body $index [expr {$xc - $half - $e}] [expr {$Y1 - 2 * $half}] [expr {$xc + $half + $e}] $Y1
+}
+
+proc lombias::ring_and_pins {layout ports} {
+    variable outlines
+    set name  [dict get $layout name]
+    set outer [lindex [rings [dict get $layout type] [list [list 0 0 [dict get $layout inner_right] [dict get $layout inner_top]]]] 0]
+    set outlines($name) $outer
+    port_pins $layout $ports
+    body_pin $name [expr {[lsearch -exact [dict get $layout ports] body] + 1}] $outer
     return $outer
 }
