@@ -21,8 +21,9 @@ proc lombias::paint {layer x0 y0 x1 y1} {
 
 # Opens an empty cell for a generator in the output folder. Magic keeps a
 # saved cell under its file path, so a cell drawn earlier in the session is
-# deleted first, or the new drawing would not be saved over it. A cell that
-# a tile of the session uses cannot be deleted, and would be painted over.
+# deleted first, or the new drawing would not be saved over it. A tile's
+# ring-less copy cannot be deleted while the tile exists, and would be
+# painted over.
 proc lombias::new_cell {primitive name} {
     variable output
     file mkdir $output

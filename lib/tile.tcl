@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# tile.tcl  abutted tiles of one primitive with shared ring edges
+# tile.tcl  abutted tiles of one primitive inside one ring
 # ---------------------------------------------------------------------------
 
 proc lombias::tile_defaults {} {
@@ -14,22 +14,50 @@ proc lombias::tile_check {arguments} {
     if {![info exists outlines([dict get $options -cell])]} {
         fail tile -cell "'[dict get $options -cell]' is not a primitive drawn in this session; allowed [join [lsort [array names outlines]] {, }], or draw it first"
     }
+    if {[info exists outlines([copy_name [dict get $options -name]])]} {
+        fail tile -name "'[dict get $options -name]' would draw its copy over the primitive [copy_name [dict get $options -name]] of this session; allowed another name"
+    }
     foreach option {-columns -rows} {
         check_integer tile $options $option 1 16
     }
     return $options
 }
 
-# Tiles step by the ring's outer size less one ring width, so that the rings
-# of neighbours lie on each other and stay closed. Each tile's ports become
+proc lombias::copy_name {tile} {
+    return ${tile}_inner
+}
+
+# The cell drawn again from its planned layout without ring or body pin,
+# under a name of the tile's own. A pfet copy keeps an n-well over its inside,
+# so that none of its devices stands outside n-well in the copy alone.
+proc lombias::tile_copy {cell name} {
+    variable output
+    variable planned
+    set layout $planned($cell)
+    dict set layout name $name
+    new_cell tile $name
+    set layout [draw_rows $layout]
+    port_pins $layout [draw_routes $layout]
+    if {[dict get $layout type] eq "pfet"} {
+        paint nwell 0 0 [dict get $layout inner_right] [dict get $layout inner_top]
+    }
+    save [file join $output $name]
+}
+
+# Tiles step by the ring's outer size less one ring width. The tile paints
+# the ring around every tile position itself, so that neighbours share one
+# ring edge and no layer of it lies in two subcells. Each tile's ports become
 # NET_K in the top cell, K counted along rows from the lower left; body is one.
 proc lombias::tile {args} {
     variable output
     variable pins
+    variable planned
+    variable outlines
     set options [tile_check $args]
     dict with options {}
     set name ${-name}
     set cell ${-cell}
+    set copy [copy_name $name]
 
     set source [file join $output $cell.spice]
     set file [open $source]
@@ -39,43 +67,61 @@ proc lombias::tile {args} {
         fail tile -cell "$source holds no .subckt $cell"
     }
 
+    # The old tile goes first, which frees its copy to be drawn again.
     new_cell tile $name
-    variable outlines
+    tile_copy $cell $copy
+    load $name -silent
+
     lassign $outlines($cell) X0 Y0 X1 Y1
-    set band [ring_width]
+    set band    [ring_width]
     set pitch_x [expr {$X1 - $X0 - $band}]
     set pitch_y [expr {$Y1 - $Y0 - $band}]
+    set right   [dict get $planned($cell) inner_right]
+    set top     [dict get $planned($cell) inner_top]
 
     # Tiles
+    set offsets {}
+    set inners  {}
+    for {set row 0} {$row < ${-rows}} {incr row} {
+        for {set column 0} {$column < ${-columns}} {incr column} {
+            set dx [expr {$column * $pitch_x}]
+            set dy [expr {$row * $pitch_y}]
+            box values [snap $dx]um [snap $dy]um [snap $dx]um [snap $dy]um
+            getcell $copy child 0 0 parent [snap $dx]um [snap $dy]um
+            lappend offsets [list $dx $dy]
+            lappend inners  [list $dx $dy [expr {$dx + $right}] [expr {$dy + $top}]]
+        }
+    }
+
+    # Ring before the labels, because Magic adjusts every label after each paint
+    set outers [rings [dict get $planned($cell) type] $inners]
+    lassign [lindex $outers 0] X0 Y0
+    lassign [lindex $outers end] - - X1 Y1
+
+    # Pins
     set k 0
     set instances {}
     set top_ports {}
     set index 1
-    for {set row 0} {$row < ${-rows}} {incr row} {
-        for {set column 0} {$column < ${-columns}} {incr column} {
-            incr k
-            set dx [expr {$column * $pitch_x}]
-            set dy [expr {$row * $pitch_y}]
-            box values [snap $dx]um [snap $dy]um [snap $dx]um [snap $dy]um
-            getcell $cell child 0 0 parent [snap $dx]um [snap $dy]um
-            set nets {}
-            foreach port $ports {
-                if {$port eq "body"} {
-                    lappend nets body
-                    continue
-                }
-                lappend nets ${port}_$k
-                lappend top_ports ${port}_$k
-                lassign [dict get $pins($cell) $port] x0 y0 x1 y1
-                pin $name ${port}_$k $index [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]
-                incr index
+    foreach offset $offsets {
+        lassign $offset dx dy
+        incr k
+        set nets {}
+        foreach port $ports {
+            if {$port eq "body"} {
+                lappend nets body
+                continue
             }
-            lappend instances [list $k $cell $nets]
+            lappend nets ${port}_$k
+            lappend top_ports ${port}_$k
+            lassign [dict get $pins($cell) $port] x0 y0 x1 y1
+            pin $name ${port}_$k $index [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]
+            incr index
         }
+        lappend instances [list $k $cell $nets]
     }
     if {"body" in $ports} {
-        lassign [dict get $pins($cell) body] x0 y0 x1 y1
-        pin $name body $index $x0 $y0 $x1 $y1
+        body_pin $name $index [list $X0 $Y0 $X1 $Y1]
         lappend top_ports body
     }
     save [file join $output $name]

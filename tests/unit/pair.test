@@ -204,19 +204,47 @@ test pair-redraw "a cell drawn again in the session is saved again" -body {
     removeDirectory redraw
 } -result {1 4}
 
-test pair-redraw-tiled "a cell that a tile uses is not drawn over" -body {
+test pair-redraw-tiled "a new cell under the name of a tile's ring-less copy is refused" -body {
     set folder [makeDirectory redraw]
     set saved $lombias::output
     set lombias::output $folder
     lombias::pair -name pair_under_tile -fingers 2
     lombias::tile -name tiles_over_pair -cell pair_under_tile -columns 2
-    set failed [catch {lombias::pair -name pair_under_tile -fingers 4} message]
+    set copy [read_text [file join $folder tiles_over_pair_inner.mag]]
+    set failed [catch {lombias::pair -name tiles_over_pair_inner -fingers 4} message]
     set lombias::output $saved
-    list $failed [string match {pair -name: pair_under_tile is used by a tile drawn in this session*} $message] \
-        [regexp -all {\nXA} [read_text [file join $folder pair_under_tile.spice]]]
+    list $failed [string match {pair -name: tiles_over_pair_inner is used by a tile drawn in this session*} $message] \
+        [string equal $copy [read_text [file join $folder tiles_over_pair_inner.mag]]] \
+        [file exists [file join $folder tiles_over_pair_inner.spice]]
 } -cleanup {
     removeDirectory redraw
-} -result {1 1 2}
+} -result {1 1 1 0}
+
+# Width of a cell as Magic holds it in the session
+proc cell_width {cell} {
+    load $cell -silent
+    select top cell
+    lassign [box values] x0 - x1
+    return [expr {$x1 - $x0}]
+}
+
+test pair-redraw-after-tile "a cell drawn again after a tile of it leaves the tile's copy as it was" -body {
+    set folder [makeDirectory redraw]
+    set saved $lombias::output
+    set lombias::output $folder
+    lombias::pair -name pair_under_tile -fingers 2
+    lombias::tile -name tiles_over_pair -cell pair_under_tile -columns 2
+    set copy  [read_text [file join $folder tiles_over_pair_inner.mag]]
+    set width [cell_width tiles_over_pair_inner]
+    lombias::pair -name pair_under_tile -fingers 4
+    set lombias::output $saved
+    list [regexp -all {\nXA} [read_text [file join $folder pair_under_tile.spice]]] \
+        [string equal $copy [read_text [file join $folder tiles_over_pair_inner.mag]]] \
+        [expr {[cell_width tiles_over_pair_inner] == $width}] \
+        [expr {[cell_width pair_under_tile] > $width}]
+} -cleanup {
+    removeDirectory redraw
+} -result {4 1 1 1}
 
 test tile-bad-tile "a tile of a tile is refused" -body {
     set folder [makeDirectory tiles]
@@ -234,5 +262,62 @@ test tile-bad-tile "a tile of a tile is refused" -body {
 test tile-bad-cell "a tile of a cell not drawn in the run is refused" -body {
     list [catch {lombias::tile -name tiles_case -cell nokit_pair} message] [string match {tile -cell: 'nokit_pair' is not a primitive drawn in this session*} $message]
 } -result {1 1}
+
+test tile-bad-copy "a tile whose copy would take the name of a primitive is refused" -body {
+    set folder [makeDirectory tiles]
+    set saved $lombias::output
+    set lombias::output $folder
+    lombias::pair -name pair_in_tile -fingers 2
+    lombias::pair -name tiles_named_inner -fingers 2
+    set pair [read_text [file join $folder tiles_named_inner.mag]]
+    set failed [catch {lombias::tile -name tiles_named -cell pair_in_tile} message]
+    set lombias::output $saved
+    list $failed [string match {tile -name: 'tiles_named' would draw its copy over the primitive tiles_named_inner*} $message] \
+        [string equal $pair [read_text [file join $folder tiles_named_inner.mag]]] \
+        [file exists [file join $folder tiles_named.mag]]
+} -cleanup {
+    removeDirectory tiles
+} -result {1 1 1 0}
+
+# ---------------------------------------------------------------------------
+# Tile rings and copies
+# ---------------------------------------------------------------------------
+
+# Tap section and copy n-well of each polarity
+foreach {type tap well} {nfet psubdiff 0 pfet nsubdiff 1} {
+    test tile-ring-$type "a $type tile paints the ring in its own cell and its copy draws no tap" -body {
+        set folder [makeDirectory tiles]
+        set saved $lombias::output
+        set lombias::output $folder
+        lombias::pair -name pair_ring_$type -type $type -fingers 2
+        lombias::tile -name tiles_ring_$type -cell pair_ring_$type -columns 2 -rows 2
+        set lombias::output $saved
+        set tile [read_text [file join $folder tiles_ring_$type.mag]]
+        set copy [read_text [file join $folder tiles_ring_${type}_inner.mag]]
+        list [regexp -all {\nuse \S+} $tile] [regexp -all "\nuse tiles_ring_${type}_inner " $tile] \
+            [regexp "<< $tap >>" $tile] [regexp "<< ${tap}cont >>" $tile] \
+            [regexp "<< ${tap}(cont)? >>" $copy] [regexp {<< nwell >>} $copy]
+    } -cleanup {
+        removeDirectory tiles
+    } -result [list 4 4 1 1 0 $well]
+}
+
+test tile-copies "two tiles of one cell each draw their own copy, and neither redraws the other's" -body {
+    set folder [makeDirectory tiles]
+    set saved $lombias::output
+    set lombias::output $folder
+    lombias::pair -name pair_twice -fingers 2
+    lombias::tile -name tiles_first -cell pair_twice -columns 2
+    lombias::tile -name tiles_second -cell pair_twice -rows 2 -columns 1
+    set second [read_text [file join $folder tiles_second_inner.mag]]
+    lombias::tile -name tiles_first -cell pair_twice -columns 3
+    set lombias::output $saved
+    set first [read_text [file join $folder tiles_first.mag]]
+    list [regexp -all {\nuse tiles_first_inner } $first] [regexp -all {\nuse \S+} $first] \
+        [regexp -all {\nuse tiles_second_inner } [read_text [file join $folder tiles_second.mag]]] \
+        [string equal $second [read_text [file join $folder tiles_second_inner.mag]]]
+} -cleanup {
+    removeDirectory tiles
+} -result {3 3 2 1}
 
 cleanupTests
