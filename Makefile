@@ -58,9 +58,13 @@ sigma: layout
 # Layout check
 # ---------------------------------------------------------------------------
 
-# Guard rings and common centroids of every primitive cell that was built
+# Cells of the list, never every file in build/layout: a tile's ring-less
+# copy is checked as an instance of its tile, whose ring closes it.
+LISTED = $(shell echo 'source cells/primitives.tcl; puts [lmap call $$cells {lindex $$call 2}]' | tclsh)
+
+# Guard rings and common centroids of every listed cell
 layout-check: layout
-	LAYOUT_CHECK_FILES="$$(ls build/layout/*.mag)" LAYOUT_CHECK_WORK=build/layout_check \
+	LAYOUT_CHECK_FILES="$(patsubst %,build/layout/%.mag,$(LISTED))" LAYOUT_CHECK_WORK=build/layout_check \
 	    $(MAGIC) checks/layout.tcl
 
 # Redraws the committed test layouts of the check from their scripts
