@@ -94,9 +94,8 @@ proc lombias::tile {args} {
     }
 
     # Ring before the labels, because Magic adjusts every label after each paint
-    set outers [rings [dict get $planned($cell) type] $inners]
-    lassign [lindex $outers 0] X0 Y0
-    lassign [lindex $outers end] - - X1 Y1
+    set outers  [rings [dict get $planned($cell) type] $inners]
+    set outline [concat [lrange [lindex $outers 0] 0 1] [lrange [lindex $outers end] 2 3]]
 
     # Pins
     set k 0
@@ -121,7 +120,7 @@ proc lombias::tile {args} {
         lappend instances [list $k $cell $nets]
     }
     if {"body" in $ports} {
-        body_pin $name $index [list $X0 $Y0 $X1 $Y1]
+        body_pin $name $index $outline
         lappend top_ports body
     }
     save [file join $output $name]
