@@ -60,15 +60,12 @@ Each call returns the cell name and writes ``NAME.mag`` and ``NAME.spice``
 into ``lombias::output``, which is ``build/layout`` under the folder current
 at ``source`` unless it is set. A generator makes the folder and puts it on
 Magic's search path. A tile takes a cell drawn earlier in the same session,
-because it reads the cell's pins from that drawing. A cell may be drawn again
-under its name, except one that a tile of the session uses, which is refused
-with its reason. The loader stops with one line when Magic has another
-technology loaded.
-
-Magic's interactive ``drc check`` flags every tile with "This layer can't
-abut or partially overlap between subcells", because the rings of
-neighbouring tiles lie on each other. The flattened tiles are clean, and the
-sign-off DRC reads them flattened.
+because it draws that cell's planned layout again and reads its pins. A tile
+also writes ``NAME_inner.mag``, its copy of the cell without a ring, which
+section 7 describes. A cell may be drawn again under its name, also after a
+tile was drawn from it. A new cell under the name of a tile's copy is refused
+with its reason while the tile exists. The loader stops with one line when
+Magic has another technology loaded.
 
 2.2 Building a list of cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -397,11 +394,100 @@ contacted over the dummies at their row ends.
 7 Tiling
 --------
 
-``tile -name NAME -cell CELL -columns C -rows R`` places C by R copies of a
-cell drawn earlier in the session, each from 1 to 16. Tiles step by the cell
-size less one ring width, so the rings of neighbours lie on each other and
-the ring stays closed. Each tile's ports become ``NET_K`` in the top cell,
-with K counted along rows from the lower left, and ``body`` is one port.
+7.1 Drawing
+~~~~~~~~~~~
+
+``tile -name NAME -cell CELL -columns C -rows R`` places C by R tiles of a
+cell drawn earlier in the session, each from 1 to 16. Each tile's ports become
+``NET_K`` in the top cell, with K counted along rows from the lower left, and
+``body`` is one port.
+
+The tiles are not instances of CELL. The tile draws CELL again from the
+layout that CELL's generator planned, without its ring and body pin, as the
+cell ``NAME_inner``, and places that copy at every tile position. Tiles step
+by the size of CELL less one ring width. The tile paints the ring in its own
+cell, as the union of a ring around every tile position, so neighbours share
+one ring edge and every tile keeps the tap reach of CELL drawn alone. The body
+pin sits on that ring at the top centre of the tile, as on a primitive. A pfet
+copy keeps an n-well over its own inside, so that none of its devices stands
+outside n-well in the copy alone. The subcircuit is unchanged, one instance of
+CELL's subcircuit for each tile, because LVS flattens the layout.
+
+Each tile has a copy of its own, named after the tile, so two tiles of one
+cell never share or draw over each other's copy, and CELL drawn again leaves
+the copies as they were. A new cell under the name of a tile's copy is
+refused while the tile exists, and so is a tile whose copy would take the
+name of a primitive drawn in the session.
+
+7.2 Magic's own check
+~~~~~~~~~~~~~~~~~~~~~
+
+A block is drawn from tiles, and a designer edits it in Magic with the
+interactive check running, which checks each cell alone and then the places
+where subcells meet, without flattening. When each tile was a whole primitive
+with its own ring, the rings of neighbours lay on each other, and Magic
+reported "This layer can't abut or partially overlap between subcells" along
+every shared edge, although the flattened tile was clean. With the ring in the
+tile's own cell, no layer partially overlaps between subcells.
+
+The table gives the total that ``drc count total`` prints after
+``drc style drc(full)`` and ``drc check`` on each unflattened tile. The count
+before is that of the
+build of commit ``b873614``, whose tiles held whole primitives, and the count
+after that of the build of commit ``9dc27a1``. Every primitive drawn alone
+counts 0 on both builds, and its layout is the same on both apart from
+timestamps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 48
+
+   * - Tile
+     - Before
+     - After
+     - Copy alone, markers by rule
+   * - ``pair_nfet_tiled``
+     - 2
+     - 0
+     - 11 LU.2
+   * - ``pair_nfet_stacked``
+     - 4
+     - 0
+     - 11 LU.2
+   * - ``pair_pfet_tiled``
+     - 16
+     - 0
+     - 1 nwell.4, 11 LU.3
+   * - ``pair_pfet_range_tiled``
+     - 2
+     - 0
+     - 1 nwell.4, 24 LU.3
+   * - ``mirror_nfet_tiled``
+     - 9
+     - 0
+     - 15 LU.2
+   * - ``cascode_nfet_tiled``
+     - 16
+     - 0
+     - 35 LU.2
+   * - ``cascode_pfet_row``
+     - 2
+     - 0
+     - 1 nwell.4, 31 LU.3
+
+A copy loaded alone has no tap. Magic then reports the latch-up rule LU.2 or
+LU.3 on its diffusion and, on a pfet copy, nwell.4 on its n-well, and nothing
+else. The last column counts the markers of ``drc listall why``. On a pfet
+copy ``drc count total`` gives 1, because the n-well marker covers the LU.3
+markers and the count is of merged error areas. In the tile, the ring meets
+all of these rules.
+
+Flattened, a tile holds the same paint as before except at the body pin. The
+old tile had a body via and metal-2 stub in the ring of every instance, and
+the new tile has one, at its top centre. KLayout's XOR of each tile's GDS, as
+sign-off writes it at the two commits, finds no other difference, the contact
+cuts of the shared ring edges included. The sign-off run at commit
+``9dc27a1`` passed DRC, LVS and extraction on all seven tiles.
 
 8 Signed-off variants
 ---------------------
@@ -1315,10 +1401,11 @@ twice the symmetric one.
 layout lies inside a closed guard ring of the right tap, and that the sides of
 each primitive share one gate-area centroid. It reads the layout and its
 extraction, never the generator's options, so it serves the block as well as
-the library. ``make layout-check`` runs it on every cell in ``build/layout``
-as part of ``make test``, and ``make layout-cases`` redraws its test layouts.
-A run on other files names them in ``LAYOUT_CHECK_FILES`` and a work folder
-in ``LAYOUT_CHECK_WORK``.
+the library. ``make layout-check`` runs it on every cell listed in
+``cells/primitives.tcl`` as part of ``make test``, and ``make layout-cases``
+redraws its test layouts. A tile's copy in ``build/layout`` is not checked
+alone, because its ring is the tile's paint. A run on other files names them
+in ``LAYOUT_CHECK_FILES`` and a work folder in ``LAYOUT_CHECK_WORK``.
 
 .. code-block:: sh
 
@@ -1404,7 +1491,9 @@ and its contacts) outside the n-well, and a pfet device n+ tap
 (``nsubdiff`` and its contacts) inside it. The ring is closed when free space
 from the edge of that area reaches no gate of the instance. A neighbouring
 tile's ring that lies on the shared edge therefore closes a tile's side, and a
-ring around a whole block does not count for the primitives inside it.
+ring around a whole block does not count for the primitives inside it. A
+tile's copy carries the ports of its primitive, so each copy in a tile is a
+primitive instance, and its ring is the tap that the tile paints around it.
 
 12.2 What it reports
 ~~~~~~~~~~~~~~~~~~~~
