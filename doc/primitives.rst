@@ -417,7 +417,7 @@ Each tile has a copy of its own, named after the tile, so two tiles of one
 cell never share or draw over each other's copy, and CELL drawn again leaves
 the copies as they were. A new cell under the name of a tile's copy is
 refused while the tile exists, and so is a tile whose copy would take the
-name of a primitive drawn in the session.
+name of a primitive or a tile drawn in the session.
 
 7.2 Magic's own check
 ~~~~~~~~~~~~~~~~~~~~~

@@ -9,13 +9,15 @@ proc lombias::tile_defaults {} {
 # Only a primitive's own ring steps the tiles, so a tile is not tiled again.
 proc lombias::tile_check {arguments} {
     variable outlines
+    variable tiles
     set options [options tile [tile_defaults] $arguments]
     check_name tile [dict get $options -name]
     if {![info exists outlines([dict get $options -cell])]} {
         fail tile -cell "'[dict get $options -cell]' is not a primitive drawn in this session; allowed [join [lsort [array names outlines]] {, }], or draw it first"
     }
-    if {[info exists outlines([copy_name [dict get $options -name]])]} {
-        fail tile -name "'[dict get $options -name]' would draw its copy over the primitive [copy_name [dict get $options -name]] of this session; allowed another name"
+    set copy [copy_name [dict get $options -name]]
+    if {[info exists outlines($copy)] || [info exists tiles($copy)]} {
+        fail tile -name "'[dict get $options -name]' would draw its copy over the cell $copy of this session; allowed another name"
     }
     foreach option {-columns -rows} {
         check_integer tile $options $option 1 16
@@ -53,6 +55,7 @@ proc lombias::tile {args} {
     variable pins
     variable planned
     variable outlines
+    variable tiles
     set options [tile_check $args]
     dict with options {}
     set name ${-name}
@@ -125,5 +128,6 @@ proc lombias::tile {args} {
     }
     save [file join $output $name]
     emit [file join $output $name.spice] $name $top_ports {} $instances
+    set tiles($name) $cell
     return $name
 }

@@ -263,21 +263,27 @@ test tile-bad-cell "a tile of a cell not drawn in the run is refused" -body {
     list [catch {lombias::tile -name tiles_case -cell nokit_pair} message] [string match {tile -cell: 'nokit_pair' is not a primitive drawn in this session*} $message]
 } -result {1 1}
 
-test tile-bad-copy "a tile whose copy would take the name of a primitive is refused" -body {
-    set folder [makeDirectory tiles]
-    set saved $lombias::output
-    set lombias::output $folder
-    lombias::pair -name pair_in_tile -fingers 2
-    lombias::pair -name tiles_named_inner -fingers 2
-    set pair [read_text [file join $folder tiles_named_inner.mag]]
-    set failed [catch {lombias::tile -name tiles_named -cell pair_in_tile} message]
-    set lombias::output $saved
-    list $failed [string match {tile -name: 'tiles_named' would draw its copy over the primitive tiles_named_inner*} $message] \
-        [string equal $pair [read_text [file join $folder tiles_named_inner.mag]]] \
-        [file exists [file join $folder tiles_named.mag]]
-} -cleanup {
-    removeDirectory tiles
-} -result {1 1 1 0}
+# The cell under the copy's name is a primitive, or a tile.
+foreach {case first} {
+    primitive {lombias::pair -name tiles_named_inner -fingers 2}
+    tile      {lombias::tile -name tiles_named_inner -cell pair_in_tile}
+} {
+    test tile-bad-copy-$case "a tile whose copy would take the name of a $case is refused" -body {
+        set folder [makeDirectory tiles]
+        set saved $lombias::output
+        set lombias::output $folder
+        lombias::pair -name pair_in_tile -fingers 2
+        {*}$first
+        set before [read_text [file join $folder tiles_named_inner.mag]]
+        set failed [catch {lombias::tile -name tiles_named -cell pair_in_tile} message]
+        set lombias::output $saved
+        list $failed [string match {tile -name: 'tiles_named' would draw its copy over the cell tiles_named_inner of this session*} $message] \
+            [string equal $before [read_text [file join $folder tiles_named_inner.mag]]] \
+            [file exists [file join $folder tiles_named.mag]]
+    } -cleanup {
+        removeDirectory tiles
+    } -result {1 1 1 0}
+}
 
 # ---------------------------------------------------------------------------
 # Tile rings and copies
