@@ -2,6 +2,10 @@
 # cascode.tcl  wide-swing cascode mirror generator
 # ---------------------------------------------------------------------------
 
+namespace eval lombias {
+    variable bias_ratio 30
+}
+
 proc lombias::cascode_defaults {} {
     return [dict create -name cascode -type nfet -w 1 -l 1 -lc 0.5 -fingers 4 -dummies 1 \
                 -outputs 2 -reference 1]
@@ -29,7 +33,33 @@ proc lombias::cascode_check {arguments} {
     if {$fingers % 4} {
         fail cascode -fingers "$fingers fingers is no multiple of 4; allowed 4 to 200 in steps of 4, two units of two fingers on either side"
     }
+    check_bias $options
     return $options
+}
+
+# The bias device's W/L is that of the reference cascode divided by
+# bias_ratio. In weak inversion that sets the mirror's drain-source voltage
+# near n UT ln 30 at equal bias and input currents, whatever the current.
+# Its mirror gate is never shorter than -l.
+proc lombias::bias_length {options} {
+    variable bias_ratio
+    variable rule
+    dict with options {}
+    set length [expr {2.0 * $bias_ratio * ${-lc} / ${-fingers} - ${-lc}}]
+    set length [expr {ceil($length / $rule(grid) - 1e-6) * $rule(grid)}]
+    return [expr {max(${-l}, $length)}]
+}
+
+proc lombias::check_bias {options} {
+    variable bias_ratio
+    dict with options {}
+    if {!${-reference}} {
+        return
+    }
+    set length [bias_length $options]
+    if {![in_bins ${-type} ${-w} $length]} {
+        fail cascode -fingers "${-fingers} fingers with -lc ${-lc} need a bias gate [snap $length] um long, for a bias device with 1/$bias_ratio of the reference cascode's W/L, and no model bin of [model ${-type}] holds w ${-w} at that length; allowed more fingers or a shorter -lc"
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -84,16 +114,18 @@ proc lombias::cascode_sides {options} {
 # the source side and the cascode gate on the drain side, with a node column
 # between them that carries the subcircuit's name for it. Mirror gates join a strap below the row and
 # cascode gates one above it. The bias unit is diode-connected through both
-# of its gates, so all four take the cascode strap.
+# of its gates, so all four take the cascode strap, and its inner gates have
+# the bias length.
 proc lombias::cascode_plan {options} {
     dict with options {}
     lassign [cascode_sides $options] bus left right above below
+    set bias [bias_length $options]
     set elements [list [list term source down 0]]
     set count {}
     foreach net [cascode_units $options] {
         lassign [dict get $bus $net] side
-        set mirror [expr {$net eq "cascode" ? {cascode up} : {gate down}}]
-        set inner  [list gate {*}$mirror 0 ${-l}]
+        set mirror [expr {$net eq "cascode" ? [list cascode up 0 $bias] : [list gate down 0 ${-l}]}]
+        set inner  [list gate {*}$mirror]
         set outer  [list gate cascode up 0 ${-lc}]
         set device [string map {gate 0 cascode bias output_ ""} $net]
         dict incr count $device 2
@@ -134,8 +166,9 @@ proc lombias::cascode_subcircuit {options path} {
         }
     }
     if {${-reference}} {
+        set bias [bias_length $options]
         for {set j 1} {$j <= 2} {incr j} {
-            lappend devices [list B${j}_1 middle_bias_$j cascode source body ${-type} ${-w} ${-l}] \
+            lappend devices [list B${j}_1 middle_bias_$j cascode source body ${-type} ${-w} $bias] \
                             [list B${j}_2 cascode cascode middle_bias_$j body ${-type} ${-w} ${-lc}]
         }
     }

@@ -16,9 +16,9 @@ XM1_3 middle_1_3 gate source body sky130_fd_pr__pfet_01v8 w=0.420 l=0.150
 XC1_3 output_1 cascode middle_1_3 body sky130_fd_pr__pfet_01v8 w=0.420 l=0.150
 XM1_4 middle_1_4 gate source body sky130_fd_pr__pfet_01v8 w=0.420 l=0.150
 XC1_4 output_1 cascode middle_1_4 body sky130_fd_pr__pfet_01v8 w=0.420 l=0.150
-XB1_1 middle_bias_1 cascode source body sky130_fd_pr__pfet_01v8 w=0.420 l=0.150
+XB1_1 middle_bias_1 cascode source body sky130_fd_pr__pfet_01v8 w=0.420 l=2.100
 XB1_2 cascode cascode middle_bias_1 body sky130_fd_pr__pfet_01v8 w=0.420 l=0.150
-XB2_1 middle_bias_2 cascode source body sky130_fd_pr__pfet_01v8 w=0.420 l=0.150
+XB2_1 middle_bias_2 cascode source body sky130_fd_pr__pfet_01v8 w=0.420 l=2.100
 XB2_2 cascode cascode middle_bias_2 body sky130_fd_pr__pfet_01v8 w=0.420 l=0.150
 XD1_1 middle_dummy_1 source source body sky130_fd_pr__pfet_01v8 w=0.420 l=0.150
 XD1_2 source source middle_dummy_1 body sky130_fd_pr__pfet_01v8 w=0.420 l=0.150

@@ -69,6 +69,13 @@ test cascode-bad-missing-value "an option without a value is refused" -body {
     list [string match {cascode -lc: has no value*} $message] $written
 } -result {1 {}}
 
+# With 4 fingers the bias gate is 14 times -lc, so -lc 1.45 needs 20.3 um
+# against the 20.2 um of the longest bin.
+test cascode-bad-bias "a bias gate longer than every model bin is refused in one line" -body {
+    lassign [attempt [with $good -lc 1.45]] message written
+    list [string match {cascode -fingers: 4 fingers with -lc 1.45 need a bias gate 20.300 um long, for a bias device with 1/30 of the reference cascode's W/L, and no model bin of sky130_fd_pr__nfet_01v8 holds w 1 at that length; allowed more fingers or a shorter -lc} $message] [string first "\n" $message] $written
+} -result {1 -1 {}}
+
 test cascode-bad-reach "fingers too wide for the ring's reach name -w" -body {
     lassign [attempt [with $good -w 40 -fingers 40]] message written
     list [string match {cascode -w: 40 um fingers in 1 row(s) * past the 14.915 um of LU.2 and LU.3; allowed narrower fingers} $message] $written
@@ -84,6 +91,8 @@ foreach {case arguments} {
     no_reference     {-reference 0}
     most_fingers     {-fingers 200}
     shortest_cascode {-lc 0.15}
+    longest_bias     {-lc 1.44}
+    no_bias          {-lc 1.45 -reference 0}
 } {
     test cascode-edge-$case "$arguments is accepted" -body {
         dict size [lombias::cascode_check [with $good {*}$arguments]]
@@ -131,6 +140,31 @@ test cascode-sides "the gate and source leave on the left, the cascode gate and 
     lassign [lombias::cascode_sides [lombias::cascode_check $good]] bus left right above below
     list $left $right $above $below
 } -result {{gate source} {cascode output_1 output_2} 2 3}
+
+# ---------------------------------------------------------------------------
+# Bias length
+# ---------------------------------------------------------------------------
+
+# 2 x 30 x lc / fingers - lc, taken up to the 5 nm grid, and at least -l
+foreach {case arguments length} {
+    small        {}                               7.0
+    grid_up      {-l 0.5 -lc 0.155 -fingers 8}    1.01
+    mirror_wins  {-w 5 -l 2.5 -fingers 12}        2.5
+    bias_wins    {-w 5 -l 1.95 -fingers 12}       2.0
+} {
+    test cascode-bias-$case "the bias gate of $arguments is $length um" -body {
+        format %.3f [lombias::bias_length [lombias::cascode_check [with $good {*}$arguments]]]
+    } -result [format %.3f $length]
+}
+
+test cascode-bias-plan "the bias unit's inner gates take the bias length, the reference's keep -l" -body {
+    set plan [lombias::cascode_plan [lombias::cascode_check [with $good -outputs 1]]]
+    lsort -unique [lmap element [lindex [dict get $plan plans] 0 0] {
+        lassign $element kind net side dummy length
+        if {$kind ne "gate" || $dummy} continue
+        list $net $length
+    }]
+} -result {{cascode 0.5} {cascode 7.0} {gate 1}}
 
 # ---------------------------------------------------------------------------
 # Emitter
