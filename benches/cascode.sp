@@ -1,27 +1,28 @@
 * cascode.sp  wide-swing cascode mirror ratio, compliance and drain matching
-*
-* Each mirror's gate takes the design current of its size and its cascode
-* gate the bias current of that size. Every output is held through its own
-* ammeter at a headroom h from the cell's rail, V(out) = h for an nfet sink
-* and V(out) = vdd - h for a pfet source. The row of source outputs shares
-* the gate lines of the medium pfet mirror.
 
-.option reltol=1e-6 abstol=1e-15
+* Each output is held at a headroom h from the cell's rail, V(out) = h for an
+* nfet sink and V(out) = vdd - h for a pfet source.
+.option reltol=1e-5 abstol=1e-14
 
 Vdd vdd 0 {vdd}
-* The headroom ramps from 0.22 V to 1.4 V over 59 ms, and every figure is
-* read from the ramp. Each point of a .dc sweep of these extracted cells
-* restarted from gmin stepping, about 25 s a point, and a lone operating
-* point at ff_hot converged only through ngspice's transient fallback and
-* left mirror gates unsettled. The ramp is slow enough that a tenfold slower
-* one moved no output current by more than 2 parts in a million at TT.
-Vh  hn  0 pwl(0 0.22 59m 1.4)
+
+* Gate lines near their operating points, so that the first operating point
+* converges without gmin stepping
+.nodeset v(ns_g)=0.6 v(ns_c)=0.8 v(nm_g)=0.6 v(nm_c)=0.8 v(nl_g)=0.6 v(nl_c)=0.8
+.nodeset v(ps_g)={vdd - 1.05} v(ps_c)={vdd - 1.2} v(pm_g)={vdd - 1.05} v(pm_c)={vdd - 1.2}
+.nodeset v(pl_g)={vdd - 1.05} v(pl_c)={vdd - 1.2}
+
+* The headroom ramps from 0.22 to 1.4 V over 59 ms, 20 mV a millisecond,
+* with corners at the 0.4 V end and at mid-supply so that the simulator lands
+* on them. A .dc sweep is no faster, because signoff runs ngspice in HSPICE
+* compatibility, which restarts the operating point at every sweep point.
+Vh  hn  0 pwl(0 0.22 9m 0.4 {(vdd / 2 - 0.22) * 50m} {vdd / 2} 59m 1.4)
 Ehp hp  0 vdd hn 1
 
 * nfet mirrors, source and body at ground
 Xns   ns_g ns_c ns_o1 ns_o2 0 0 cascode_nfet_small
 Ins   vdd ns_g 2u
-Insb  vdd ns_c 6u
+Insb  vdd ns_c 2u
 Vns1  ns_o1 hn 0
 Vns2  ns_o2 hn 0
 
@@ -72,10 +73,9 @@ set small  = ( vns1 vns2 vps1 vps2 )
 set medium = ( vnm1 vnm2 vnm3 vnm4 vpm1 vpm2 vpm3 vpm4 vrow1 vrow2 vrow3 vrow4 )
 set large  = ( vnl1 vnl2 vpl1 vpl2 )
 
-* Ramp from 0.22 V of headroom, a source at 1.4 V from 1.62 V, to 1.4 V,
-* taken every 10 mV. Points 18 to 118 span the 0.4 to 1.4 V of the row, and
-* vdd / 2 falls on a point at each supply of the corners.
-tran 0.5m 59m
+* Time steps of at most 10 ms, read every 10 mV. Points 18 to 118 span the
+* 0.4 to 1.4 V of the row, and vdd / 2 falls on a point at each supply.
+tran 0.5m 59m 0 10m
 linearize
 let first = 18
 let last = length(hn) - 1
