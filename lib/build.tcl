@@ -12,6 +12,15 @@ file mkdir $output
 set lombias::output [file normalize $output]
 addpath $lombias::output
 
+# GDS of a built cell and its subcells, the view that sign-off reads and
+# the library hands over
+proc write_gds {name output} {
+    load $name
+    select top cell
+    expand
+    gds write [file join $output $name.gds]
+}
+
 set status 0
 if {[catch {source $list} message]} {
     puts stderr "build: $list: $message"
@@ -20,6 +29,9 @@ if {[catch {source $list} message]} {
     foreach call $cells {
         if {[catch {lombias::[lindex $call 0] {*}[lrange $call 1 end]} message]} {
             puts stderr "build: [lindex $call 2]: $message"
+            set status 1
+        } elseif {[catch {write_gds $message $output} problem]} {
+            puts stderr "build: $message: GDS not written: $problem"
             set status 1
         } else {
             puts "built $message"
