@@ -6,11 +6,11 @@
 
 Vdd vdd 0 {vdd}
 
-* Gate lines near their operating points, so that the first operating point
-* converges without gmin stepping
-.nodeset v(ns_g)=0.6 v(ns_c)=0.8 v(nm_g)=0.6 v(nm_c)=0.8 v(nl_g)=0.6 v(nl_c)=0.8
-.nodeset v(ps_g)={vdd - 1.05} v(ps_c)={vdd - 1.2} v(pm_g)={vdd - 1.05} v(pm_c)={vdd - 1.2}
-.nodeset v(pl_g)={vdd - 1.05} v(pl_c)={vdd - 1.2}
+* Gate lines at their operating points at TT, so that the first operating
+* point converges in about 20 iterations at every corner
+.nodeset v(ns_g)=0.63 v(ns_c)=0.84 v(nm_g)=0.59 v(nm_c)=0.73 v(nl_g)=0.62 v(nl_c)=0.85
+.nodeset v(ps_g)={vdd - 1.04} v(ps_c)={vdd - 1.44} v(pm_g)={vdd - 1.07} v(pm_c)={vdd - 1.22}
+.nodeset v(pl_g)={vdd - 1.12} v(pl_c)={vdd - 1.35}
 
 * The headroom ramps from 0.22 to 1.4 V over 59 ms, 20 mV a millisecond,
 * with corners at the 0.4 V end and at mid-supply so that the simulator lands
