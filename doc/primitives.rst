@@ -72,7 +72,9 @@ Magic has another technology loaded.
 
 A list file sets ``cells`` to generator calls without the ``lombias::``
 prefix, as ``cells/primitives.tcl`` does, and ``lib/build.tcl`` draws every
-entry in order. Magic passes a script no arguments, so the list comes from
+entry in order. After each cell it writes ``NAME.gds``, the cell with its
+subcells as Magic writes it, beside ``NAME.mag``. That GDS is the view the
+library hands over, and the one sign-off reads. Magic passes a script no arguments, so the list comes from
 ``LOMBIAS_CELLS`` and the output folder from ``LOMBIAS_OUTPUT``. Their
 defaults, ``cells/primitives.tcl`` and ``build/layout``, are taken from the
 folder where Magic is started.
@@ -83,7 +85,7 @@ folder where Magic is started.
        magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc /work/main/lib/build.tcl
 
 The script prints ``built NAME`` for each cell and ``build: NAME:`` with the
-message for each entry that fails, goes on with the rest, and exits with
+message for each entry that fails or whose GDS is not written, goes on with the rest, and exits with
 status 1 if any failed.
 
 3 Common options

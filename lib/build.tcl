@@ -15,10 +15,17 @@ addpath $lombias::output
 # GDS of a built cell and its subcells, the view that sign-off reads and
 # the library hands over
 proc write_gds {name output} {
+    set path [file join $output $name.gds]
+    file delete $path
     load $name
     select top cell
     expand
-    gds write [file join $output $name.gds]
+    gds write $path
+
+    # Magic reports a failed write without raising an error
+    if {![file isfile $path] || [file size $path] == 0} {
+        error "Magic wrote no $path"
+    }
 }
 
 set status 0
