@@ -368,10 +368,23 @@ the output voltage. The mirror devices therefore share one drain-source
 voltage within a few mV while every cascode stays saturated.
 
 The bias device is one unit of two stacked fingers whose four gates all
-take the cascode gate line, so its W/L is that of two fingers of length
-``-l`` plus ``-lc``. The mirror's drain-source voltage is the bias device's
-gate voltage at the bias current less the cascode's at the input current,
-and the bias current of each size is chosen in section 8 to set it.
+take the cascode gate line. The mirror's drain-source voltage is the bias
+device's gate voltage at the bias current less the cascode's at the input
+current, so it is set by the ratio of their W/L. Each finger of the bias unit
+has a cascode gate of length ``-lc`` and, in place of the mirror gate, a bias
+gate of length 60 ``-lc`` / ``-fingers`` less ``-lc``, rounded up to the
+5 nm grid. The bias device then has 1/30 of the W/L of the reference
+cascode, whose ``-fingers`` fingers each have a gate of length ``-lc``. A
+cell is used with its bias current equal to its input current. In weak
+inversion the mirror's drain-source voltage is then n UT ln 30, about 90 mV
+times the slope factor n, at any current, and it is larger in moderate
+inversion. A bias gate never is shorter than ``-l``, and where that bound
+applies the ratio is above 30.
+
+Where no model bin holds ``-w`` at the bias length, the call is refused in
+one line that names ``-fingers`` and gives the length it needed. Four
+fingers with ``-lc`` 1.45 um would need a bias gate 20.3 um long, for
+example, beyond the longest bin.
 
 6.4 Layout
 ~~~~~~~~~~
@@ -650,18 +663,13 @@ point.
      - 10 uA
 
 Each cascode mirror is held at the input current below, which each output
-also carries, with the bias current below into its cascode gate line. The
-medium sizes are the block's branch devices. The sink's mirror device has
-150 um2 at W/L 24 and its cascode W/L 120. The source's mirror device has
-288 um2 at W/L 50 and its cascode W/L 200. The bias current sets the mirror
-drain-source voltage near 140 to 310 mV at TT (section 9.4). The small nfet
-size takes three times its input current as bias, because its bias device
-is wide against its four-finger cascode and at 2 uA of bias left the mirror
-devices at 75 mV, where the compliance reached 3.2% at TT in a schematic run.
+also carries. The medium sizes are the block's branch devices. The sink's
+mirror device has 150 um2 at W/L 24 and its cascode W/L 120. The source's
+mirror device has 288 um2 at W/L 50 and its cascode W/L 200.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 7 6 6 6 8 8 16 17
+   :widths: 30 8 8 8 8 10 10 18
 
    * - Cell
      - Type
@@ -671,7 +679,6 @@ devices at 75 mV, where the compliance reached 3.2% at TT in a schematic run.
      - Fingers
      - Outputs
      - Input current
-     - Bias current
    * - ``cascode_nfet_small``
      - nfet
      - 1
@@ -680,7 +687,6 @@ devices at 75 mV, where the compliance reached 3.2% at TT in a schematic run.
      - 4
      - 2
      - 2 uA
-     - 6 uA
    * - ``cascode_nfet_medium``
      - nfet
      - 5
@@ -688,7 +694,6 @@ devices at 75 mV, where the compliance reached 3.2% at TT in a schematic run.
      - 0.5
      - 12
      - 4
-     - 10 uA
      - 10 uA
    * - ``cascode_nfet_large``
      - nfet
@@ -698,7 +703,6 @@ devices at 75 mV, where the compliance reached 3.2% at TT in a schematic run.
      - 16
      - 2
      - 20 uA
-     - 20 uA
    * - ``cascode_pfet_small``
      - pfet
      - 1
@@ -706,7 +710,6 @@ devices at 75 mV, where the compliance reached 3.2% at TT in a schematic run.
      - 0.5
      - 4
      - 2
-     - 2 uA
      - 2 uA
    * - ``cascode_pfet_medium``
      - pfet
@@ -716,7 +719,6 @@ devices at 75 mV, where the compliance reached 3.2% at TT in a schematic run.
      - 12
      - 4
      - 10 uA
-     - 10 uA
    * - ``cascode_pfet_large``
      - pfet
      - 10
@@ -725,7 +727,91 @@ devices at 75 mV, where the compliance reached 3.2% at TT in a schematic run.
      - 16
      - 2
      - 20 uA
+
+Each size's bias current equals its input current. The table gives the
+length of its bias gate from section 6.3, the ratio of the reference
+cascode's W/L to the bias device's, and the reference's mirror drain-source
+voltage and the worst compliance at those currents, from the run of
+section 9.1. The voltage is that of the first finger, the same at both ends
+of the ramp, and the compliance is the worst over every output and the seven
+corners, against the limit of 2%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 9 8 11 12 9 9
+
+   * - Cell
+     - Input current
+     - Bias current
+     - Bias gate (um)
+     - W/L ratio
+     - Reference VDS at TT (mV)
+     - Reference VDS, corners (mV)
+     - Worst compliance (%)
+     - Corner
+   * - ``cascode_nfet_small``
+     - 2 uA
+     - 2 uA
+     - 7.0
+     - 30
+     - 173.4
+     - 158.6 to 202.1
+     - 0.424
+     - ``ff_cold``
+   * - ``cascode_nfet_medium``
+     - 10 uA
+     - 10 uA
+     - 2.5
+     - 36
+     - 140.0
+     - 129.7 to 160.3
+     - 0.382
+     - ``ff_cold``
+   * - ``cascode_nfet_large``
      - 20 uA
+     - 20 uA
+     - 4
+     - 72
+     - 220.0
+     - 204.0 to 252.7
+     - 0.140
+     - ``ff_cold``
+   * - ``cascode_pfet_small``
+     - 2 uA
+     - 2 uA
+     - 7.0
+     - 30
+     - 392.7
+     - 361.9 to 435.1
+     - 0.484
+     - ``ss_hot``
+   * - ``cascode_pfet_medium``
+     - 10 uA
+     - 10 uA
+     - 2.4
+     - 30
+     - 226.7
+     - 208.1 to 255.7
+     - 0.063
+     - ``sf_cold``
+   * - ``cascode_pfet_large``
+     - 20 uA
+     - 20 uA
+     - 3
+     - 48
+     - 309.2
+     - 287.5 to 344.8
+     - 0.059
+     - ``ff_hot``
+
+The small sizes run in moderate inversion, where the same ratio gives more
+voltage than in weak inversion. The small pfet's 393 mV at TT is close to
+the 0.4 V of headroom where the compliance range starts, and its compliance
+is still 0.48% at worst (section 9.4). Before the bias gate took its
+length from the options, every bias gate had the length ``-l``. The small
+nfet size then needed three times its input current as bias, and at equal
+currents its mirror sat at 75 mV and its compliance read 3.2% at TT in a
+schematic run.
 
 ``cascode_pfet_output`` is the source size without its reference side and
 with one output, and ``cascode_pfet_row`` places four of it side by side as
@@ -789,16 +875,20 @@ and no bench measures the other tiles.
 9.1 Sign-off run
 ~~~~~~~~~~~~~~~~
 
-The figures of this section come from ``signoff run signoff/primitives.toml``
-in the project folder at commit ``b44db65``, which ended in
-``SIGNOFF PASS``. DRC (KLayout and Magic's full rules), LVS and extraction
-with wire resistance passed for all 38 cells, the lock check passed, the four
-rows held at all seven corners, and the ``dummy_spacing`` fault failed DRC as
-it must. The run took 263 s on eight cores. The worst values are taken from
-each corner's ``run.log``, in the order the benches print them. The run noted
-that an operating point of the cascode bench converged only through
-ngspice's transient fallback. That is the start of the bench's ramp at
-``ff_hot``, which reaches the first point of the rows 18 ms later.
+The figures of this section come from the run of
+``signoff run signoff/primitives.toml`` that ``.ci/run`` made on a clean clone
+of commit ``ad99cd5``, with an empty ``HOME`` and pinned to two cores by
+``taskset -c 0,1``. It ended in ``SIGNOFF PASS``. DRC (KLayout and Magic's
+full rules), LVS and extraction with wire resistance passed for all 38 cells,
+the lock check passed, the four rows held at all seven corners, and the
+``dummy_spacing`` fault failed DRC as it must. The run took 122 s, and the
+whole of ``.ci/run`` 159 s. Two at a time, the 21 bench runs took 0.6 to
+3.3 s each for the pair and mirror benches and 10.7 to 15.1 s each for the
+cascode bench. No operating point of any run needed gmin stepping, source
+stepping or the transient fallback. The cascode bench reads its figures to
+``reltol`` 1e-5 and starts its gate lines from nodesets at their TT
+operating points. The worst values are taken from each corner's
+``run.log``, in the order the benches print them.
 
 9.2 Pair offset
 ~~~~~~~~~~~~~~~
@@ -907,63 +997,51 @@ the seven corners, against the limit of 1%.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The cascode bench ramps each output's headroom from 0.22 V to 1.4 V over
-59 ms and reads every figure from the ramp at 10 mV steps.
+59 ms. The ramp has corners at 0.4 V and at vdd / 2, so that the simulator
+takes a point at each, and every figure is read from the ramp at 10 mV steps.
 ``ratio_error_pct`` is each output's error at vdd / 2, and ``compliance_pct``
 is the difference between its largest and smallest current over 0.4 to
-1.4 V, as a share of the design current. The table gives the worst of each
-over every output and the seven corners, against the limits of 1% and 2%.
+1.4 V, as a share of the design current. The table gives the worst ratio
+error over every output and the seven corners, against the limit of 1%. The
+worst compliance of each size is in the bias table of section 8. The row's
+outputs, fed from the medium pfet's gate lines, change by 0.063% at worst, at
+``sf_cold``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 40 20 20 20
 
    * - Cell
      - Worst ratio error (%)
      - Corner
-     - Worst compliance (%)
-     - Corner
      - Area (um2)
    * - ``cascode_nfet_small``
-     - 0.448
+     - 0.245
      - ``ff_cold``
-     - 0.494
-     - ``ff_cold``
-     - 310.7
+     - 411.6
    * - ``cascode_nfet_medium``
      - 0.545
-     - ``ff_cold``
-     - 0.382
      - ``ff_cold``
      - 1810.5
    * - ``cascode_nfet_large``
      - 0.273
      - ``ff_cold``
-     - 0.140
-     - ``ff_cold``
      - 2086.1
    * - ``cascode_pfet_small``
-     - 0.185
-     - ``ff_hot``
-     - 0.880
-     - ``sf_cold``
-     - 315.7
+     - 0.184
+     - ``ff_cold``
+     - 417.9
    * - ``cascode_pfet_medium``
      - 0.077
      - ``ff_cold``
-     - 0.063
-     - ``sf_cold``
      - 2996.5
    * - ``cascode_pfet_large``
      - 0.087
      - ``ff_cold``
-     - 0.060
-     - ``ff_hot``
      - 2847.7
    * - ``cascode_pfet_row``, each output
      - 0.306
      - ``ff_cold``
-     - 0.063
-     - ``sf_cold``
      - 2703.5
 
 The row of source outputs is fed by the gate lines of
@@ -973,62 +1051,50 @@ before the source tracks took the spare height of the diffusion, because the
 drop along the medium cell's source track, over 200 um long, raised the reference's
 source potential against the row's.
 
-The bench prints each size's reference mirror drain-source voltage and each
-output's offset from it, first finger of each device, at 0.4 V and 1.4 V of
-headroom. The table gives them at TT and their range over the seven
-corners. The reference's voltage does not depend on the outputs, so it is
-the same at both ends. Every output's mirror device stays within 7.3 mV of
-the reference at every corner except the large pfet size at 0.4 V in the
-hot corners, where its 345 mV of mirror drain voltage leaves its cascode
-55 mV, out of saturation, and the offset reaches 13.3 mV at ``ff_hot``. Its
-compliance there is still 0.06%.
+The bench also prints each size's reference mirror drain-source voltage,
+given in section 8, and each output's offset from it, first finger of each
+device, at 0.4 V and 1.4 V of headroom. The table gives the offsets at TT and
+their range over the seven corners. Every output's mirror device stays within
+7.3 mV of the reference at every corner, with two exceptions at 0.4 V of
+headroom. The large pfet size reaches -13.3 mV in the hot corners, where its
+reference's mirror drain sits 341 to 345 mV from the rail and leaves the
+cascodes 55 to 59 mV. The small pfet size's reference sits 362 to 435 mV
+from the rail, close to or beyond the 0.4 V of headroom, so each output's
+mirror drain falls below it, by up to 73.9 mV at ``ss_hot``. Its output
+current still changes by at most 0.48% over the range.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 34 22 22 22
 
    * - Cell
-     - Reference VDS at TT (mV)
-     - Reference VDS, corners (mV)
      - Offset at 0.4 V, TT (mV)
      - Offset at 1.4 V, TT (mV)
      - Offset, all corners (mV)
    * - ``cascode_nfet_small``
-     - 157.4
-     - 146.1 to 178.6
-     - -2.40, -2.44
-     - 5.40, 5.36
-     - -2.78 to 6.34
+     - -2.49, -2.52
+     - 5.48, 5.44
+     - -2.84 to 6.47
    * - ``cascode_nfet_medium``
-     - 139.9
-     - 129.7 to 160.3
      - -2.15 to -2.28
      - 4.79 to 4.92
      - -2.58 to 6.23
    * - ``cascode_nfet_large``
-     - 220.0
-     - 204.0 to 252.7
-     - -2.62, -2.65
-     - 5.08, 5.10
+     - -2.62, -2.64
+     - 5.10, 5.08
      - -2.94 to 6.42
    * - ``cascode_pfet_small``
-     - 144.8
-     - 133.1 to 161.4
-     - -3.94, -4.03
-     - 1.42, 1.51
-     - -4.46 to 2.54
+     - -40.64, -40.70
+     - 1.87, 1.78
+     - -73.85 to 3.16
    * - ``cascode_pfet_medium``
-     - 226.7
-     - 208.1 to 255.7
      - -4.66 to -4.70
      - 1.54 to 1.59
      - -4.97 to 2.42
    * - ``cascode_pfet_large``
-     - 309.2
-     - 287.5 to 344.8
-     - -7.21, -7.24
+     - -7.22, -7.19
      - 1.53, 1.56
-     - -13.34 to 2.44
+     - -13.28 to 2.44
 
 The source size also holds at the block's worst headroom, a source at 1.4 V
 from 1.62 V. The bench prints ``source_compliance_pct``, the change of each
@@ -1046,7 +1112,7 @@ whole ramp from 0.22 V, and the table gives the worst of the eight at each
      - Outputs
    * - ``ss_cold``
      - 1.62
-     - 0.300
+     - 0.301
      - medium and row, all eight
    * - ``ss_hot``
      - 1.62
@@ -1319,11 +1385,11 @@ stay. ``mirror_pfet_medium`` meets the bar at 40.6%.
      - 105.1
      - 2.5
    * - ``cascode_nfet_small``
-     - 21.0
+     - 33.0
      - new
      - new
-     - 310.7
-     - 6.8
+     - 411.6
+     - 8.0
    * - ``cascode_nfet_medium``
      - 930.0
      - new
@@ -1337,11 +1403,11 @@ stay. ``mirror_pfet_medium`` meets the bar at 40.6%.
      - 2086.1
      - 53.9
    * - ``cascode_pfet_small``
-     - 21.0
+     - 33.0
      - new
      - new
-     - 315.7
-     - 6.7
+     - 417.9
+     - 7.9
    * - ``cascode_pfet_medium``
      - 1860.0
      - new
@@ -1361,11 +1427,11 @@ stay. ``mirror_pfet_medium`` meets the bar at 40.6%.
      - 683.3
      - 52.7
    * - ``cascode_nfet_tiled``
-     - 189.0
+     - 297.0
      - new
      - new
-     - 2618.1
-     - 7.2
+     - 3478.9
+     - 8.5
    * - ``cascode_pfet_row``
      - 1440.0
      - new
@@ -1373,11 +1439,11 @@ stay. ``mirror_pfet_medium`` meets the bar at 40.6%.
      - 2703.5
      - 53.3
    * - ``cascode_nfet_range_short``
-     - 5.4
+     - 9.3
      - new
      - new
-     - 212.4
-     - 2.5
+     - 248.7
+     - 3.7
    * - ``cascode_pfet_range_odd``
      - 1.4
      - new

@@ -15,7 +15,7 @@ On a fresh machine, two commands do all set-up and work.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make`      | Builds every layout and netlist from source and runs sign-off |
+| `make`      | Builds every layout (Magic and GDS) and netlist from source and runs sign-off |
 | `make test` | Runs the unit tests, the layout check, the whole sign-off and the primitives' density bar |
 
 CI runs `.ci/run`, which installs what is missing, checks the tools and the
