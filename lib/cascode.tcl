@@ -40,7 +40,7 @@ proc lombias::cascode_check {arguments} {
 # The bias device's W/L is that of the reference cascode divided by
 # bias_ratio. In weak inversion that sets the mirror's drain-source voltage
 # near n UT ln 30 at equal bias and input currents, whatever the current.
-# Its mirror gate is never shorter than -l.
+# The bias gate is never shorter than -l.
 proc lombias::bias_length {options} {
     variable bias_ratio
     variable rule

@@ -25,6 +25,7 @@ proc lombias::rings {type boxes} {
                      $li_inset [expr {$rule(licon_size) + 2 * $rule(li_licon_end)}] \
                      $m1_inset [expr {$rule(licon_size) + 2 * $rule(m1_mcon_end)}]]
 
+    set e      $rule(nwell_tap_enclose)
     set outers {}
     set wells  {}
     set sides  {{} {} {} {}}
@@ -35,7 +36,6 @@ proc lombias::rings {type boxes} {
         set X1 [expr {$x1 + $band}]
         set Y1 [expr {$y1 + $band}]
         lappend outers [list $X0 $Y0 $X1 $Y1]
-        set e $rule(nwell_tap_enclose)
         lappend wells [list [expr {$X0 - $e}] [expr {$Y0 - $e}] [expr {$X1 + $e}] [expr {$Y1 + $e}]]
 
         # Four sides of one band, each drawn at an offset from the outer edge
