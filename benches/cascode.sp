@@ -1,21 +1,18 @@
 * cascode.sp  wide-swing cascode mirror ratio, compliance and drain matching
 
-* Each output is held at a headroom h from the cell's rail, V(out) = h for an
-* nfet sink and V(out) = vdd - h for a pfet source.
 .option reltol=1e-5 abstol=1e-14
 
 Vdd vdd 0 {vdd}
 
-* Gate lines at their operating points at TT, so that the first operating
-* point converges in about 20 iterations at every corner
+* Gate lines at their TT operating points, so that every corner converges
+* directly
 .nodeset v(ns_g)=0.63 v(ns_c)=0.84 v(nm_g)=0.59 v(nm_c)=0.73 v(nl_g)=0.62 v(nl_c)=0.85
 .nodeset v(ps_g)={vdd - 1.04} v(ps_c)={vdd - 1.44} v(pm_g)={vdd - 1.07} v(pm_c)={vdd - 1.22}
 .nodeset v(pl_g)={vdd - 1.12} v(pl_c)={vdd - 1.35}
 
-* The headroom ramps from 0.22 to 1.4 V over 59 ms, 20 mV a millisecond,
-* with corners at the 0.4 V end and at mid-supply so that the simulator lands
-* on them. A .dc sweep is no faster, because signoff runs ngspice in HSPICE
-* compatibility, which restarts the operating point at every sweep point.
+* Headroom ramped in time, because signoff runs ngspice in HSPICE
+* compatibility, where a .dc sweep restarts the operating point at each
+* point. Its corners fall on the read points, 0.4 V and vdd / 2.
 Vh  hn  0 pwl(0 0.22 9m 0.4 {(vdd / 2 - 0.22) * 50m} {vdd / 2} 59m 1.4)
 Ehp hp  0 vdd hn 1
 
@@ -73,8 +70,7 @@ set small  = ( vns1 vns2 vps1 vps2 )
 set medium = ( vnm1 vnm2 vnm3 vnm4 vpm1 vpm2 vpm3 vpm4 vrow1 vrow2 vrow3 vrow4 )
 set large  = ( vnl1 vnl2 vpl1 vpl2 )
 
-* Time steps of at most 10 ms, read every 10 mV. Points 18 to 118 span the
-* 0.4 to 1.4 V of the row, and vdd / 2 falls on a point at each supply.
+* Points every 10 mV, 18 at 0.4 V
 tran 0.5m 59m 0 10m
 linearize
 let first = 18
@@ -112,9 +108,7 @@ foreach output $large
     echo "compliance_pct = $&change"
 end
 
-* Mirror drain-source voltages at both ends of the range, first finger of
-* each device. Each end prints the reference's, small to large, and then each
-* output's offset from it in the order small, large, medium, nfet first.
+* Mirror drain-source voltages at both ends, first fingers
 foreach end $&first $&last
     foreach cell xns xnm xnl
         let shown = v({$cell}.middle_0_1)[$end] * 1000
@@ -124,6 +118,8 @@ foreach end $&first $&last
         let shown = (v(vdd)[$end] - v({$cell}.middle_0_1)[$end]) * 1000
         echo "vds_reference_mv = $&shown"
     end
+
+    * Offsets of small and large before medium, which has four outputs
     foreach cell xns xnl
         foreach k 1 2
             let offset = (v({$cell}.middle_{$k}_1)[$end] - v({$cell}.middle_0_1)[$end]) * 1000

@@ -1,13 +1,11 @@
 * mirror.sp  multi-output mirror ratio at the design current
-*
-* Each mirror's input takes the design current of its size, and every output
-* is held at the input's drain voltage by a unity voltage follower, whose
-* current is the output current. The error of each output is taken against
-* -ratio times the input current.
 
 .option reltol=1e-7 abstol=1e-15
 
 Vdd vdd 0 {vdd}
+
+* Each output is held at its input's drain voltage by a follower, whose
+* current is the output current
 
 * nfet mirrors, source and body at ground
 Xns   ns_in ns_o1 ns_o2 0 0 mirror_nfet_small
@@ -79,7 +77,7 @@ Et42  t4_o2 0 t4_in 0 1
 .control
 op
 
-* Outputs of each mirror and their ideal current
+* Error against -ratio times the input current
 foreach output ens1 ens2 et11 et12 et21 et22 et31 et32 et41 et42 eps1 eps2
     let error = abs(abs(i({$output})) / 4e-6 - 1) * 100
     echo "ratio_error_pct = $&error"

@@ -1,15 +1,13 @@
 * pair.sp  common-centroid pair offset at the design current
-*
-* Both sides of each pair are diode-connected and carry the design current
-* of their size at equal current density. The wide side of the 1:4 pair
-* carries the core current of 10 uA, and its unit side a quarter of that. Each side's source current flows through that side's own
-* source route to its pin, and the two source pins meet outside the cell, so
-* an asymmetric route shows as offset. The tolerances are tightened because
-* the default vntol of 1 uV would hide offsets of a few uV.
 
+* Voltage tolerance far below the default 1 uV, which would hide offsets of a
+* few uV
 .option reltol=1e-7 vntol=1e-12 abstol=1e-15
 
 Vdd vdd 0 {vdd}
+
+* Source pins meet outside the cells, so that an asymmetric source route
+* shows as offset
 
 * nfet pairs, sources and body at ground
 Xns   ns_a ns_a 0 ns_b ns_b 0 0 pair_nfet_small
@@ -46,6 +44,8 @@ It2_b  vdd t2_b 2u
 
 .control
 op
+
+* Gate voltage difference of each pair
 foreach pair ns nm nl ps pm pl t1 t2
     let offset = abs(v({$pair}_a) - v({$pair}_b)) * 1e6
     echo "offset_uv = $&offset"
