@@ -71,15 +71,3 @@ proc lombias::check_common {primitive options} {
     check_integer $primitive $options -dummies 1 8
     check_size $primitive $options
 }
-
-# Latch-up rules LU.2 and LU.3 want every diffusion within reach of a
-# contacted tap of the other kind, and the ring is a primitive's only tap.
-# Magic grows the tap contact by 14.915 um in steps, short of the rule's
-# 15 um, so that is the reach the drawing must keep.
-proc lombias::check_reach {primitive layout option advice} {
-    variable rule
-    set reach [expr {[tap_reach $layout] + [ring_width] - $rule(tap_licon_end) - $rule(licon_size)}]
-    if {$reach >= $rule(tap_reach)} {
-        fail $primitive $option "[dict get $layout w] um fingers in [llength [dict get $layout plans]] row(s) put diffusion [format %.3f $reach] um from the ring's tap contact, past the $rule(tap_reach) um of LU.2 and LU.3; allowed $advice"
-    }
-}

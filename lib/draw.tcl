@@ -289,35 +289,6 @@ proc lombias::stack_rows {layout} {
     return $layout
 }
 
-# Farthest that any diffusion of the rows lies from the ring, along x or y,
-# which for a point inside a rectangular ring is the distance to the ring
-proc lombias::tap_reach {layout} {
-    set reach_x 0
-    set reach_y 0
-    set inner_right [dict get $layout inner_right]
-    set inner_top   [dict get $layout inner_top]
-    foreach plan [dict get $layout plans] y0 [dict get $layout row_y] {
-        set y1 [expr {$y0 + [dict get $layout w]}]
-        set reach_y [expr {max($reach_y, [span_reach $y0 $y1 $inner_top])}]
-        foreach island [lindex $plan 1] {
-            lassign $island a b
-            set x0 [expr {[dict get $layout x0] + $a}]
-            set x1 [expr {[dict get $layout x0] + $b}]
-            set reach_x [expr {max($reach_x, [span_reach $x0 $x1 $inner_right])}]
-        }
-    }
-    return [expr {min($reach_x, $reach_y)}]
-}
-
-# Largest distance from points of [a, b] to the nearer end of [0, size]
-proc lombias::span_reach {a b size} {
-    set middle [expr {0.5 * $size}]
-    if {$a <= $middle && $b >= $middle} {
-        return $middle
-    }
-    return [expr {max(min($a, $size - $a), min($b, $size - $b))}]
-}
-
 proc lombias::draw_rows {layout} {
     set drawn {}
     foreach plan [dict get $layout plans] y [dict get $layout row_y] {

@@ -1,6 +1,11 @@
 # ---------------------------------------------------------------------------
-# ring.tcl  guard rings that close and tile
+# ring.tcl  guard rings, their tap reach and its check
 # ---------------------------------------------------------------------------
+
+namespace eval lombias {
+    variable ring_gap   0.30
+    variable ring_gap_y 0.20
+}
 
 proc lombias::ring_width {} {
     variable rule
@@ -65,6 +70,51 @@ proc lombias::rings {type boxes} {
     foreach box $cut   { paint $layer(tapcontact) {*}$box }
     foreach box $cut   { paint mcon {*}$box }
     return $outers
+}
+
+# ---------------------------------------------------------------------------
+# Tap reach
+# ---------------------------------------------------------------------------
+
+# Farthest that any diffusion of the rows lies from the ring, along x or y,
+# which for a point inside a rectangular ring is the distance to the ring
+proc lombias::tap_reach {layout} {
+    set reach_x 0
+    set reach_y 0
+    set inner_right [dict get $layout inner_right]
+    set inner_top   [dict get $layout inner_top]
+    foreach plan [dict get $layout plans] y0 [dict get $layout row_y] {
+        set y1 [expr {$y0 + [dict get $layout w]}]
+        set reach_y [expr {max($reach_y, [span_reach $y0 $y1 $inner_top])}]
+        foreach island [lindex $plan 1] {
+            lassign $island a b
+            set x0 [expr {[dict get $layout x0] + $a}]
+            set x1 [expr {[dict get $layout x0] + $b}]
+            set reach_x [expr {max($reach_x, [span_reach $x0 $x1 $inner_right])}]
+        }
+    }
+    return [expr {min($reach_x, $reach_y)}]
+}
+
+# Largest distance from points of [a, b] to the nearer end of [0, size]
+proc lombias::span_reach {a b size} {
+    set middle [expr {0.5 * $size}]
+    if {$a <= $middle && $b >= $middle} {
+        return $middle
+    }
+    return [expr {max(min($a, $size - $a), min($b, $size - $b))}]
+}
+
+# Latch-up rules LU.2 and LU.3 want every diffusion within reach of a
+# contacted tap of the other kind, and the ring is a primitive's only tap.
+# Magic grows the tap contact by 14.915 um in steps, short of the rule's
+# 15 um, so that is the reach the drawing must keep.
+proc lombias::check_reach {primitive layout option advice} {
+    variable rule
+    set reach [expr {[tap_reach $layout] + [ring_width] - $rule(tap_licon_end) - $rule(licon_size)}]
+    if {$reach >= $rule(tap_reach)} {
+        fail $primitive $option "[dict get $layout w] um fingers in [llength [dict get $layout plans]] row(s) put diffusion [format %.3f $reach] um from the ring's tap contact, past the $rule(tap_reach) um of LU.2 and LU.3; allowed $advice"
+    }
 }
 
 # ---------------------------------------------------------------------------

@@ -10,8 +10,6 @@ namespace eval lombias {
     set bus_height      0.70
     set bus_space       0.22
     set margin_gap      0.20
-    set ring_gap        0.30
-    set ring_gap_y      0.20
     set row_gap         0.30
     set vertical_width  0.32
     set vertical_space  0.20
