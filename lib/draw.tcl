@@ -334,6 +334,11 @@ proc lombias::draw_cell {primitive layout} {
     set planned($name) $layout
     set layout [draw_rows $layout]
     set rows_drawn($name) [dict get $layout drawn]
-    ring_and_pins $layout [draw_routes $layout]
+    set ports [draw_routes $layout]
+
+    # Ring before the labels, because Magic adjusts every label after each paint
+    set outer [cell_ring $layout]
+    port_pins $layout $ports
+    body_pin $name [expr {[lsearch -exact [dict get $layout ports] body] + 1}] $outer
     save [file join $output $name]
 }

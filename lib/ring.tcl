@@ -72,6 +72,15 @@ proc lombias::rings {type boxes} {
     return $outers
 }
 
+# The outline is kept by cell name, for the tiles of the cell.
+proc lombias::cell_ring {layout} {
+    variable outlines
+    set inner [list 0 0 [dict get $layout inner_right] [dict get $layout inner_top]]
+    set outer [lindex [rings [dict get $layout type] [list $inner]] 0]
+    set outlines([dict get $layout name]) $outer
+    return $outer
+}
+
 # ---------------------------------------------------------------------------
 # Tap reach
 # ---------------------------------------------------------------------------
@@ -115,43 +124,4 @@ proc lombias::check_reach {primitive layout option advice} {
     if {$reach >= $rule(tap_reach)} {
         fail $primitive $option "[dict get $layout w] um fingers in [llength [dict get $layout plans]] row(s) put diffusion [format %.3f $reach] um from the ring's tap contact, past the $rule(tap_reach) um of LU.2 and LU.3; allowed $advice"
     }
-}
-
-# ---------------------------------------------------------------------------
-# Ring and pins of a primitive
-# ---------------------------------------------------------------------------
-
-# Each port is labelled where its metal 2 crosses the ring at a side edge,
-# numbered by its place in the port list.
-proc lombias::port_pins {layout ports} {
-    set index 1
-    foreach net [dict get $layout ports] {
-        if {$net ne "body"} {
-            pin [dict get $layout name] $net $index {*}[dict get $ports pins $net]
-        }
-        incr index
-    }
-}
-
-# The body pin sits on the ring at the top centre of the outer box.
-proc lombias::body_pin {cell index outer} {
-    variable rule
-    lassign $outer X0 Y0 X1 Y1
-    set e    $rule(via1_overhang)
-    set half [expr {0.5 * $rule(via1_size)}]
-    set xc   [on_grid [expr {0.5 * ($X0 + $X1)}]]
-    set yc   [expr {$Y1 - 0.5 * [ring_width]}]
-    via1 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
-    paint m2 [expr {$xc - $half - $e}] $yc [expr {$xc + $half + $e}] $Y1
-    pin $cell body $index [expr {$xc - $half - $e}] [expr {$Y1 - 2 * $half}] [expr {$xc + $half + $e}] $Y1
-}
-
-proc lombias::ring_and_pins {layout ports} {
-    variable outlines
-    set name  [dict get $layout name]
-    set outer [lindex [rings [dict get $layout type] [list [list 0 0 [dict get $layout inner_right] [dict get $layout inner_top]]]] 0]
-    set outlines($name) $outer
-    port_pins $layout $ports
-    body_pin $name [expr {[lsearch -exact [dict get $layout ports] body] + 1}] $outer
-    return $outer
 }

@@ -1,9 +1,8 @@
 # ---------------------------------------------------------------------------
-# route.tcl  track, margin and pin geometry
+# route.tcl  band, track and margin geometry
 # ---------------------------------------------------------------------------
 
 namespace eval lombias {
-    variable pins
     set track_space     0.20
     set track_least     0.32
     set track_most      0.50
@@ -189,13 +188,4 @@ proc lombias::margins {layout} {
     dict set layout vertical_width $vertical_width
     dict set layout inner_right    [expr {$right_end + $depth(right) + $ring_gap}]
     return $layout
-}
-
-# Label a metal-2 box as a port of the cell, and record it for tiling.
-proc lombias::pin {cell net index x0 y0 x1 y1} {
-    variable pins
-    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
-    label $net c metal2
-    port make $index
-    dict set pins($cell) $net [list $x0 $y0 $x1 $y1]
 }

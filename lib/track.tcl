@@ -2,36 +2,6 @@
 # track.tcl  drain and source tracks, gate straps and margin verticals
 # ---------------------------------------------------------------------------
 
-# Pin side of a net and the x of the cell edge on that side
-proc lombias::pin_edge {layout net} {
-    set band [ring_width]
-    if {$net in [dict get $layout left]} {
-        return [list left [expr {-$band}]]
-    }
-    return [list right [expr {[dict get $layout inner_right] + $band}]]
-}
-
-# Edge x of a net's pin and its box over the ring, from y0 to y1
-proc lombias::pin_box {layout net y0 y1} {
-    lassign [pin_edge $layout $net] side edge
-    set inner [expr {$side eq "left" ? $edge + [ring_width] : $edge - [ring_width]}]
-    return [list $edge [list [expr {min($edge, $inner)}] $y0 [expr {max($edge, $inner)}] $y1]]
-}
-
-# First row in which a net has routed columns; its track there is the pin.
-proc lombias::pin_row {layout net} {
-    set index 0
-    foreach row [dict get $layout drawn] {
-        foreach column [dict get $row columns] {
-            if {[lindex $column 0] eq $net} {
-                return $index
-            }
-        }
-        incr index
-    }
-    return -1
-}
-
 # Each routed column meets its net's metal-2 track through a via, over the
 # diffusion or, in channel mode, at the end of a metal-1 riser. The track
 # runs to the net's vertical, and in its pin row on to the cell edge.
