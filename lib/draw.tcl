@@ -137,136 +137,186 @@ proc lombias::end_dummies {elements count end source side gate_side lengths} {
 # Draw one placed row with its diffusion from y0 to y0 + w. Returns a dict of
 # what the router needs: term columns and gate extents of each side.
 proc lombias::draw_row {type placed islands x0 y0 w bands} {
-    variable rule
     array set layer [layers $type]
-    set y1 [expr {$y0 + $w}]
-    lassign [dict get $bands up] low high
-    set band(up)   [list [expr {$y1 + $low}] [expr {$y1 + $high}]]
-    lassign [dict get $bands down] low high
-    set band(down) [list [expr {$y0 - $high}] [expr {$y0 - $low}]]
-    set lc $rule(licon_size)
-    set inset $rule(diff_licon_end)
+    set y1   [expr {$y0 + $w}]
+    set band [row_bands $bands $y0 $y1]
 
     # Diffusion
     foreach island $islands {
-        lassign $island a b
-        paint $layer(diff) [expr {$x0 + $a}] $y0 [expr {$x0 + $b}] $y1
+        lassign $island left right
+        paint $layer(diff) [expr {$x0 + $left}] $y0 [expr {$x0 + $right}] $y1
     }
 
+    set row     [draw_elements $placed $x0 $y0 $y1 $band]
+    set columns [dict get $row columns]
+    dummy_pads [dict get $row dummies] $band
+    dummy_ties [dict get $row dummies] $columns $y0 $y1 $band
+
+    # Contacts last, so that no later paint splits them
+    column_contacts $type $columns $y0 $y1
+    node_labels $type [dict get $row nodes] $y0 $w
+
+    set routed [lmap column $columns { if {![lindex $column 3]} continue; lrange $column 0 2 }]
+    return [dict create columns $routed gates [dict get $row gates] band_up [dict get $band up] band_down [dict get $band down] y0 $y0 y1 $y1]
+}
+
+# Gate bands of a row from their offsets to the diffusion edges
+proc lombias::row_bands {bands y0 y1} {
+    lassign [dict get $bands up] low high
+    set up [list [expr {$y1 + $low}] [expr {$y1 + $high}]]
+    lassign [dict get $bands down] low high
+    set down [list [expr {$y0 - $high}] [expr {$y0 - $low}]]
+    return [dict create up $up down $down]
+}
+
+# Term columns, gates and nodes of a row. Returns them as a dict of lists,
+# with dummies apart from the gates of the devices.
+proc lombias::draw_elements {placed x0 y0 y1 band} {
+    variable rule
     set columns {}
-    set gates {}
+    set gates   {}
     set dummies {}
-    set nodes {}
-    set group 0
+    set nodes   {}
+    set group   0
     foreach element $placed {
         switch -- [lindex $element 0] {
             term {
                 lassign $element - net side tied x
                 set x [expr {$x0 + $x}]
                 lappend columns [list $net $side $x [expr {!$tied}]]
-                paint li $x [expr {$y0 - $rule(li_licon_end) + $inset}] [expr {$x + $lc}] [expr {$y1 + $rule(li_licon_end) - $inset}]
+                column_local $x $y0 $y1
                 if {!$tied} {
-                    paint m1 [expr {$x - $rule(m1_mcon_side)}] $y0 [expr {$x + $lc + $rule(m1_mcon_side)}] $y1
+                    paint m1 [expr {$x - $rule(m1_mcon_side)}] $y0 [expr {$x + $rule(licon_size) + $rule(m1_mcon_side)}] $y1
                 }
             }
             gate {
-                lassign $element - net side dummy l x
+                lassign $element - net side dummy length x
                 set x [expr {$x0 + $x}]
-                lassign $band($side) b0 b1
-                if {$side eq "up"} {
-                    set g0 [expr {$y0 - $rule(poly_endcap)}]
-                    set g1 [expr {$dummy ? $b1 : $b0 + 0.5 * ($b1 - $b0)}]
-                } else {
-                    set g0 [expr {$dummy ? $b0 : $b0 + 0.5 * ($b1 - $b0)}]
-                    set g1 [expr {$y1 + $rule(poly_endcap)}]
-                }
-                paint poly $x $g0 [expr {$x + $l}] $g1
+                gate_poly $x $length $side $dummy $y0 $y1 [dict get $band $side]
                 if {$dummy} {
-                    lappend dummies [list $net $side $x [expr {$x + $l}] $group [on_grid [expr {$x + 0.5 * $l}]]]
+                    lappend dummies [list $net $side $x [expr {$x + $length}] $group [on_grid [expr {$x + 0.5 * $length}]]]
                 } else {
-                    lappend gates [list $net $side $x [expr {$x + $l}]]
+                    lappend gates [list $net $side $x [expr {$x + $length}]]
                     incr group
                 }
             }
             node {
                 lassign $element - name x
                 set x [expr {$x0 + $x}]
-                paint li $x [expr {$y0 - $rule(li_licon_end) + $inset}] [expr {$x + $lc}] [expr {$y1 + $rule(li_licon_end) - $inset}]
+                column_local $x $y0 $y1
                 lappend nodes $name $x
             }
         }
     }
+    return [dict create columns $columns gates $gates dummies $dummies nodes $nodes]
+}
 
-    # Dummy gate pads, one across the dummies of each row end, because pads
-    # of their own would stand closer than poly.2 at short lengths. A short
-    # gate's pad widens about its middle, taken down to the grid, so that an
-    # odd length on the 5 nm grid leaves contact and pad their full size.
-    set pad_half [expr {0.5 * $lc + 0.05}]
+# Local interconnect of a contact column
+proc lombias::column_local {x y0 y1} {
+    variable rule
+    set inset $rule(diff_licon_end)
+    paint li $x [expr {$y0 - $rule(li_licon_end) + $inset}] [expr {$x + $rule(licon_size)}] [expr {$y1 + $rule(li_licon_end) - $inset}]
+}
+
+# A device's gate reaches the middle of its band, where the strap joins it.
+# A dummy's gate crosses the band to meet its pad.
+proc lombias::gate_poly {x length side dummy y0 y1 band} {
+    variable rule
+    lassign $band low high
+    if {$side eq "up"} {
+        set bottom [expr {$y0 - $rule(poly_endcap)}]
+        set top    [expr {$dummy ? $high : $low + 0.5 * ($high - $low)}]
+    } else {
+        set bottom [expr {$dummy ? $low : $low + 0.5 * ($high - $low)}]
+        set top    [expr {$y1 + $rule(poly_endcap)}]
+    }
+    paint poly $x $bottom [expr {$x + $length}] $top
+}
+
+# Dummy gate pads, one across the dummies of each row end, because pads
+# of their own would stand closer than poly.2 at short lengths. A short
+# gate's pad widens about its middle, taken down to the grid, so that an
+# odd length on the 5 nm grid leaves contact and pad their full size.
+proc lombias::dummy_pads {dummies band} {
+    variable rule
+    set half [expr {0.5 * $rule(licon_size) + 0.05}]
     set pads {}
     foreach dummy $dummies {
-        lassign $dummy net side a b group middle
-        if {$b - $a >= 2 * $pad_half} {
-            set p0 $a
-            set p1 $b
+        lassign $dummy net side left right group middle
+        if {$right - $left >= 2 * $half} {
+            set pad_left  $left
+            set pad_right $right
         } else {
-            set p0 [expr {$middle - $pad_half}]
-            set p1 [expr {$middle + $pad_half}]
+            set pad_left  [expr {$middle - $half}]
+            set pad_right [expr {$middle + $half}]
         }
         if {[dict exists $pads $group]} {
-            set pad [dict get $pads $group]
-            dict set pads $group [lreplace $pad 2 2 $p1]
+            dict set pads $group [lreplace [dict get $pads $group] 2 2 $pad_right]
         } else {
-            dict set pads $group [list $side $p0 $p1]
+            dict set pads $group [list $side $pad_left $pad_right]
         }
     }
     foreach {group pad} $pads {
-        lassign $pad side p0 p1
-        lassign $band($side) b0 b1
-        paint poly $p0 $b0 $p1 $b1
+        lassign $pad side pad_left pad_right
+        lassign [dict get $band $side] low high
+        paint poly $pad_left $low $pad_right $high
     }
+}
 
-    # Dummy ties to their columns
+# Dummy ties to their columns
+proc lombias::dummy_ties {dummies columns y0 y1 band} {
+    variable rule
+    set cut $rule(licon_size)
     foreach dummy $dummies {
-        lassign $dummy net side a b group middle
-        lassign $band($side) b0 b1
-        set reach [expr {0.5 * ($b - $a) + $lc + $rule(gate_licon_space) + 0.01}]
+        lassign $dummy net side left right group middle
+        lassign [dict get $band $side] low high
+        set reach [expr {0.5 * ($right - $left) + $cut + $rule(gate_licon_space) + 0.01}]
         set ties [lmap column $columns {
-            lassign $column cnet cside cx -
-            if {$cnet ne $net || abs($cx + 0.5 * $lc - $middle) > $reach} continue
-            set cx
+            lassign $column column_net - column_x -
+            if {$column_net ne $net || abs($column_x + 0.5 * $cut - $middle) > $reach} continue
+            set column_x
         }]
-        set left  [expr {min([tcl::mathfunc::min {*}$ties], $middle - 0.5 * $lc)}]
-        set right [expr {max([tcl::mathfunc::max {*}$ties] + $lc, $middle + 0.5 * $lc)}]
+        set tie_left  [expr {min([tcl::mathfunc::min {*}$ties], $middle - 0.5 * $cut)}]
+        set tie_right [expr {max([tcl::mathfunc::max {*}$ties] + $cut, $middle + 0.5 * $cut)}]
         if {$side eq "up"} {
-            paint li $left $y1 $right $b1
-            foreach cx $ties { paint li $cx $y1 [expr {$cx + $lc}] $b1 }
+            paint li $tie_left $y1 $tie_right $high
+            foreach x $ties { paint li $x $y1 [expr {$x + $cut}] $high }
         } else {
-            paint li $left $b0 $right $y0
-            foreach cx $ties { paint li $cx $b0 [expr {$cx + $lc}] $y0 }
+            paint li $tie_left $low $tie_right $y0
+            foreach x $ties { paint li $x $low [expr {$x + $cut}] $y0 }
         }
-        set pc0 [expr {0.5 * ($b0 + $b1) - 0.5 * $lc}]
-        paint pc [expr {$middle - 0.5 * $lc}] $pc0 [expr {$middle + 0.5 * $lc}] [expr {$pc0 + $lc}]
+        set contact_y [expr {0.5 * ($low + $high) - 0.5 * $cut}]
+        paint pc [expr {$middle - 0.5 * $cut}] $contact_y [expr {$middle + 0.5 * $cut}] [expr {$contact_y + $cut}]
     }
+}
 
-    # Contacts last, so that no later paint splits them
+proc lombias::column_contacts {type columns y0 y1} {
+    variable rule
+    array set layer [layers $type]
+    set inset $rule(diff_licon_end)
     foreach column $columns {
         lassign $column net side x routed
-        paint $layer(contact) $x [expr {$y0 + $inset}] [expr {$x + $lc}] [expr {$y1 - $inset}]
+        paint $layer(contact) $x [expr {$y0 + $inset}] [expr {$x + $rule(licon_size)}] [expr {$y1 - $inset}]
         if {$routed} {
-            paint mcon $x [expr {$y0 + $inset}] [expr {$x + $lc}] [expr {$y1 - $inset}]
+            paint mcon $x [expr {$y0 + $inset}] [expr {$x + $rule(licon_size)}] [expr {$y1 - $inset}]
         }
     }
-    set columns [lmap column $columns { if {![lindex $column 3]} continue; lrange $column 0 2 }]
+}
 
-    # Nodes between series gates, labelled at their middles
+# Nodes between series gates, labelled at their middles
+proc lombias::node_labels {type nodes y0 w} {
+    variable rule
+    array set layer [layers $type]
+    set cut   $rule(licon_size)
+    set inset $rule(diff_licon_end)
+    set y1    [expr {$y0 + $w}]
+    set label [snap [expr {$y0 + 0.5 * $w}]]
     foreach {name x} $nodes {
-        paint $layer(contact) $x [expr {$y0 + $inset}] [expr {$x + $lc}] [expr {$y1 - $inset}]
-        set middle [snap [expr {$x + 0.5 * $lc}]]
-        box values ${middle}um [snap [expr {$y0 + 0.5 * $w}]]um ${middle}um [snap [expr {$y0 + 0.5 * $w}]]um
+        paint $layer(contact) $x [expr {$y0 + $inset}] [expr {$x + $cut}] [expr {$y1 - $inset}]
+        set middle [snap [expr {$x + 0.5 * $cut}]]
+        box values ${middle}um ${label}um ${middle}um ${label}um
         label $name c li
     }
-
-    return [dict create columns $columns gates $gates band_up $band(up) band_down $band(down) y0 $y0 y1 $y1]
 }
 
 # Rows from the bottom, each between its down and up bands and channels
