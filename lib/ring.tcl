@@ -19,57 +19,61 @@ proc lombias::ring_width {} {
 proc lombias::rings {type boxes} {
     variable rule
     array set layer [layers $type]
-    set band [ring_width]
-
-    # Offset from the outer edge and width of each layer's band. The metals
-    # enclose the corner contacts on both outer edges too.
-    set li_inset [expr {$rule(tap_licon_end) - $rule(li_licon_end)}]
-    set m1_inset [expr {$rule(tap_licon_end) - $rule(m1_mcon_end)}]
-    set insets [list 0 $band \
-                     $rule(tap_licon_end) $rule(licon_size) \
-                     $li_inset [expr {$rule(licon_size) + 2 * $rule(li_licon_end)}] \
-                     $m1_inset [expr {$rule(licon_size) + 2 * $rule(m1_mcon_end)}]]
-
-    set e      $rule(nwell_tap_enclose)
-    set outers {}
-    set wells  {}
-    set sides  {{} {} {} {}}
+    set width     [ring_width]
+    set enclosure $rule(nwell_tap_enclose)
+    set outers    {}
+    set wells     {}
+    set strips    {{} {} {} {}}
     foreach box $boxes {
         lassign $box x0 y0 x1 y1
-        set X0 [expr {$x0 - $band}]
-        set Y0 [expr {$y0 - $band}]
-        set X1 [expr {$x1 + $band}]
-        set Y1 [expr {$y1 + $band}]
-        lappend outers [list $X0 $Y0 $X1 $Y1]
-        lappend wells [list [expr {$X0 - $e}] [expr {$Y0 - $e}] [expr {$X1 + $e}] [expr {$Y1 + $e}]]
-
-        # Four sides of one band, each drawn at an offset from the outer edge
+        set outer [list [expr {$x0 - $width}] [expr {$y0 - $width}] [expr {$x1 + $width}] [expr {$y1 + $width}]]
+        lassign $outer outer_x0 outer_y0 outer_x1 outer_y1
+        lappend outers $outer
+        lappend wells [list [expr {$outer_x0 - $enclosure}] [expr {$outer_y0 - $enclosure}] [expr {$outer_x1 + $enclosure}] [expr {$outer_y1 + $enclosure}]]
         set k 0
-        foreach {inset width} $insets {
-            set a0 [expr {$X0 + $inset}]
-            set b0 [expr {$Y0 + $inset}]
-            set a1 [expr {$X1 - $inset}]
-            set b1 [expr {$Y1 - $inset}]
-            lset sides $k [concat [lindex $sides $k] [list \
-                [list $a0 $b0 $a1 [expr {$b0 + $width}]] \
-                [list $a0 [expr {$b1 - $width}] $a1 $b1] \
-                [list $a0 $b0 [expr {$a0 + $width}] $b1] \
-                [list [expr {$a1 - $width}] $b0 $a1 $b1]]]
+        foreach {inset strip_width} [ring_insets] {
+            lset strips $k [concat [lindex $strips $k] [ring_sides $outer $inset $strip_width]]
             incr k
         }
     }
-    lassign $sides tap cut local metal
+    lassign $strips taps cuts locals metals
 
     # Contacts of all rings last, so that no later paint splits them
     if {$type eq "pfet"} {
         foreach box $wells { paint nwell {*}$box }
     }
-    foreach box $tap   { paint $layer(tap) {*}$box }
-    foreach box $local { paint li {*}$box }
-    foreach box $metal { paint m1 {*}$box }
-    foreach box $cut   { paint $layer(tapcontact) {*}$box }
-    foreach box $cut   { paint mcon {*}$box }
+    foreach box $taps   { paint $layer(tap) {*}$box }
+    foreach box $locals { paint li {*}$box }
+    foreach box $metals { paint m1 {*}$box }
+    foreach box $cuts   { paint $layer(tapcontact) {*}$box }
+    foreach box $cuts   { paint mcon {*}$box }
     return $outers
+}
+
+# Offset from the outer edge and width of each layer's strip, for tap,
+# contacts, local interconnect and metal 1. The metals enclose the corner
+# contacts on both outer edges too.
+proc lombias::ring_insets {} {
+    variable rule
+    set li_inset [expr {$rule(tap_licon_end) - $rule(li_licon_end)}]
+    set m1_inset [expr {$rule(tap_licon_end) - $rule(m1_mcon_end)}]
+    return [list 0 [ring_width] \
+                 $rule(tap_licon_end) $rule(licon_size) \
+                 $li_inset [expr {$rule(licon_size) + 2 * $rule(li_licon_end)}] \
+                 $m1_inset [expr {$rule(licon_size) + 2 * $rule(m1_mcon_end)}]]
+}
+
+# Four sides of one strip, each drawn at an offset from the outer edge
+proc lombias::ring_sides {outer inset width} {
+    lassign $outer outer_x0 outer_y0 outer_x1 outer_y1
+    set x0 [expr {$outer_x0 + $inset}]
+    set y0 [expr {$outer_y0 + $inset}]
+    set x1 [expr {$outer_x1 - $inset}]
+    set y1 [expr {$outer_y1 - $inset}]
+    return [list [list $x0 $y0 $x1 [expr {$y0 + $width}]] \
+                 [list $x0 [expr {$y1 - $width}] $x1 $y1] \
+                 [list $x0 $y0 [expr {$x0 + $width}] $y1] \
+                 [list [expr {$x1 - $width}] $y0 $x1 $y1]]
 }
 
 # The outline is kept by cell name, for the tiles of the cell.

@@ -8,56 +8,66 @@
 # Returns each net's reach on its vertical as y values, and its pin box.
 proc lombias::tracks {layout} {
     variable rule
-    set e        $rule(via1_overhang)
-    set lc       $rule(licon_size)
+    set overhang $rule(via1_overhang)
     set half     [expr {0.5 * $rule(via1_size)}]
     set vertical [dict get $layout vertical]
     set width    [dict get $layout vertical_width]
-    set channel  [expr {[lindex [dict get $layout track_mode] 0] eq "channel"}]
     set reach    {}
     set pins     {}
 
     set index 0
     foreach row [dict get $layout drawn] {
-        set y0 [dict get $row y0]
-        set y1 [dict get $row y1]
         foreach net [dict keys [dict get $layout bus]] {
-            set centres {}
-            lassign [track_span $layout $net $y0 $y1] t0 t1
-            foreach column [dict get $row columns] {
-                lassign $column cnet cside cx
-                if {$cnet ne $net} continue
-                set centre [expr {$cx + 0.5 * $lc}]
-                if {$channel && $t0 >= $y1} {
-                    paint m1 [expr {$cx - $rule(m1_mcon_side)}] $y1 [expr {$cx + $lc + $rule(m1_mcon_side)}] $t1
-                } elseif {$channel} {
-                    paint m1 [expr {$cx - $rule(m1_mcon_side)}] $t0 [expr {$cx + $lc + $rule(m1_mcon_side)}] $y0
-                }
-                via1 [expr {$centre - $half}] [expr {$t0 + $e}] [expr {$centre + $half}] [expr {$t1 - $e}]
-                lappend centres $centre
-            }
+            lassign [track_span $layout $net [dict get $row y0] [dict get $row y1]] low high
+            set centres [track_vias $layout $row $net $low $high]
             if {![llength $centres]} continue
 
-            set x_low  [expr {[tcl::mathfunc::min {*}$centres] - $half - $e}]
-            set x_high [expr {[tcl::mathfunc::max {*}$centres] + $half + $e}]
+            set left  [expr {[tcl::mathfunc::min {*}$centres] - $half - $overhang}]
+            set right [expr {[tcl::mathfunc::max {*}$centres] + $half + $overhang}]
             if {[dict exists $vertical $net]} {
-                set xv [dict get $vertical $net]
-                set x_low  [expr {min($x_low, $xv)}]
-                set x_high [expr {max($x_high, $xv + $width)}]
-                via1 [expr {$xv + $e}] [expr {$t0 + $e}] [expr {$xv + $width - $e}] [expr {$t1 - $e}]
-                dict lappend reach $net $t0 $t1
+                set vertical_x [dict get $vertical $net]
+                set left  [expr {min($left, $vertical_x)}]
+                set right [expr {max($right, $vertical_x + $width)}]
+                via1 [expr {$vertical_x + $overhang}] [expr {$low + $overhang}] [expr {$vertical_x + $width - $overhang}] [expr {$high - $overhang}]
+                dict lappend reach $net $low $high
             }
             if {$index == [pin_row $layout $net]} {
-                lassign [pin_box $layout $net $t0 $t1] edge box
-                set x_low  [expr {min($x_low, $edge)}]
-                set x_high [expr {max($x_high, $edge)}]
+                lassign [pin_box $layout $net $low $high] edge box
+                set left  [expr {min($left, $edge)}]
+                set right [expr {max($right, $edge)}]
                 dict set pins $net $box
             }
-            paint m2 $x_low $t0 $x_high $t1
+            paint m2 $left $low $right $high
         }
         incr index
     }
     return [dict create reach $reach pins $pins]
+}
+
+# Vias of a net's columns in one row, on metal-1 risers in channel mode.
+# Returns the x of each via's centre.
+proc lombias::track_vias {layout row net low high} {
+    variable rule
+    set overhang $rule(via1_overhang)
+    set cut      $rule(licon_size)
+    set half     [expr {0.5 * $rule(via1_size)}]
+    set channel  [expr {[lindex [dict get $layout track_mode] 0] eq "channel"}]
+    set y0       [dict get $row y0]
+    set y1       [dict get $row y1]
+    set centres  {}
+    foreach column [dict get $row columns] {
+        lassign $column column_net - x
+        if {$column_net ne $net} continue
+        set centre [expr {$x + 0.5 * $cut}]
+        if {$channel && $low >= $y1} {
+            paint m1 [expr {$x - $rule(m1_mcon_side)}] $y1 [expr {$x + $cut + $rule(m1_mcon_side)}] $high
+        } elseif {$channel} {
+            paint m1 [expr {$x - $rule(m1_mcon_side)}] $low [expr {$x + $cut + $rule(m1_mcon_side)}] $y0
+        }
+        via1 [expr {$centre - $half}] [expr {$low + $overhang}] [expr {$centre + $half}] [expr {$high - $overhang}]
+        lappend centres $centre
+    }
+    return $centres
 }
 
 # Each side's gates join a poly strap in the gate band, contacted to metal 1
@@ -66,13 +76,8 @@ proc lombias::tracks {layout} {
 # strap, on metal 2 to the cell edge.
 proc lombias::straps {layout ports} {
     variable rule
-    set e        $rule(via1_overhang)
-    set lc       $rule(licon_size)
-    set vertical [dict get $layout vertical]
-    set width    [dict get $layout vertical_width]
-    set reach    [dict get $ports reach]
-    set pins     [dict get $ports pins]
-
+    set reach [dict get $ports reach]
+    set pins  [dict get $ports pins]
     foreach row [dict get $layout drawn] {
         foreach side {up down} {
             set gates [lmap gate [dict get $row gates] {
@@ -85,41 +90,61 @@ proc lombias::straps {layout ports} {
                 error "lombias: gates of [join $nets { and }] share the $side band of one row"
             }
             set net [lindex $nets 0]
-            if {[dict exists $vertical $net]} {
-                set xv [dict get $vertical $net]
-            } elseif {[lindex [pin_edge $layout $net] 0] eq "left"} {
-                set xv [dict get $layout x0]
-            } else {
-                set xv [expr {[dict get $layout x0] + [dict get $layout length] - $width}]
-            }
-            lassign [dict get $row band_$side] g0 g1
-            set x_low  [expr {min($xv - 0.02, [tcl::mathfunc::min {*}[lmap gate $gates {lindex $gate 2}]])}]
-            set x_high [expr {max($xv + $width + 0.02, [tcl::mathfunc::max {*}[lmap gate $gates {lindex $gate 3}]])}]
-            paint poly $x_low $g0 $x_high $g1
-            set c0 [expr {$xv + 0.5 * ($width - $lc)}]
-            set p0 [expr {0.5 * ($g0 + $g1 - $lc)}]
-            paint li $c0 [expr {$p0 - $rule(li_licon_end)}] [expr {$c0 + $lc}] [expr {$p0 + $lc + $rule(li_licon_end)}]
-            paint pc $c0 $p0 [expr {$c0 + $lc}] [expr {$p0 + $lc}]
-            paint mcon $c0 $p0 [expr {$c0 + $lc}] [expr {$p0 + $lc}]
-            dict lappend reach $net [expr {$p0 - $rule(m1_mcon_end)}] [expr {$p0 + $lc + $rule(m1_mcon_end)}]
 
-            if {[dict exists $pins $net]} continue
-            set t0 [expr {0.5 * ($g0 + $g1) - 0.5 * $rule(via1_size) - $e}]
-            set t1 [expr {$t0 + $rule(via1_size) + 2 * $e}]
-            via1 [expr {$xv + $e}] [expr {$t0 + $e}] [expr {$xv + $width - $e}] [expr {$t1 - $e}]
-            lassign [pin_box $layout $net $t0 $t1] edge box
-            paint m2 [expr {min($edge, $xv)}] $t0 [expr {max($edge, $xv + $width)}] $t1
-            dict set pins $net $box
+            set vertical_x [strap_x $layout $net]
+            lassign [dict get $row band_$side] low high
+            set contact_y [strap $layout $gates $vertical_x $low $high]
+            dict lappend reach $net [expr {$contact_y - $rule(m1_mcon_end)}] [expr {$contact_y + $rule(licon_size) + $rule(m1_mcon_end)}]
+            if {![dict exists $pins $net]} {
+                dict set pins $net [strap_pin $layout $net $vertical_x $low $high]
+            }
         }
     }
     return [dict create reach $reach pins $pins]
 }
 
+proc lombias::strap_x {layout net} {
+    if {[dict exists $layout vertical $net]} {
+        return [dict get $layout vertical $net]
+    }
+    if {[lindex [pin_edge $layout $net] 0] eq "left"} {
+        return [dict get $layout x0]
+    }
+    return [expr {[dict get $layout x0] + [dict get $layout length] - [dict get $layout vertical_width]}]
+}
+
+proc lombias::strap {layout gates vertical_x low high} {
+    variable rule
+    set cut   $rule(licon_size)
+    set width [dict get $layout vertical_width]
+    set left  [expr {min($vertical_x - 0.02, [tcl::mathfunc::min {*}[lmap gate $gates {lindex $gate 2}]])}]
+    set right [expr {max($vertical_x + $width + 0.02, [tcl::mathfunc::max {*}[lmap gate $gates {lindex $gate 3}]])}]
+    paint poly $left $low $right $high
+    set contact_x [expr {$vertical_x + 0.5 * ($width - $cut)}]
+    set contact_y [expr {0.5 * ($low + $high - $cut)}]
+    paint li $contact_x [expr {$contact_y - $rule(li_licon_end)}] [expr {$contact_x + $cut}] [expr {$contact_y + $cut + $rule(li_licon_end)}]
+    paint pc $contact_x $contact_y [expr {$contact_x + $cut}] [expr {$contact_y + $cut}]
+    paint mcon $contact_x $contact_y [expr {$contact_x + $cut}] [expr {$contact_y + $cut}]
+    return $contact_y
+}
+
+proc lombias::strap_pin {layout net vertical_x low high} {
+    variable rule
+    set overhang $rule(via1_overhang)
+    set width    [dict get $layout vertical_width]
+    set bottom   [expr {0.5 * ($low + $high) - 0.5 * $rule(via1_size) - $overhang}]
+    set top      [expr {$bottom + $rule(via1_size) + 2 * $overhang}]
+    via1 [expr {$vertical_x + $overhang}] [expr {$bottom + $overhang}] [expr {$vertical_x + $width - $overhang}] [expr {$top - $overhang}]
+    lassign [pin_box $layout $net $bottom $top] edge box
+    paint m2 [expr {min($edge, $vertical_x)}] $bottom [expr {max($edge, $vertical_x + $width)}] $top
+    return $box
+}
+
 # Each vertical runs on metal 1 over the reach of its net's vias and contacts.
 proc lombias::verticals {layout ports} {
     set width [dict get $layout vertical_width]
-    dict for {net xv} [dict get $layout vertical] {
-        set ys [dict get $ports reach $net]
-        paint m1 $xv [tcl::mathfunc::min {*}$ys] [expr {$xv + $width}] [tcl::mathfunc::max {*}$ys]
+    dict for {net vertical_x} [dict get $layout vertical] {
+        set reach [dict get $ports reach $net]
+        paint m1 $vertical_x [tcl::mathfunc::min {*}$reach] [expr {$vertical_x + $width}] [tcl::mathfunc::max {*}$reach]
     }
 }
