@@ -17,11 +17,11 @@ proc lombias::pin {cell net index x0 y0 x1 y1} {
 
 # Pin side of a net and the x of the cell edge on that side
 proc lombias::pin_edge {layout net} {
-    set band [ring_width]
+    set width [ring_width]
     if {$net in [dict get $layout left]} {
-        return [list left [expr {-$band}]]
+        return [list left [expr {-$width}]]
     }
-    return [list right [expr {[dict get $layout inner_right] + $band}]]
+    return [list right [expr {[dict get $layout inner_right] + $width}]]
 }
 
 # Edge x of a net's pin and its box over the ring, from y0 to y1
@@ -60,12 +60,12 @@ proc lombias::port_pins {layout ports} {
 # The body pin sits on the ring at the top centre of the outer box.
 proc lombias::body_pin {cell index outer} {
     variable rule
-    lassign $outer X0 Y0 X1 Y1
-    set e    $rule(via1_overhang)
-    set half [expr {0.5 * $rule(via1_size)}]
-    set xc   [on_grid [expr {0.5 * ($X0 + $X1)}]]
-    set yc   [expr {$Y1 - 0.5 * [ring_width]}]
-    via1 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
-    paint m2 [expr {$xc - $half - $e}] $yc [expr {$xc + $half + $e}] $Y1
-    pin $cell body $index [expr {$xc - $half - $e}] [expr {$Y1 - 2 * $half}] [expr {$xc + $half + $e}] $Y1
+    lassign $outer left - right top
+    set overhang $rule(via1_overhang)
+    set half     [expr {0.5 * $rule(via1_size)}]
+    set centre_x [on_grid [expr {0.5 * ($left + $right)}]]
+    set centre_y [expr {$top - 0.5 * [ring_width]}]
+    via1 [expr {$centre_x - $half}] [expr {$centre_y - $half}] [expr {$centre_x + $half}] [expr {$centre_y + $half}]
+    paint m2 [expr {$centre_x - $half - $overhang}] $centre_y [expr {$centre_x + $half + $overhang}] $top
+    pin $cell body $index [expr {$centre_x - $half - $overhang}] [expr {$top - 2 * $half}] [expr {$centre_x + $half + $overhang}] $top
 }

@@ -30,10 +30,10 @@ proc lombias::rings {type boxes} {
         lassign $outer outer_x0 outer_y0 outer_x1 outer_y1
         lappend outers $outer
         lappend wells [list [expr {$outer_x0 - $enclosure}] [expr {$outer_y0 - $enclosure}] [expr {$outer_x1 + $enclosure}] [expr {$outer_y1 + $enclosure}]]
-        set k 0
+        set layer_index 0
         foreach {inset strip_width} [ring_insets] {
-            lset strips $k [concat [lindex $strips $k] [ring_sides $outer $inset $strip_width]]
-            incr k
+            lset strips $layer_index [concat [lindex $strips $layer_index] [ring_sides $outer $inset $strip_width]]
+            incr layer_index
         }
     }
     lassign $strips taps cuts locals metals
@@ -100,9 +100,9 @@ proc lombias::tap_reach {layout} {
         set y1 [expr {$y0 + [dict get $layout w]}]
         set reach_y [expr {max($reach_y, [span_reach $y0 $y1 $inner_top])}]
         foreach island [lindex $plan 1] {
-            lassign $island a b
-            set x0 [expr {[dict get $layout x0] + $a}]
-            set x1 [expr {[dict get $layout x0] + $b}]
+            lassign $island left right
+            set x0 [expr {[dict get $layout x0] + $left}]
+            set x1 [expr {[dict get $layout x0] + $right}]
             set reach_x [expr {max($reach_x, [span_reach $x0 $x1 $inner_right])}]
         }
     }
@@ -110,12 +110,12 @@ proc lombias::tap_reach {layout} {
 }
 
 # Largest distance from points of [a, b] to the nearer end of [0, size]
-proc lombias::span_reach {a b size} {
+proc lombias::span_reach {low high size} {
     set middle [expr {0.5 * $size}]
-    if {$a <= $middle && $b >= $middle} {
+    if {$low <= $middle && $high >= $middle} {
         return $middle
     }
-    return [expr {max(min($a, $size - $a), min($b, $size - $b))}]
+    return [expr {max(min($low, $size - $low), min($high, $size - $high))}]
 }
 
 # Latch-up rules LU.2 and LU.3 want every diffusion within reach of a

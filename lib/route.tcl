@@ -19,9 +19,9 @@ namespace eval lombias {
 # a larger box with an array of cuts.
 proc lombias::via1 {x0 y0 x1 y1} {
     variable rule
-    set e $rule(via1_overhang)
-    paint m1 [expr {$x0 - $e}] [expr {$y0 - $e}] [expr {$x1 + $e}] [expr {$y1 + $e}]
-    paint m2 [expr {$x0 - $e}] [expr {$y0 - $e}] [expr {$x1 + $e}] [expr {$y1 + $e}]
+    set overhang $rule(via1_overhang)
+    paint m1 [expr {$x0 - $overhang}] [expr {$y0 - $overhang}] [expr {$x1 + $overhang}] [expr {$y1 + $overhang}]
+    paint m2 [expr {$x0 - $overhang}] [expr {$y0 - $overhang}] [expr {$x1 + $overhang}] [expr {$y1 + $overhang}]
     paint via1 $x0 $y0 $x1 $y1
 }
 
@@ -73,8 +73,8 @@ proc lombias::track_mode {layout} {
 proc lombias::track_order {layout} {
     set nets {}
     dict for {net place} [dict get $layout bus] {
-        lassign $place side k
-        lappend nets [list [expr {$side eq "down" ? -1 - $k : $k}] $net]
+        lassign $place side position
+        lappend nets [list [expr {$side eq "down" ? -1 - $position : $position}] $net]
     }
     return [lmap entry [lsort -integer -index 0 $nets] {lindex $entry 1}]
 }
@@ -106,9 +106,9 @@ proc lombias::track_span {layout net y0 y1} {
             set low [expr {$high + $space}]
         }
     }
-    lassign [dict get $layout bus $net] side k
+    lassign [dict get $layout bus $net] side position
     lassign [dict get $layout band $side] - band_high
-    set offset [expr {$band_high + $bus_space + $k * ($bus_height + $bus_space)}]
+    set offset [expr {$band_high + $bus_space + $position * ($bus_height + $bus_space)}]
     if {$side eq "up"} {
         return [list [expr {$y1 + $offset}] [expr {$y1 + $offset + $bus_height}]]
     }
@@ -173,15 +173,15 @@ proc lombias::margins {layout} {
     set x0 [expr {$ring_gap + $depth(left)}]
     set right_end [expr {$x0 + [dict get $layout length]}]
     set vertical {}
-    set k 0
+    set position 0
     foreach net $nets(left) {
-        dict set vertical $net [expr {$x0 - $margin_gap - $vertical_width - $k * $pitch}]
-        incr k
+        dict set vertical $net [expr {$x0 - $margin_gap - $vertical_width - $position * $pitch}]
+        incr position
     }
-    set k 0
+    set position 0
     foreach net $nets(right) {
-        dict set vertical $net [expr {$right_end + $margin_gap + $k * $pitch}]
-        incr k
+        dict set vertical $net [expr {$right_end + $margin_gap + $position * $pitch}]
+        incr position
     }
     dict set layout x0             $x0
     dict set layout vertical       $vertical

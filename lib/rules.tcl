@@ -104,11 +104,11 @@ proc lombias::bin_range {type} {
     variable bins
     set lmin Inf; set lmax 0; set wmin Inf; set wmax 0
     foreach bin $bins($type) {
-        lassign $bin l0 l1 w0 w1
-        set lmin [expr {min($lmin, $l0)}]
-        set lmax [expr {max($lmax, $l1)}]
-        set wmin [expr {min($wmin, $w0)}]
-        set wmax [expr {max($wmax, $w1)}]
+        lassign $bin bin_lmin bin_lmax bin_wmin bin_wmax
+        set lmin [expr {min($lmin, $bin_lmin)}]
+        set lmax [expr {max($lmax, $bin_lmax)}]
+        set wmin [expr {min($wmin, $bin_wmin)}]
+        set wmax [expr {max($wmax, $bin_wmax)}]
     }
     return [list $lmin $lmax $wmin $wmax]
 }
@@ -116,8 +116,8 @@ proc lombias::bin_range {type} {
 proc lombias::in_bins {type w l} {
     variable bins
     foreach bin $bins($type) {
-        lassign $bin l0 l1 w0 w1
-        if {$l >= $l0 - 1e-9 && $l <= $l1 + 1e-9 && $w >= $w0 - 1e-9 && $w <= $w1 + 1e-9} {
+        lassign $bin lmin lmax wmin wmax
+        if {$l >= $lmin - 1e-9 && $l <= $lmax + 1e-9 && $w >= $wmin - 1e-9 && $w <= $wmax + 1e-9} {
             return 1
         }
     }

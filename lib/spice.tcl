@@ -13,8 +13,8 @@ proc lombias::emit {path name ports devices {instances {}}} {
     set lines [list "* $name, emitted by the lombias primitive library from its options" \
                     ".subckt $name [join $ports]"]
     foreach device $devices {
-        lassign $device id d g s b type w l
-        lappend lines "X$id $d $g $s $b [model $type] w=[snap $w] l=[snap $l]"
+        lassign $device id drain gate source body type w l
+        lappend lines "X$id $drain $gate $source $body [model $type] w=[snap $w] l=[snap $l]"
     }
     foreach instance $instances {
         lassign $instance id subcircuit nets
