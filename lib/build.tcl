@@ -2,18 +2,16 @@
 # build.tcl  builds every listed primitive variant in Magic
 # ---------------------------------------------------------------------------
 
-# Run from the project root: the list and the output folder come from
-# LOMBIAS_CELLS and LOMBIAS_OUTPUT, because Magic passes a script no arguments.
 source [file join [file dirname [file normalize [info script]]] lombias.tcl]
 
+# List and output folder from the environment, because Magic passes a script no arguments
 set list   [expr {[info exists ::env(LOMBIAS_CELLS)]  ? $::env(LOMBIAS_CELLS)  : "cells/primitives.tcl"}]
 set output [expr {[info exists ::env(LOMBIAS_OUTPUT)] ? $::env(LOMBIAS_OUTPUT) : "build/layout"}]
 file mkdir $output
 set lombias::output [file normalize $output]
 addpath $lombias::output
 
-# GDS of a built cell and its subcells, the view that sign-off reads and
-# the library hands over
+# GDS with its subcells
 proc write_gds {name output} {
     set path [file join $output $name.gds]
     file delete $path
@@ -28,6 +26,7 @@ proc write_gds {name output} {
     }
 }
 
+# Listed calls and their GDS
 set status 0
 if {[catch {source $list} message]} {
     puts stderr "build: $list: $message"

@@ -6,7 +6,7 @@ proc lombias::fail {primitive option message} {
     return -code error -errorcode [list LOMBIAS $option] "$primitive $option: $message"
 }
 
-# Options as a dict over the defaults, refusing unknown keys
+# Options over the defaults
 proc lombias::options {primitive defaults arguments} {
     if {[llength $arguments] % 2} {
         set missing [lindex $arguments end]

@@ -2,13 +2,12 @@
 # draw.tcl  paint helpers and contacted finger rows
 # ---------------------------------------------------------------------------
 
-# Every coordinate goes through snap, so that no shape leaves the 5 nm grid.
+# Coordinates on the drawing grid
 proc lombias::snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
-# A dummy's middle that falls between grid points is taken down to the
-# grid, so that shapes centred on it keep their width after snap.
+# Down to the grid, so that shapes centred on the value keep their width after snap
 proc lombias::on_grid {value} {
     variable rule
     return [expr {floor($value / $rule(grid) + 1e-6) * $rule(grid)}]
@@ -19,15 +18,13 @@ proc lombias::paint {layer x0 y0 x1 y1} {
     magic::paint $layer
 }
 
-# Opens an empty cell for a generator in the output folder. Magic keeps a
-# saved cell under its file path, so a cell drawn earlier in the session is
-# deleted first, or the new drawing would not be saved over it. A tile's
-# ring-less copy cannot be deleted while the tile exists, and would be
-# painted over.
 proc lombias::new_cell {primitive name} {
     variable output
     file mkdir $output
     addpath $output
+
+    # A cell drawn earlier in the session goes first, or Magic would not save
+    # the new drawing over it
     foreach old [list $name [file join $output $name]] {
         if {$old ni [cellname list allcells]} continue
         cellname delete $old
@@ -51,15 +48,8 @@ proc lombias::layers {type} {
 # Row placement
 # ---------------------------------------------------------------------------
 
-# A row is a list of elements: {term NET SIDE TIED}, {gate NET SIDE DUMMY
-# LENGTH}, {join}, {node NAME} and {break}. A tied column belongs to dummies
-# only and is joined to its net by local interconnect alone, so that it
-# opens no second path to the track. A join is uncontacted diffusion between
-# two gates in series, one poly spacing long. A node is a contact column
-# between two gates in series that no track takes, labelled NAME on its
-# local interconnect so that benches can probe it after extraction.
-# Placement adds the left x of each contact column, gate or node, and returns
-# {placed islands}, with islands as {x0 x1}.
+# Elements are {term NET SIDE TIED}, {gate NET SIDE DUMMY LENGTH}, {join},
+# {node NAME} and {break}, and placement appends each one's left x.
 proc lombias::place_row {elements} {
     variable rule
     set x 0.0
@@ -86,6 +76,7 @@ proc lombias::place_row {elements} {
                 set x [expr {$x + [lindex $element 4] + $rule(gate_licon_space)}]
             }
             join {
+                # Uncontacted diffusion between series gates
                 set x [expr {$x + $rule(poly_space) - $rule(gate_licon_space)}]
             }
             node {
@@ -104,15 +95,10 @@ proc lombias::place_row {elements} {
     return [list $placed $islands]
 }
 
-# Dummies stand on an island of their own at a row end, one diffusion
-# spacing from the row, with gate, source and drain on the source net of the
-# device beside them. A shared source column would put a dummy's terminal on
-# that device's contact and give its finger a different source resistance
-# from the other fingers. Each dummy is a finger of the given gate lengths in
-# series, as the row's own fingers are. Only the column nearest the row is
-# routed, on the side of that device's source track, and the gate ties go to
-# gate_side.
+# Dummies stand on an island of their own, because a source column shared
+# with a dummy would give that finger another source resistance.
 proc lombias::end_dummies {elements count end source side gate_side lengths} {
+    # Series gates of one finger
     set finger {}
     foreach length $lengths {
         if {[llength $finger]} {
@@ -120,6 +106,8 @@ proc lombias::end_dummies {elements count end source side gate_side lengths} {
         }
         lappend finger [list gate $source $gate_side 1 $length]
     }
+
+    # Inner column alone routed
     set dummies [list [list term $source $side 0]]
     for {set i 0} {$i < $count} {incr i} {
         set dummies [concat $dummies $finger [list [list term $source $side 1]]]
@@ -134,21 +122,22 @@ proc lombias::end_dummies {elements count end source side gate_side lengths} {
 # Row drawing
 # ---------------------------------------------------------------------------
 
-# Draw one placed row with its diffusion from y0 to y0 + w. Returns a dict of
-# what the router needs: term columns and gate extents of each side.
 proc lombias::draw_row {type placed islands x0 y0 w bands} {
     array set layer [layers $type]
     set y1   [expr {$y0 + $w}]
     set band [row_bands $bands $y0 $y1]
 
-    # Diffusion
+    # Diffusion islands
     foreach island $islands {
         lassign $island left right
         paint $layer(diff) [expr {$x0 + $left}] $y0 [expr {$x0 + $right}] $y1
     }
 
+    # Columns, gates and nodes
     set row     [draw_elements $placed $x0 $y0 $y1 $band]
     set columns [dict get $row columns]
+
+    # Dummy pads and ties
     dummy_pads [dict get $row dummies] $band
     dummy_ties [dict get $row dummies] $columns $y0 $y1 $band
 
@@ -156,11 +145,11 @@ proc lombias::draw_row {type placed islands x0 y0 w bands} {
     column_contacts $type $columns $y0 $y1
     node_labels $type [dict get $row nodes] $y0 $w
 
+    # Routed columns for the tracks
     set routed [lmap column $columns { if {![lindex $column 3]} continue; lrange $column 0 2 }]
     return [dict create columns $routed gates [dict get $row gates] band_up [dict get $band up] band_down [dict get $band down] y0 $y0 y1 $y1]
 }
 
-# Gate bands of a row from their offsets to the diffusion edges
 proc lombias::row_bands {bands y0 y1} {
     lassign [dict get $bands up] low high
     set up [list [expr {$y1 + $low}] [expr {$y1 + $high}]]
@@ -169,8 +158,6 @@ proc lombias::row_bands {bands y0 y1} {
     return [dict create up $up down $down]
 }
 
-# Term columns, gates and nodes of a row. Returns them as a dict of lists,
-# with dummies apart from the gates of the devices.
 proc lombias::draw_elements {placed x0 y0 y1 band} {
     variable rule
     set columns {}
@@ -185,6 +172,8 @@ proc lombias::draw_elements {placed x0 y0 y1 band} {
                 set x [expr {$x0 + $x}]
                 lappend columns [list $net $side $x [expr {!$tied}]]
                 column_local $x $y0 $y1
+
+                # Tied columns take no metal, so that they open no second path to the track
                 if {!$tied} {
                     paint m1 [expr {$x - $rule(m1_mcon_side)}] $y0 [expr {$x + $rule(licon_size) + $rule(m1_mcon_side)}] $y1
                 }
@@ -211,15 +200,13 @@ proc lombias::draw_elements {placed x0 y0 y1 band} {
     return [dict create columns $columns gates $gates dummies $dummies nodes $nodes]
 }
 
-# Local interconnect of a contact column
 proc lombias::column_local {x y0 y1} {
     variable rule
     set inset $rule(diff_licon_end)
     paint li $x [expr {$y0 - $rule(li_licon_end) + $inset}] [expr {$x + $rule(licon_size)}] [expr {$y1 + $rule(li_licon_end) - $inset}]
 }
 
-# A device's gate reaches the middle of its band, where the strap joins it.
-# A dummy's gate crosses the band to meet its pad.
+# Gates to strap or pad
 proc lombias::gate_poly {x length side dummy y0 y1 band} {
     variable rule
     lassign $band low high
@@ -233,10 +220,8 @@ proc lombias::gate_poly {x length side dummy y0 y1 band} {
     paint poly $x $bottom [expr {$x + $length}] $top
 }
 
-# Dummy gate pads, one across the dummies of each row end, because pads
-# of their own would stand closer than poly.2 at short lengths. A short
-# gate's pad widens about its middle, taken down to the grid, so that an
-# odd length on the 5 nm grid leaves contact and pad their full size.
+# One pad across the dummies of each row end, because pads of their own
+# would stand closer than poly.2 at short lengths.
 proc lombias::dummy_pads {dummies band} {
     variable rule
     set half [expr {0.5 * $rule(licon_size) + 0.05}]
@@ -247,6 +232,7 @@ proc lombias::dummy_pads {dummies band} {
             set pad_left  $left
             set pad_right $right
         } else {
+            # Widened about the middle
             set pad_left  [expr {$middle - $half}]
             set pad_right [expr {$middle + $half}]
         }
@@ -256,6 +242,8 @@ proc lombias::dummy_pads {dummies band} {
             dict set pads $group [list $side $pad_left $pad_right]
         }
     }
+
+    # Pad poly
     foreach {group pad} $pads {
         lassign $pad side pad_left pad_right
         lassign [dict get $band $side] low high
@@ -263,19 +251,22 @@ proc lombias::dummy_pads {dummies band} {
     }
 }
 
-# Dummy ties to their columns
 proc lombias::dummy_ties {dummies columns y0 y1 band} {
     variable rule
     set cut $rule(licon_size)
     foreach dummy $dummies {
         lassign $dummy net side left right group middle
         lassign [dict get $band $side] low high
+
+        # Columns beside the dummy
         set reach [expr {0.5 * ($right - $left) + $cut + $rule(gate_licon_space) + 0.01}]
         set ties [lmap column $columns {
             lassign $column column_net - column_x -
             if {$column_net ne $net || abs($column_x + 0.5 * $cut - $middle) > $reach} continue
             set column_x
         }]
+
+        # Ties and the pad contact
         set tie_left  [expr {min([tcl::mathfunc::min {*}$ties], $middle - 0.5 * $cut)}]
         set tie_right [expr {max([tcl::mathfunc::max {*}$ties] + $cut, $middle + 0.5 * $cut)}]
         if {$side eq "up"} {
@@ -303,7 +294,7 @@ proc lombias::column_contacts {type columns y0 y1} {
     }
 }
 
-# Nodes between series gates, labelled at their middles
+# Labels for the benches
 proc lombias::node_labels {type nodes y0 w} {
     variable rule
     array set layer [layers $type]
@@ -319,7 +310,7 @@ proc lombias::node_labels {type nodes y0 w} {
     }
 }
 
-# Rows from the bottom, each between its down and up bands and channels
+# Rows stacked from the bottom
 proc lombias::stack_rows {layout} {
     variable ring_gap_y
     variable row_gap
@@ -353,8 +344,6 @@ proc lombias::draw_rows {layout} {
 # Planned cell
 # ---------------------------------------------------------------------------
 
-# Places a row plan between its margins and bands, and refuses it where
-# the ring cannot reach its diffusion, naming the option to change.
 proc lombias::lay_out {primitive plan option advice} {
     set layout [margins $plan]
     dict set layout track_mode [track_mode $layout]
@@ -364,8 +353,6 @@ proc lombias::lay_out {primitive plan option advice} {
     return $layout
 }
 
-# Tracks, straps and verticals of the drawn rows. Returns each net's reach
-# on its vertical and its pin box.
 proc lombias::draw_routes {layout} {
     set ports [tracks $layout]
     set ports [straps $layout $ports]
@@ -373,14 +360,14 @@ proc lombias::draw_routes {layout} {
     return $ports
 }
 
-# The planned layout is kept by cell name, so that a tile can draw the
-# cell again without its ring.
 proc lombias::draw_cell {primitive layout} {
     variable output
     variable rows_drawn
     variable planned
     set name [dict get $layout name]
     new_cell $primitive $name
+
+    # Plan kept for tiles
     set planned($name) $layout
     set layout [draw_rows $layout]
     set rows_drawn($name) [dict get $layout drawn]

@@ -6,16 +6,17 @@ namespace eval lombias {
     variable pins
 }
 
-# Label a metal-2 box as a port of the cell, and record it for tiling.
 proc lombias::pin {cell net index x0 y0 x1 y1} {
     variable pins
     box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
     label $net c metal2
     port make $index
+
+    # Kept for the cell's tiles
     dict set pins($cell) $net [list $x0 $y0 $x1 $y1]
 }
 
-# Pin side of a net and the x of the cell edge on that side
+# Pin side and edge x
 proc lombias::pin_edge {layout net} {
     set width [ring_width]
     if {$net in [dict get $layout left]} {
@@ -24,14 +25,14 @@ proc lombias::pin_edge {layout net} {
     return [list right [expr {[dict get $layout inner_right] + $width}]]
 }
 
-# Edge x of a net's pin and its box over the ring, from y0 to y1
+# Pin box over the ring
 proc lombias::pin_box {layout net y0 y1} {
     lassign [pin_edge $layout $net] side edge
     set inner [expr {$side eq "left" ? $edge + [ring_width] : $edge - [ring_width]}]
     return [list $edge [list [expr {min($edge, $inner)}] $y0 [expr {max($edge, $inner)}] $y1]]
 }
 
-# First row in which a net has routed columns; its track there is the pin.
+# First row of the net
 proc lombias::pin_row {layout net} {
     set index 0
     foreach row [dict get $layout drawn] {
@@ -45,8 +46,7 @@ proc lombias::pin_row {layout net} {
     return -1
 }
 
-# Each port is labelled where its metal 2 crosses the ring at a side edge,
-# numbered by its place in the port list.
+# Numbered in port order
 proc lombias::port_pins {layout ports} {
     set index 1
     foreach net [dict get $layout ports] {
@@ -57,7 +57,7 @@ proc lombias::port_pins {layout ports} {
     }
 }
 
-# The body pin sits on the ring at the top centre of the outer box.
+# Top centre of the ring
 proc lombias::body_pin {cell index outer} {
     variable rule
     lassign $outer left - right top

@@ -12,10 +12,7 @@ proc lombias::ring_width {} {
     return [expr {$rule(licon_size) + 2 * $rule(tap_licon_end)}]
 }
 
-# Rings around inner boxes {x0 y0 x1 y1}: a p+ tap in the substrate for
-# nfet, an n+ tap in the n-well for pfet, contacted to metal 1 all round.
-# Rings that overlap merge into one drawing. Returns the outer box of each
-# ring, which is the cell edge of a primitive.
+# Rings around inner boxes
 proc lombias::rings {type boxes} {
     variable rule
     array set layer [layers $type]
@@ -25,11 +22,14 @@ proc lombias::rings {type boxes} {
     set wells     {}
     set strips    {{} {} {} {}}
     foreach box $boxes {
+        # Outer box and well
         lassign $box x0 y0 x1 y1
         set outer [list [expr {$x0 - $width}] [expr {$y0 - $width}] [expr {$x1 + $width}] [expr {$y1 + $width}]]
         lassign $outer outer_x0 outer_y0 outer_x1 outer_y1
         lappend outers $outer
         lappend wells [list [expr {$outer_x0 - $enclosure}] [expr {$outer_y0 - $enclosure}] [expr {$outer_x1 + $enclosure}] [expr {$outer_y1 + $enclosure}]]
+
+        # Strips of each layer
         set layer_index 0
         foreach {inset strip_width} [ring_insets] {
             lset strips $layer_index [concat [lindex $strips $layer_index] [ring_sides $outer $inset $strip_width]]
@@ -50,9 +50,7 @@ proc lombias::rings {type boxes} {
     return $outers
 }
 
-# Offset from the outer edge and width of each layer's strip, for tap,
-# contacts, local interconnect and metal 1. The metals enclose the corner
-# contacts on both outer edges too.
+# Tap, contact, li, m1 strips
 proc lombias::ring_insets {} {
     variable rule
     set li_inset [expr {$rule(tap_licon_end) - $rule(li_licon_end)}]
@@ -63,7 +61,7 @@ proc lombias::ring_insets {} {
                  $m1_inset [expr {$rule(licon_size) + 2 * $rule(m1_mcon_end)}]]
 }
 
-# Four sides of one strip, each drawn at an offset from the outer edge
+# Bottom, top, left and right
 proc lombias::ring_sides {outer inset width} {
     lassign $outer outer_x0 outer_y0 outer_x1 outer_y1
     set x0 [expr {$outer_x0 + $inset}]
@@ -76,7 +74,7 @@ proc lombias::ring_sides {outer inset width} {
                  [list [expr {$x1 - $width}] $y0 $x1 $y1]]
 }
 
-# The outline is kept by cell name, for the tiles of the cell.
+# Outline kept for the tiles
 proc lombias::cell_ring {layout} {
     variable outlines
     set inner [list 0 0 [dict get $layout inner_right] [dict get $layout inner_top]]
@@ -89,8 +87,7 @@ proc lombias::cell_ring {layout} {
 # Tap reach
 # ---------------------------------------------------------------------------
 
-# Farthest that any diffusion of the rows lies from the ring, along x or y,
-# which for a point inside a rectangular ring is the distance to the ring
+# Farthest diffusion from the ring
 proc lombias::tap_reach {layout} {
     set reach_x 0
     set reach_y 0
@@ -109,7 +106,7 @@ proc lombias::tap_reach {layout} {
     return [expr {min($reach_x, $reach_y)}]
 }
 
-# Largest distance from points of [a, b] to the nearer end of [0, size]
+# Farthest point from both ends
 proc lombias::span_reach {low high size} {
     set middle [expr {0.5 * $size}]
     if {$low <= $middle && $high >= $middle} {
@@ -118,10 +115,7 @@ proc lombias::span_reach {low high size} {
     return [expr {max(min($low, $size - $low), min($high, $size - $high))}]
 }
 
-# Latch-up rules LU.2 and LU.3 want every diffusion within reach of a
-# contacted tap of the other kind, and the ring is a primitive's only tap.
-# Magic grows the tap contact by 14.915 um in steps, short of the rule's
-# 15 um, so that is the reach the drawing must keep.
+# Latch-up reach, LU.2 and LU.3
 proc lombias::check_reach {primitive layout option advice} {
     variable rule
     set reach [expr {[tap_reach $layout] + [ring_width] - $rule(tap_licon_end) - $rule(licon_size)}]

@@ -14,9 +14,8 @@ namespace eval lombias {
     set vertical_space  0.20
 }
 
-# Both metals overhang the via contact on every side, so that any two
-# adjacent edges meet the 0.085 um enclosure of via.5a and m2.5. Magic fills
-# a larger box with an array of cuts.
+# Both metals overhang the cut on every side, so that any two adjacent edges
+# meet via.5a and m2.5.
 proc lombias::via1 {x0 y0 x1 y1} {
     variable rule
     set overhang $rule(via1_overhang)
@@ -25,12 +24,10 @@ proc lombias::via1 {x0 y0 x1 y1} {
     paint via1 $x0 $y0 $x1 $y1
 }
 
-# Offsets of a side's gate band from the diffusion edge. A band that holds a
-# strap clears the end caps of the other side's gates by the poly spacing.
-# A band that holds only dummy pads keeps its contacts the spacing of
-# licon.9 and psdm.5a from the diffusion, which also meets licon.14.
 proc lombias::band_offsets {layout side} {
     variable rule
+
+    # Straps in the band
     set strap 0
     foreach plan [dict get $layout plans] {
         foreach element [lindex $plan 0] {
@@ -40,9 +37,12 @@ proc lombias::band_offsets {layout side} {
             }
         }
     }
+
     if {$strap} {
+        # Clear of end caps
         set low [expr {$rule(poly_endcap) + $rule(poly_space)}]
     } else {
+        # Pad contacts at licon.9 with psdm.5a, which also meets licon.14
         set low [expr {$rule(polycont_pdiff) - $rule(li_licon_end)}]
     }
     return [list $low [expr {$low + $rule(licon_size) + 2 * $rule(li_licon_end)}]]
@@ -52,12 +52,7 @@ proc lombias::band_offsets {layout side} {
 # Tracks
 # ---------------------------------------------------------------------------
 
-# Tracks lie over the diffusion, in the order of the bus list from the lowest
-# down bus to the highest up bus, where all of them fit at least 0.32 um
-# high. The plan's wide nets, the sources, share the height that the others
-# leave, because a long source track drops enough to move a mirror's ratio.
-# Otherwise each track lies in a channel beyond its side's gate band.
-# Returns {over height} or {channel 0}.
+# Over rows or in channels
 proc lombias::track_mode {layout} {
     variable track_space
     variable track_least
@@ -79,19 +74,21 @@ proc lombias::track_order {layout} {
     return [lmap entry [lsort -integer -index 0 $nets] {lindex $entry 1}]
 }
 
-# y range of a net's track beside or over the row from y0 to y1
 proc lombias::track_span {layout net y0 y1} {
     variable track_space
     variable bus_height
     variable bus_space
     variable rule
     lassign [dict get $layout track_mode] mode height
+
+    # Over the row
     if {$mode eq "over"} {
         set order [track_order $layout]
         set wide  [lmap name [dict get $layout wide] { if {$name ni $order} continue; set name }]
         set count [llength $order]
 
-        # A track wider than 3 um keeps the wider spacing of met2.3b.
+        # Sources share the spare height, because a long source track drops
+        # enough to move a mirror's ratio. A wide one keeps met2.3b's spacing.
         foreach space [list $track_space $rule(m2_wide_space)] {
             set spare [expr {$y1 - $y0 - $count * $height - ($count - 1) * $space}]
             set extra [expr {[llength $wide] ? [on_grid [expr {$spare / [llength $wide]}]] : 0}]
@@ -106,6 +103,8 @@ proc lombias::track_span {layout net y0 y1} {
             set low [expr {$high + $space}]
         }
     }
+
+    # Channel beside the row
     lassign [dict get $layout bus $net] side position
     lassign [dict get $layout band $side] - band_high
     set offset [expr {$band_high + $bus_space + $position * ($bus_height + $bus_space)}]
@@ -115,7 +114,7 @@ proc lombias::track_span {layout net y0 y1} {
     return [list [expr {$y0 - $offset - $bus_height}] [expr {$y0 - $offset}]]
 }
 
-# Extent of a side's band and channel beyond the diffusion edge
+# Band and channel depth
 proc lombias::side_depth {layout side} {
     variable bus_height
     variable bus_space
@@ -130,9 +129,7 @@ proc lombias::side_depth {layout side} {
 # Margins
 # ---------------------------------------------------------------------------
 
-# A net takes a vertical in its pin side's margin where it must join more
-# than one strap or track: a strap and a track of a diode, or those of
-# several rows. A strap alone is contacted over the dummies at its row end.
+# Nets joining several routes
 proc lombias::vertical_nets {layout} {
     set joins {}
     set index 0
@@ -154,9 +151,6 @@ proc lombias::vertical_nets {layout} {
     return $nets
 }
 
-# Verticals stand in a margin on each side of the rows, the first of each
-# pin list nearest the rows. Sets x0 (the rows' left end), each vertical's x
-# and the right end of the space inside the ring.
 proc lombias::margins {layout} {
     variable ring_gap
     variable margin_gap
@@ -170,6 +164,7 @@ proc lombias::margins {layout} {
         set depth($side) [expr {$count ? $count * $pitch - $vertical_space + $margin_gap : 0}]
     }
 
+    # Verticals outward from the rows
     set x0 [expr {$ring_gap + $depth(left)}]
     set right_end [expr {$x0 + [dict get $layout length]}]
     set vertical {}

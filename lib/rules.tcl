@@ -11,7 +11,7 @@ namespace eval lombias {
 # Rules read from the kit's Magic technology
 # ---------------------------------------------------------------------------
 
-# Magic answers in internal units, which the loaded technology scales to um.
+# Internal units scaled to um
 proc lombias::magic_width {layer} {
     return [expr {round([tech drc width $layer] * [cif scale out] * 1000) / 1000.0}]
 }
@@ -43,7 +43,7 @@ proc lombias::load_rules {} {
     set rule(nwell_width)       [magic_width nwell]
     set rule(tap_diff_space)    [magic_space ndiff psd]
 
-    # Stated once, with the rule's name
+    # Stated once with rule names
     set rule(licon_size)        0.17 ;# licon.1
     set rule(gate_licon_space)  0.055;# licon.11
     set rule(diff_licon_end)    0.06 ;# licon.5c
@@ -56,7 +56,7 @@ proc lombias::load_rules {} {
     set rule(tap_licon_end)     0.12 ;# licon.7
     set rule(nwell_tap_enclose) 0.18 ;# difftap.10
     set rule(via1_overhang)     0.03 ;# via.5a, m2.5 beyond Magic's via1
-    set rule(m2_wide_width)     3.0  ;# met2.3b, width above which
+    set rule(m2_wide_width)     3.0  ;# met2.3b, wide metal
     set rule(m2_wide_space)     0.28 ;# met2.3b
     set rule(tap_reach)         14.915;# LU.2, LU.3, as far as Magic grows a tap contact
     set rule(grid)              0.005
@@ -73,7 +73,7 @@ proc lombias::load_rules {} {
 # Model bins of the 1.8 V devices
 # ---------------------------------------------------------------------------
 
-# Each bin is {lmin lmax wmin wmax} in um, read from the kit's continuous models.
+# Bins of the continuous models
 proc lombias::load_bins {} {
     variable bins
     array unset bins

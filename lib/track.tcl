@@ -2,10 +2,6 @@
 # track.tcl  drain and source tracks, gate straps and margin verticals
 # ---------------------------------------------------------------------------
 
-# Each routed column meets its net's metal-2 track through a via, over the
-# diffusion or, in channel mode, at the end of a metal-1 riser. The track
-# runs to the net's vertical, and in its pin row on to the cell edge.
-# Returns each net's reach on its vertical as y values, and its pin box.
 proc lombias::tracks {layout} {
     variable rule
     set overhang $rule(via1_overhang)
@@ -22,6 +18,7 @@ proc lombias::tracks {layout} {
             set centres [track_vias $layout $row $net $low $high]
             if {![llength $centres]} continue
 
+            # To the vertical
             set left  [expr {[tcl::mathfunc::min {*}$centres] - $half - $overhang}]
             set right [expr {[tcl::mathfunc::max {*}$centres] + $half + $overhang}]
             if {[dict exists $vertical $net]} {
@@ -31,6 +28,8 @@ proc lombias::tracks {layout} {
                 via1 [expr {$vertical_x + $overhang}] [expr {$low + $overhang}] [expr {$vertical_x + $width - $overhang}] [expr {$high - $overhang}]
                 dict lappend reach $net $low $high
             }
+
+            # Pin row to the edge
             if {$index == [pin_row $layout $net]} {
                 lassign [pin_box $layout $net $low $high] edge box
                 set left  [expr {min($left, $edge)}]
@@ -44,8 +43,7 @@ proc lombias::tracks {layout} {
     return [dict create reach $reach pins $pins]
 }
 
-# Vias of a net's columns in one row, on metal-1 risers in channel mode.
-# Returns the x of each via's centre.
+# Column vias of one net
 proc lombias::track_vias {layout row net low high} {
     variable rule
     set overhang $rule(via1_overhang)
@@ -59,6 +57,8 @@ proc lombias::track_vias {layout row net low high} {
         lassign $column column_net - x
         if {$column_net ne $net} continue
         set centre [expr {$x + 0.5 * $cut}]
+
+        # Risers to a channel
         if {$channel && $low >= $y1} {
             paint m1 [expr {$x - $rule(m1_mcon_side)}] $y1 [expr {$x + $cut + $rule(m1_mcon_side)}] $high
         } elseif {$channel} {
@@ -70,16 +70,17 @@ proc lombias::track_vias {layout row net low high} {
     return $centres
 }
 
-# Each side's gates join a poly strap in the gate band, contacted to metal 1
-# at the net's vertical, or without one at the row end on its pin side. A
-# net with no track takes its pin from a via on that contact at its first
-# strap, on metal 2 to the cell edge.
+# ---------------------------------------------------------------------------
+# Gate straps
+# ---------------------------------------------------------------------------
+
 proc lombias::straps {layout ports} {
     variable rule
     set reach [dict get $ports reach]
     set pins  [dict get $ports pins]
     foreach row [dict get $layout drawn] {
         foreach side {up down} {
+            # Gates of one net
             set gates [lmap gate [dict get $row gates] {
                 if {[lindex $gate 1] ne $side} continue
                 set gate
@@ -91,10 +92,13 @@ proc lombias::straps {layout ports} {
             }
             set net [lindex $nets 0]
 
+            # Strap and contact
             set vertical_x [strap_x $layout $net]
             lassign [dict get $row band_$side] low high
             set contact_y [strap $layout $gates $vertical_x $low $high]
             dict lappend reach $net [expr {$contact_y - $rule(m1_mcon_end)}] [expr {$contact_y + $rule(licon_size) + $rule(m1_mcon_end)}]
+
+            # Pin of trackless nets
             if {![dict exists $pins $net]} {
                 dict set pins $net [strap_pin $layout $net $vertical_x $low $high]
             }
@@ -103,6 +107,7 @@ proc lombias::straps {layout ports} {
     return [dict create reach $reach pins $pins]
 }
 
+# Vertical, or the row end
 proc lombias::strap_x {layout net} {
     if {[dict exists $layout vertical $net]} {
         return [dict get $layout vertical $net]
@@ -117,9 +122,14 @@ proc lombias::strap {layout gates vertical_x low high} {
     variable rule
     set cut   $rule(licon_size)
     set width [dict get $layout vertical_width]
+
+    # Past the vertical, so that the poly encloses the contact by licon.8a's
+    # 0.08 um along the strap as well as across it
     set left  [expr {min($vertical_x - 0.02, [tcl::mathfunc::min {*}[lmap gate $gates {lindex $gate 2}]])}]
     set right [expr {max($vertical_x + $width + 0.02, [tcl::mathfunc::max {*}[lmap gate $gates {lindex $gate 3}]])}]
     paint poly $left $low $right $high
+
+    # Contact to the vertical
     set contact_x [expr {$vertical_x + 0.5 * ($width - $cut)}]
     set contact_y [expr {0.5 * ($low + $high - $cut)}]
     paint li $contact_x [expr {$contact_y - $rule(li_licon_end)}] [expr {$contact_x + $cut}] [expr {$contact_y + $cut + $rule(li_licon_end)}]
@@ -140,7 +150,10 @@ proc lombias::strap_pin {layout net vertical_x low high} {
     return $box
 }
 
-# Each vertical runs on metal 1 over the reach of its net's vias and contacts.
+# ---------------------------------------------------------------------------
+# Verticals
+# ---------------------------------------------------------------------------
+
 proc lombias::verticals {layout ports} {
     set width [dict get $layout vertical_width]
     dict for {net vertical_x} [dict get $layout vertical] {
