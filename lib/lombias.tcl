@@ -7,7 +7,7 @@ namespace eval lombias {
     variable output [file join [pwd] build layout]
 }
 
-foreach part {rules check draw ring route track pin spice output pair mirror cascode tile} {
+foreach part {rules check draw ring route track pin spice primitive pair mirror cascode tile} {
     source [file join $lombias::home $part.tcl]
 }
 lombias::load_rules
