@@ -149,7 +149,7 @@ proc lombias::cascode_plan {options} {
 
 # Each stacked finger has a node of its own between its two gates, named
 # middle_K_J for finger J of output K, with K = 0 for the reference.
-proc lombias::cascode_subcircuit {options path} {
+proc lombias::cascode_subcircuit {options layout path} {
     dict with options {}
     set devices {}
     set drains {}
@@ -176,7 +176,7 @@ proc lombias::cascode_subcircuit {options path} {
         lappend devices [list D${j}_1 middle_dummy_$j source source body ${-type} ${-w} ${-l}] \
                         [list D${j}_2 source source middle_dummy_$j body ${-type} ${-w} ${-lc}]
     }
-    emit $path ${-name} [cascode_ports ${-outputs}] $devices
+    emit $path [dict get $layout name] [dict get $layout ports] $devices
 }
 
 # ---------------------------------------------------------------------------
@@ -184,10 +184,5 @@ proc lombias::cascode_subcircuit {options path} {
 # ---------------------------------------------------------------------------
 
 proc lombias::cascode {args} {
-    variable output
-    set options [cascode_check $args]
-    set layout [lay_out cascode [cascode_plan $options] -w "narrower fingers"]
-    draw_cell cascode $layout
-    cascode_subcircuit $options [file join $output [dict get $layout name].spice]
-    return [dict get $layout name]
+    return [generate cascode $args -w "narrower fingers"]
 }

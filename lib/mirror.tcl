@@ -88,7 +88,7 @@ proc lombias::mirror_plan {options} {
 # Subcircuit
 # ---------------------------------------------------------------------------
 
-proc lombias::mirror_subcircuit {options path} {
+proc lombias::mirror_subcircuit {options layout path} {
     dict with options {}
     set devices {}
     for {set j 1} {$j <= ${-fingers}} {incr j} {
@@ -102,7 +102,7 @@ proc lombias::mirror_subcircuit {options path} {
     for {set j 1} {$j <= 2 * ${-dummies}} {incr j} {
         lappend devices [list D$j source source source body ${-type} ${-w} ${-l}]
     }
-    emit $path ${-name} [mirror_ports ${-outputs}] $devices
+    emit $path [dict get $layout name] [dict get $layout ports] $devices
 }
 
 # ---------------------------------------------------------------------------
@@ -110,10 +110,5 @@ proc lombias::mirror_subcircuit {options path} {
 # ---------------------------------------------------------------------------
 
 proc lombias::mirror {args} {
-    variable output
-    set options [mirror_check $args]
-    set layout [lay_out mirror [mirror_plan $options] -outputs "fewer outputs or narrower fingers"]
-    draw_cell mirror $layout
-    mirror_subcircuit $options [file join $output [dict get $layout name].spice]
-    return [dict get $layout name]
+    return [generate mirror $args -outputs "fewer outputs or narrower fingers"]
 }

@@ -153,11 +153,10 @@ proc lombias::pair_plan {options} {
 # ---------------------------------------------------------------------------
 
 # Devices are numbered along the rows from the lower left, dummies as D.
-proc lombias::pair_subcircuit {layout path} {
-    variable pair_ports
-    set type [dict get $layout type]
-    set w    [dict get $layout w]
-    set l    [dict get $layout l]
+proc lombias::pair_subcircuit {options layout path} {
+    set type [dict get $options -type]
+    set w    [dict get $options -w]
+    set l    [dict get $options -l]
     set devices {}
     set number 0
     foreach plan [dict get $layout plans] {
@@ -173,7 +172,7 @@ proc lombias::pair_subcircuit {layout path} {
             }
         }
     }
-    emit $path [dict get $layout name] $pair_ports [lsort -index 0 -dictionary $devices]
+    emit $path [dict get $layout name] [dict get $layout ports] [lsort -index 0 -dictionary $devices]
 }
 
 # ---------------------------------------------------------------------------
@@ -181,10 +180,5 @@ proc lombias::pair_subcircuit {layout path} {
 # ---------------------------------------------------------------------------
 
 proc lombias::pair {args} {
-    variable output
-    set options [pair_check $args]
-    set layout [lay_out pair [pair_plan $options] -w "narrower fingers or one row"]
-    draw_cell pair $layout
-    pair_subcircuit $layout [file join $output [dict get $layout name].spice]
-    return [dict get $layout name]
+    return [generate pair $args -w "narrower fingers or one row"]
 }

@@ -3,6 +3,19 @@
 # ---------------------------------------------------------------------------
 
 # ---------------------------------------------------------------------------
+# Generator
+# ---------------------------------------------------------------------------
+
+proc lombias::generate {primitive arguments option advice} {
+    variable output
+    set options [${primitive}_check $arguments]
+    set layout  [lay_out $primitive [${primitive}_plan $options] $option $advice]
+    draw_cell $primitive $layout
+    ${primitive}_subcircuit $options $layout [file join $output [dict get $layout name].spice]
+    return [dict get $layout name]
+}
+
+# ---------------------------------------------------------------------------
 # Outputs of the mirrors
 # ---------------------------------------------------------------------------
 
