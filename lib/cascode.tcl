@@ -118,7 +118,8 @@ proc lombias::cascode_sides {options} {
 # the bias length.
 proc lombias::cascode_plan {options} {
     dict with options {}
-    lassign [cascode_sides $options] bus left right above below
+    set sides [cascode_sides $options]
+    set bus   [lindex $sides 0]
     set bias [bias_length $options]
     set elements [list [list term source down 0]]
     set count {}
@@ -137,10 +138,7 @@ proc lombias::cascode_plan {options} {
     set lengths [list ${-l} ${-lc}]
     set elements [end_dummies $elements ${-dummies} left source down up $lengths]
     set elements [end_dummies $elements ${-dummies} right source down down $lengths]
-    lassign [place_row $elements] placed islands
-    return [dict create name ${-name} type ${-type} w ${-w} l ${-l} ports [cascode_ports ${-outputs}] \
-                plans [list [list $placed $islands]] length [lindex $islands end 1] \
-                left $left right $right bus $bus bus_count [list up $above down $below] wide source]
+    return [plan $options [cascode_ports ${-outputs}] [list $elements] $sides source]
 }
 
 # ---------------------------------------------------------------------------

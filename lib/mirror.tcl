@@ -69,7 +69,8 @@ proc lombias::mirror_sides {outputs} {
 # ends take their gate ties above it.
 proc lombias::mirror_plan {options} {
     dict with options {}
-    lassign [mirror_sides ${-outputs}] bus left right above below
+    set sides [mirror_sides ${-outputs}]
+    set bus   [lindex $sides 0]
     set elements [list [list term source down 0]]
     foreach net [mirror_units $options] {
         lassign [dict get $bus $net] side
@@ -78,10 +79,7 @@ proc lombias::mirror_plan {options} {
     }
     set elements [end_dummies $elements ${-dummies} left source down up [list ${-l}]]
     set elements [end_dummies $elements ${-dummies} right source down up [list ${-l}]]
-    lassign [place_row $elements] placed islands
-    return [dict create name ${-name} type ${-type} w ${-w} l ${-l} ports [mirror_ports ${-outputs}] \
-                plans [list [list $placed $islands]] length [lindex $islands end 1] \
-                left $left right $right bus $bus bus_count [list up $above down $below] wide source]
+    return [plan $options [mirror_ports ${-outputs}] [list $elements] $sides source]
 }
 
 # ---------------------------------------------------------------------------

@@ -130,22 +130,17 @@ proc lombias::pair_row {row unit dummies l} {
 # A's gate, drain and source leave the cell on its left side and B's on its
 # right. Over the diffusion the tracks lie B source, B drain, A drain and A
 # source from the bottom, and in channel mode A's lie above each row.
+proc lombias::pair_sides {} {
+    set bus {drain_a {up 0} source_a {up 1} drain_b {down 0} source_b {down 1}}
+    return [list $bus {gate_a drain_a source_a} {gate_b drain_b source_b} 2 2]
+}
+
 proc lombias::pair_plan {options} {
+    variable pair_ports
     dict with options {}
     set unit [expr {${-fingers} / [string length [string map {B "" / ""} ${-pattern}]]}]
-    set plans {}
-    set length 0
-    foreach row [lreverse [split ${-pattern} /]] {
-        lassign [place_row [pair_row $row $unit ${-dummies} ${-l}]] placed islands
-        lappend plans [list $placed $islands]
-        set length [expr {max($length, [lindex $islands end 1])}]
-    }
-    variable pair_ports
-    return [dict create name ${-name} type ${-type} w ${-w} l ${-l} ports $pair_ports \
-                plans $plans length $length \
-                left {gate_a drain_a source_a} right {gate_b drain_b source_b} \
-                bus {drain_a {up 0} source_a {up 1} drain_b {down 0} source_b {down 1}} \
-                bus_count {up 2 down 2} wide {source_a source_b}]
+    set rows [lmap row [lreverse [split ${-pattern} /]] {pair_row $row $unit ${-dummies} ${-l}}]
+    return [plan $options $pair_ports $rows [pair_sides] {source_a source_b}]
 }
 
 # ---------------------------------------------------------------------------

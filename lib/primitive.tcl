@@ -16,6 +16,25 @@ proc lombias::generate {primitive arguments option advice} {
 }
 
 # ---------------------------------------------------------------------------
+# Row plan
+# ---------------------------------------------------------------------------
+
+proc lombias::plan {options ports rows sides wide} {
+    dict with options {}
+    lassign $sides bus left right above below
+    set plans  {}
+    set length 0
+    foreach elements $rows {
+        lassign [place_row $elements] placed islands
+        lappend plans [list $placed $islands]
+        set length [expr {max($length, [lindex $islands end 1])}]
+    }
+    return [dict create name ${-name} type ${-type} w ${-w} l ${-l} ports $ports \
+                plans $plans length $length \
+                left $left right $right bus $bus bus_count [list up $above down $below] wide $wide]
+}
+
+# ---------------------------------------------------------------------------
 # Outputs of the mirrors
 # ---------------------------------------------------------------------------
 
