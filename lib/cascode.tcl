@@ -87,27 +87,12 @@ proc lombias::cascode_units {options} {
 proc lombias::cascode_sides {options} {
     dict with options {}
     set bus {source {down 0}}
-    set up 0
-    set down 1
     if {${-reference}} {
         dict set bus gate    {down 1}
         dict set bus cascode {up 0}
-        set up 1
-        set down 2
     }
-    set above [expr {(${-outputs} + 1) / 2}]
-    set right cascode
-    for {set k 1} {$k <= ${-outputs}} {incr k} {
-        if {$k <= $above} {
-            dict set bus output_$k [list up $up]
-            incr up
-        } else {
-            dict set bus output_$k [list down $down]
-            incr down
-        }
-        lappend right output_$k
-    }
-    return [list $bus {gate source} $right $up $down]
+    lassign [output_sides $bus ${-outputs} [expr {(${-outputs} + 1) / 2}]] bus up down
+    return [list $bus {gate source} [concat cascode [output_nets ${-outputs}]] $up $down]
 }
 
 # Each unit is two stacked fingers about a drain column, the mirror gate on

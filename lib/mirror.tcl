@@ -50,17 +50,8 @@ proc lombias::mirror_units {options} {
 # input and the other outputs below it.
 proc lombias::mirror_sides {outputs} {
     set above [expr {min($outputs, ($outputs + 3) / 2)}]
-    set bus  {source {down 0} input {down 1}}
-    set right {}
-    for {set k 1} {$k <= $outputs} {incr k} {
-        if {$k <= $above} {
-            dict set bus output_$k [list up [expr {$k - 1}]]
-        } else {
-            dict set bus output_$k [list down [expr {$k - $above + 1}]]
-        }
-        lappend right output_$k
-    }
-    return [list $bus {input source} $right $above [expr {2 + $outputs - $above}]]
+    lassign [output_sides {source {down 0} input {down 1}} $outputs $above] bus up down
+    return [list $bus {input source} [output_nets $outputs] $up $down]
 }
 
 # Each unit is two fingers about its drain column, between source columns

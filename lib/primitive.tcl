@@ -59,3 +59,17 @@ proc lombias::output_rounds {outputs rounds} {
     }
     return $right
 }
+
+# Tracks follow on from those of the bus, the first outputs above the row.
+proc lombias::output_sides {bus outputs above} {
+    set count {up 0 down 0}
+    foreach place [dict values $bus] {
+        dict incr count [lindex $place 0]
+    }
+    for {set k 1} {$k <= $outputs} {incr k} {
+        set side [expr {$k <= $above ? "up" : "down"}]
+        dict set bus output_$k [list $side [dict get $count $side]]
+        dict incr count $side
+    }
+    return [list $bus [dict get $count up] [dict get $count down]]
+}
