@@ -121,8 +121,7 @@ proc lombias::cascode_plan {options} {
                          $outer $second $inner [list term source down 0]
     }
     set lengths [list ${-l} ${-lc}]
-    set elements [end_dummies $elements ${-dummies} left source down up $lengths]
-    set elements [end_dummies $elements ${-dummies} right source down down $lengths]
+    set elements [source_dummies $elements ${-dummies} {up down} $lengths]
     return [plan $options [cascode_ports ${-outputs}] [list $elements] $sides source]
 }
 
@@ -155,10 +154,7 @@ proc lombias::cascode_subcircuit {options layout path} {
                             [list B${j}_2 cascode cascode middle_bias_$j body ${-type} ${-w} ${-lc}]
         }
     }
-    for {set j 1} {$j <= 2 * ${-dummies}} {incr j} {
-        lappend devices [list D${j}_1 middle_dummy_$j source source body ${-type} ${-w} ${-l}] \
-                        [list D${j}_2 source source middle_dummy_$j body ${-type} ${-w} ${-lc}]
-    }
+    set devices [concat $devices [dummy_devices $options [list ${-l} ${-lc}]]]
     emit $path [dict get $layout name] [dict get $layout ports] $devices
 }
 

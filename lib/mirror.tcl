@@ -68,8 +68,7 @@ proc lombias::mirror_plan {options} {
         lappend elements [list gate input down 0 ${-l}] [list term $net $side 0] \
                          [list gate input down 0 ${-l}] [list term source down 0]
     }
-    set elements [end_dummies $elements ${-dummies} left source down up [list ${-l}]]
-    set elements [end_dummies $elements ${-dummies} right source down up [list ${-l}]]
+    set elements [source_dummies $elements ${-dummies} {up up} [list ${-l}]]
     return [plan $options [mirror_ports ${-outputs}] [list $elements] $sides source]
 }
 
@@ -88,9 +87,7 @@ proc lombias::mirror_subcircuit {options layout path} {
             lappend devices [list O${k}_$j output_$k input source body ${-type} ${-w} ${-l}]
         }
     }
-    for {set j 1} {$j <= 2 * ${-dummies}} {incr j} {
-        lappend devices [list D$j source source source body ${-type} ${-w} ${-l}]
-    }
+    set devices [concat $devices [dummy_devices $options [list ${-l}]]]
     emit $path [dict get $layout name] [dict get $layout ports] $devices
 }
 

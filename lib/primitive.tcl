@@ -73,3 +73,30 @@ proc lombias::output_sides {bus outputs above} {
     }
     return [list $bus [dict get $count up] [dict get $count down]]
 }
+
+# ---------------------------------------------------------------------------
+# Dummies of the mirrors
+# ---------------------------------------------------------------------------
+
+proc lombias::source_dummies {elements count gate_sides lengths} {
+    foreach end {left right} gate_side $gate_sides {
+        set elements [end_dummies $elements $count $end source down $gate_side $lengths]
+    }
+    return $elements
+}
+
+# Each dummy finger is one gate, or two in series over a middle node
+proc lombias::dummy_devices {options lengths} {
+    dict with options {}
+    lassign $lengths first second
+    set devices {}
+    for {set j 1} {$j <= 2 * ${-dummies}} {incr j} {
+        if {[llength $lengths] == 1} {
+            lappend devices [list D$j source source source body ${-type} ${-w} $first]
+        } else {
+            lappend devices [list D${j}_1 middle_dummy_$j source source body ${-type} ${-w} $first] \
+                            [list D${j}_2 source source middle_dummy_$j body ${-type} ${-w} $second]
+        }
+    }
+    return $devices
+}
