@@ -15,44 +15,59 @@ proc lombias::pair_defaults {} {
 # Option checks
 # ---------------------------------------------------------------------------
 
-# Returns the pattern's rows, after checking that both devices share one
-# centroid, that B has -ratio times the units of A, and that every unit holds
-# the same whole number of fingers.
-proc lombias::check_pattern {options} {
-    set pattern [dict get $options -pattern]
-    set ratio [dict get $options -ratio]
-    check_integer pair $options -ratio 1 16
-    set rows [split $pattern /]
+proc lombias::pattern_rows {pattern} {
     if {![regexp {^[AB]+(/[AB]+)?$} $pattern]} {
         fail pair -pattern "'$pattern' is not allowed; allowed one or two rows of A and B, such as ABBA or ABBA/BAAB"
     }
+    set rows [split $pattern /]
     if {[llength [lsort -unique [lmap row $rows {string length $row}]]] != 1} {
         fail pair -pattern "'$pattern' has rows of unequal length; allowed rows of one length"
     }
-    set count(A) 0; set count(B) 0
-    set sum(A,x) 0; set sum(B,x) 0; set sum(A,y) 0; set sum(B,y) 0
+    return $rows
+}
+
+# Units of each letter and the sums of their x and y places
+proc lombias::pattern_sums {rows} {
+    set sums {A,count 0 B,count 0 A,x 0 B,x 0 A,y 0 B,y 0}
     set y 0
     foreach row $rows {
         set x 0
         foreach letter [split $row {}] {
-            incr count($letter)
-            incr sum($letter,x) $x
-            incr sum($letter,y) $y
+            dict incr sums $letter,count
+            dict incr sums $letter,x $x
+            dict incr sums $letter,y $y
             incr x
         }
         incr y
     }
-    if {$count(A) == 0 || $count(B) != $ratio * $count(A)} {
-        fail pair -pattern "'$pattern' has $count(A) A and $count(B) B; allowed B = $ratio x A with -ratio $ratio"
+    return $sums
+}
+
+proc lombias::check_pattern {options} {
+    set pattern [dict get $options -pattern]
+    set ratio   [dict get $options -ratio]
+    set fingers [dict get $options -fingers]
+    check_integer pair $options -ratio 1 16
+    set rows [pattern_rows $pattern]
+
+    # Units of A and B
+    set sums    [pattern_sums $rows]
+    set units_a [dict get $sums A,count]
+    set units_b [dict get $sums B,count]
+    if {$units_a == 0 || $units_b != $ratio * $units_a} {
+        fail pair -pattern "'$pattern' has $units_a A and $units_b B; allowed B = $ratio x A with -ratio $ratio"
     }
+
+    # Common centroid
     foreach axis {x y} {
-        if {$sum(A,$axis) * $count(B) != $sum(B,$axis) * $count(A)} {
+        if {[dict get $sums A,$axis] * $units_b != [dict get $sums B,$axis] * $units_a} {
             fail pair -pattern "'$pattern' is unbalanced: A and B have different centroids in $axis; allowed a common-centroid pattern"
         }
     }
-    set fingers [dict get $options -fingers]
-    if {$fingers % $count(A) != 0} {
-        fail pair -fingers "$fingers fingers do not divide among $count(A) A units; allowed a multiple of $count(A)"
+
+    # Whole fingers per unit
+    if {$fingers % $units_a != 0} {
+        fail pair -fingers "$fingers fingers do not divide among $units_a A units; allowed a multiple of $units_a"
     }
     return $rows
 }
