@@ -46,22 +46,8 @@ proc lombias::tile_copy {cell name} {
     save [file join $output $name]
 }
 
-# Tiles step by the ring's outer size less one ring width. The tile paints
-# the ring around every tile position itself, so that neighbours share one
-# ring edge and no layer of it lies in two subcells. Each tile's ports become
-# NET_K in the top cell, K counted along rows from the lower left; body is one.
-proc lombias::tile {args} {
+proc lombias::tile_ports {cell} {
     variable output
-    variable pins
-    variable planned
-    variable outlines
-    variable tiles
-    set options [tile_check $args]
-    dict with options {}
-    set name ${-name}
-    set cell ${-cell}
-    set copy [copy_name $name]
-
     set source [file join $output $cell.spice]
     set file [open $source]
     set text [read $file]
@@ -69,12 +55,14 @@ proc lombias::tile {args} {
     if {![regexp -line "^\\.subckt $cell (.*)$" $text - ports]} {
         fail tile -cell "$source holds no .subckt $cell"
     }
+    return $ports
+}
 
-    # The old tile goes first, which frees its copy to be drawn again.
-    new_cell tile $name
-    tile_copy $cell $copy
-    load $name -silent
-
+# Tiles step by the ring's outer size less one ring width, so that
+# neighbours share one ring edge.
+proc lombias::place_copies {cell copy columns rows} {
+    variable outlines
+    variable planned
     lassign $outlines($cell) X0 Y0 X1 Y1
     set band    [ring_width]
     set pitch_x [expr {$X1 - $X0 - $band}]
@@ -82,11 +70,10 @@ proc lombias::tile {args} {
     set right   [dict get $planned($cell) inner_right]
     set top     [dict get $planned($cell) inner_top]
 
-    # Tiles
     set offsets {}
     set inners  {}
-    for {set row 0} {$row < ${-rows}} {incr row} {
-        for {set column 0} {$column < ${-columns}} {incr column} {
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
             set dx [expr {$column * $pitch_x}]
             set dy [expr {$row * $pitch_y}]
             box values [snap $dx]um [snap $dy]um [snap $dx]um [snap $dy]um
@@ -95,16 +82,17 @@ proc lombias::tile {args} {
             lappend inners  [list $dx $dy [expr {$dx + $right}] [expr {$dy + $top}]]
         }
     }
+    return [list $offsets $inners]
+}
 
-    # Ring before the labels, because Magic adjusts every label after each paint
-    set outers  [rings [dict get $planned($cell) type] $inners]
-    set outline [concat [lrange [lindex $outers 0] 0 1] [lrange [lindex $outers end] 2 3]]
-
-    # Pins
-    set k 0
+# Each tile's ports become NET_K in the top cell, K counted along rows from
+# the lower left, and the body is one.
+proc lombias::tile_pins {name cell ports offsets outline} {
+    variable pins
     set instances {}
     set top_ports {}
     set index 1
+    set k 0
     foreach offset $offsets {
         lassign $offset dx dy
         incr k
@@ -126,6 +114,33 @@ proc lombias::tile {args} {
         body_pin $name $index $outline
         lappend top_ports body
     }
+    return [list $top_ports $instances]
+}
+
+# The tile paints the ring around every tile position itself, so that no
+# layer of it lies in two subcells.
+proc lombias::tile {args} {
+    variable output
+    variable planned
+    variable tiles
+    set options [tile_check $args]
+    dict with options {}
+    set name  ${-name}
+    set cell  ${-cell}
+    set copy  [copy_name $name]
+    set ports [tile_ports $cell]
+
+    # The old tile goes first, which frees its copy to be drawn again.
+    new_cell tile $name
+    tile_copy $cell $copy
+    load $name -silent
+    lassign [place_copies $cell $copy ${-columns} ${-rows}] offsets inners
+
+    # Ring before the labels, because Magic adjusts every label after each paint
+    set outers  [rings [dict get $planned($cell) type] $inners]
+    set outline [concat [lrange [lindex $outers 0] 0 1] [lrange [lindex $outers end] 2 3]]
+    lassign [tile_pins $name $cell $ports $offsets $outline] top_ports instances
+
     save [file join $output $name]
     emit [file join $output $name.spice] $name $top_ports {} $instances
     set tiles($name) $cell
