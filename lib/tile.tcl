@@ -6,19 +6,28 @@ proc lombias::tile_defaults {} {
     return [dict create -name tiles -cell "" -columns 2 -rows 1]
 }
 
-# Only a primitive's own ring steps the tiles, so a tile is not tiled again.
 proc lombias::tile_check {arguments} {
     variable outlines
     variable tiles
     set options [options tile [tile_defaults] $arguments]
-    check_name tile [dict get $options -name]
-    if {![info exists outlines([dict get $options -cell])]} {
-        fail tile -cell "'[dict get $options -cell]' is not a primitive drawn in this session; allowed [join [lsort [array names outlines]] {, }], or draw it first"
+    set name    [dict get $options -name]
+    set cell    [dict get $options -cell]
+    check_name tile $name
+
+    # A primitive of this session
+    if {![info exists outlines($cell)] && [info exists tiles($cell)]} {
+        fail tile -cell "'$cell' is not a primitive drawn in this session but a tile, and a tile cannot be tiled, because only a primitive's own ring steps the tiles; allowed -cell $tiles($cell) with more -columns or -rows"
     }
-    set copy [copy_name [dict get $options -name]]
+    if {![info exists outlines($cell)]} {
+        fail tile -cell "'$cell' is not a primitive drawn in this session; allowed [join [lsort [array names outlines]] {, }], or draw it first"
+    }
+
+    # A free name for the copy
+    set copy [copy_name $name]
     if {[info exists outlines($copy)] || [info exists tiles($copy)]} {
-        fail tile -name "'[dict get $options -name]' would draw its copy over the cell $copy of this session; allowed another name"
+        fail tile -name "'$name' would draw its copy over the cell $copy of this session; allowed another name"
     }
+
     foreach option {-columns -rows} {
         check_integer tile $options $option 1 16
     }

@@ -259,6 +259,19 @@ test tile-bad-tile "a tile of a tile is refused" -body {
     removeDirectory tiles
 } -result {1 1}
 
+test tile-bad-tile-reason "a tile of a tile is refused because only a primitive's own ring steps the tiles" -body {
+    set folder [makeDirectory tiles]
+    set saved $lombias::output
+    set lombias::output $folder
+    lombias::pair -name pair_in_tile -fingers 2
+    lombias::tile -name tiles_once -cell pair_in_tile -columns 2
+    set failed [catch {lombias::tile -name tiles_twice -cell tiles_once} message result]
+    set lombias::output $saved
+    list $failed [dict get $result -errorcode] $message [file exists [file join $folder tiles_twice.mag]]
+} -cleanup {
+    removeDirectory tiles
+} -result [list 1 {LOMBIAS -cell} "tile -cell: 'tiles_once' is not a primitive drawn in this session but a tile, and a tile cannot be tiled, because only a primitive's own ring steps the tiles; allowed -cell pair_in_tile with more -columns or -rows" 0]
+
 test tile-bad-cell "a tile of a cell not drawn in the run is refused" -body {
     list [catch {lombias::tile -name tiles_case -cell nokit_pair} message] [string match {tile -cell: 'nokit_pair' is not a primitive drawn in this session*} $message]
 } -result {1 1}
