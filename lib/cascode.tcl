@@ -3,6 +3,9 @@
 # ---------------------------------------------------------------------------
 
 namespace eval lombias {
+    # Reference cascode's W/L over the bias device's, which holds the mirror's
+    # drain-source voltage near n UT ln(bias_ratio) in weak inversion at equal
+    # bias and input currents
     variable bias_ratio 30
 }
 
@@ -19,32 +22,30 @@ proc lombias::cascode_ports {outputs} {
 # Option checks
 # ---------------------------------------------------------------------------
 
-# Each finger is a mirror gate and a cascode gate in series on one
-# diffusion, so the cascode takes the mirror's width and only its own length.
-# The reference's units stand on both sides of the bias unit and each output
-# puts half of its units on either side, so the fingers come in fours.
 proc lombias::cascode_check {arguments} {
     set options [options cascode [cascode_defaults] $arguments]
     check_common cascode $options
     check_integer cascode $options -outputs 1 64
     check_integer cascode $options -reference 0 1
     check_size cascode $options -lc
+
+    # Whole units on either side
     set fingers [dict get $options -fingers]
     if {$fingers % 4} {
         fail cascode -fingers "$fingers fingers is no multiple of 4; allowed 4 to 200 in steps of 4, two units of two fingers on either side"
     }
+
     check_bias $options
     return $options
 }
 
-# The bias device's W/L is that of the reference cascode divided by
-# bias_ratio. In weak inversion that sets the mirror's drain-source voltage
-# near n UT ln 30 at equal bias and input currents, whatever the current.
-# The bias gate is never shorter than -l.
 proc lombias::bias_length {options} {
     variable bias_ratio
     variable rule
     dict with options {}
+
+    # Two fingers of a bias gate and a cascode gate in series, against the
+    # reference's -fingers cascode gates
     set length [expr {2.0 * $bias_ratio * ${-lc} / ${-fingers} - ${-lc}}]
     set length [expr {ceil($length / $rule(grid) - 1e-6) * $rule(grid)}]
     return [expr {max(${-l}, $length)}]
@@ -66,9 +67,7 @@ proc lombias::check_bias {options} {
 # Row plan
 # ---------------------------------------------------------------------------
 
-# The reference's units stand about the bias unit in the middle of the row,
-# and the outputs' units follow outward in rounds that turn direction each
-# time; the left half is the mirror image of the right.
+# Reference about the bias unit
 proc lombias::cascode_units {options} {
     dict with options {}
     set rounds [expr {${-fingers} / 4}]
@@ -81,9 +80,7 @@ proc lombias::cascode_units {options} {
     return [concat [lreverse $right] $middle $right]
 }
 
-# The gate and the source leave the cell on its left side, the cascode gate
-# and the outputs on its right. In channel mode the cascode track and the
-# first outputs lie above the row, the source, the gate and the others below.
+# Half the outputs above
 proc lombias::cascode_sides {options} {
     dict with options {}
     set bus {source {down 0}}
@@ -95,24 +92,25 @@ proc lombias::cascode_sides {options} {
     return [list $bus {gate source} [concat cascode [output_nets ${-outputs}]] $up $down]
 }
 
-# Each unit is two stacked fingers about a drain column, the mirror gate on
-# the source side and the cascode gate on the drain side, with a node column
-# between them that carries the subcircuit's name for it. Mirror gates join a strap below the row and
-# cascode gates one above it. The bias unit is diode-connected through both
-# of its gates, so all four take the cascode strap, and its inner gates have
-# the bias length.
 proc lombias::cascode_plan {options} {
     dict with options {}
     set sides [cascode_sides $options]
     set bus   [lindex $sides 0]
-    set bias [bias_length $options]
+    set bias  [bias_length $options]
+
+    # Stacked fingers about each drain
     set elements [list [list term source down 0]]
     set count {}
     foreach net [cascode_units $options] {
         lassign [dict get $bus $net] side
+
+        # The bias unit's inner gates take the cascode strap, which makes the
+        # unit a diode through both of its gates
         set mirror [expr {$net eq "cascode" ? [list cascode up 0 $bias] : [list gate down 0 ${-l}]}]
         set inner  [list gate {*}$mirror]
         set outer  [list gate cascode up 0 ${-lc}]
+
+        # Subcircuit's middle node names
         set device [string map {gate 0 cascode bias output_ ""} $net]
         dict incr count $device 2
         set second [list node middle_${device}_[dict get $count $device]]
@@ -120,8 +118,9 @@ proc lombias::cascode_plan {options} {
         lappend elements $inner $first $outer [list term $net $side 0] \
                          $outer $second $inner [list term source down 0]
     }
-    set lengths [list ${-l} ${-lc}]
-    set elements [source_dummies $elements ${-dummies} {up down} $lengths]
+
+    # Dummy gate ties away from the strap that leaves at each end
+    set elements [source_dummies $elements ${-dummies} {up down} [list ${-l} ${-lc}]]
     return [plan $options [cascode_ports ${-outputs}] [list $elements] $sides source]
 }
 
@@ -129,10 +128,10 @@ proc lombias::cascode_plan {options} {
 # Subcircuit
 # ---------------------------------------------------------------------------
 
-# Each stacked finger has a node of its own between its two gates, named
-# middle_K_J for finger J of output K, with K = 0 for the reference.
 proc lombias::cascode_subcircuit {options layout path} {
     dict with options {}
+
+    # Reference and outputs
     set devices {}
     set drains {}
     if {${-reference}} {
@@ -147,6 +146,8 @@ proc lombias::cascode_subcircuit {options layout path} {
                             [list C${k}_$j $drain cascode middle_${k}_$j body ${-type} ${-w} ${-lc}]
         }
     }
+
+    # Bias unit
     if {${-reference}} {
         set bias [bias_length $options]
         for {set j 1} {$j <= 2} {incr j} {
@@ -154,6 +155,7 @@ proc lombias::cascode_subcircuit {options layout path} {
                             [list B${j}_2 cascode cascode middle_bias_$j body ${-type} ${-w} ${-lc}]
         }
     }
+
     set devices [concat $devices [dummy_devices $options [list ${-l} ${-lc}]]]
     emit $path [dict get $layout name] [dict get $layout ports] $devices
 }

@@ -15,13 +15,13 @@ proc lombias::mirror_ports {outputs} {
 # Option checks
 # ---------------------------------------------------------------------------
 
-# The input's two-finger units sit in the middle of the row, and each output
-# puts half of its units on either side, so both counts must be whole.
 proc lombias::mirror_check {arguments} {
     set options [options mirror [mirror_defaults] $arguments]
     check_common mirror $options
     check_integer mirror $options -outputs 1 64
     check_integer mirror $options -ratio 1 16
+
+    # Whole units on either side
     set fingers [dict get $options -fingers]
     set ratio   [dict get $options -ratio]
     if {$fingers % 2} {
@@ -37,37 +37,34 @@ proc lombias::mirror_check {arguments} {
 # Row plan
 # ---------------------------------------------------------------------------
 
-# The input's units stand in the middle, and the outputs' units outward
+# Input in the middle
 proc lombias::mirror_units {options} {
     dict with options {}
     set right [output_rounds ${-outputs} [expr {${-ratio} * ${-fingers} / 4}]]
     return [concat [lreverse $right] [lrepeat [expr {${-fingers} / 2}] input] $right]
 }
 
-# The input and the source leave the cell on its left side and the outputs
-# on its right. In channel mode the first outputs, up to half of all the
-# nets rounded up, have their tracks above the row, and the source, the
-# input and the other outputs below it.
+# Half the tracks above
 proc lombias::mirror_sides {outputs} {
     set above [expr {min($outputs, ($outputs + 3) / 2)}]
     lassign [output_sides {source {down 0} input {down 1}} $outputs $above] bus up down
     return [list $bus {input source} [output_nets $outputs] $up $down]
 }
 
-# Each unit is two fingers about its drain column, between source columns
-# that it shares with its neighbours. All gates join one strap below the row,
-# which the input vertical ties to the input track, so the dummies at both
-# ends take their gate ties above it.
 proc lombias::mirror_plan {options} {
     dict with options {}
     set sides [mirror_sides ${-outputs}]
     set bus   [lindex $sides 0]
+
+    # Two fingers about each drain
     set elements [list [list term source down 0]]
     foreach net [mirror_units $options] {
         lassign [dict get $bus $net] side
         lappend elements [list gate input down 0 ${-l}] [list term $net $side 0] \
                          [list gate input down 0 ${-l}] [list term source down 0]
     }
+
+    # Dummy gate ties above, clear of the one strap below
     set elements [source_dummies $elements ${-dummies} {up up} [list ${-l}]]
     return [plan $options [mirror_ports ${-outputs}] [list $elements] $sides source]
 }
@@ -78,15 +75,20 @@ proc lombias::mirror_plan {options} {
 
 proc lombias::mirror_subcircuit {options layout path} {
     dict with options {}
+
+    # Input fingers
     set devices {}
     for {set j 1} {$j <= ${-fingers}} {incr j} {
         lappend devices [list I$j input input source body ${-type} ${-w} ${-l}]
     }
+
+    # Output fingers
     for {set k 1} {$k <= ${-outputs}} {incr k} {
         for {set j 1} {$j <= ${-ratio} * ${-fingers}} {incr j} {
             lappend devices [list O${k}_$j output_$k input source body ${-type} ${-w} ${-l}]
         }
     }
+
     set devices [concat $devices [dummy_devices $options [list ${-l}]]]
     emit $path [dict get $layout name] [dict get $layout ports] $devices
 }

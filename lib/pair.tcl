@@ -26,7 +26,7 @@ proc lombias::pattern_rows {pattern} {
     return $rows
 }
 
-# Units of each letter and the sums of their x and y places
+# Unit counts and place sums
 proc lombias::pattern_sums {rows} {
     set sums {A,count 0 B,count 0 A,x 0 B,x 0 A,y 0 B,y 0}
     set y 0
@@ -89,10 +89,6 @@ proc lombias::pair_nets {letter} {
     return [list drain_$x gate_$x source_$x $side]
 }
 
-# Terminals alternate from a source. An island holds one or two fingers, so
-# that every finger of either device has a source column of its own and sees
-# the same contact resistance. An odd island in the right half of the row is
-# mirrored, so the row stays symmetric.
 proc lombias::island {letter fingers mirrored l} {
     lassign [pair_nets $letter] drain gate source side
     set terms [expr {$mirrored ? [list $drain $source] : [list $source $drain]}]
@@ -106,9 +102,7 @@ proc lombias::island {letter fingers mirrored l} {
     return $elements
 }
 
-# Left dummies take their gate tie below the row and right dummies above it,
-# away from the straps of A (above, leaving to the left) and B (below,
-# leaving to the right).
+# Gate ties away from the strap that leaves at this end
 proc lombias::pair_dummies {elements count end l} {
     set outer [lindex $elements [expr {$end eq "left" ? 0 : "end"}]]
     lassign $outer - net side
@@ -121,13 +115,18 @@ proc lombias::pair_row {row unit dummies l} {
     set elements {}
     set start 0
     foreach run [regexp -all -inline {A+|B+} $row] {
-        set size [string length $run]
+        set size    [string length $run]
         set fingers [expr {$size * $unit}]
-        set right [expr {$start + 0.5 * $size > 0.5 * $length}]
+        set right   [expr {$start + 0.5 * $size > 0.5 * $length}]
+
+        # Islands of two fingers at most, so that every finger has a source
+        # column of its own and sees the same contact resistance
         set chunks [lrepeat [expr {$fingers / 2}] 2]
         if {$fingers % 2} {
             lappend chunks 1
         }
+
+        # Right half mirrored
         if {$right} {
             set chunks [lreverse $chunks]
         }
@@ -139,12 +138,11 @@ proc lombias::pair_row {row unit dummies l} {
         }
         incr start $size
     }
+
     return [pair_dummies [pair_dummies $elements $dummies left $l] $dummies right $l]
 }
 
-# A's gate, drain and source leave the cell on its left side and B's on its
-# right. Over the diffusion the tracks lie B source, B drain, A drain and A
-# source from the bottom, and in channel mode A's lie above each row.
+# Sides of A and B
 proc lombias::pair_sides {} {
     set bus {drain_a {up 0} source_a {up 1} drain_b {down 0} source_b {down 1}}
     return [list $bus {gate_a drain_a source_a} {gate_b drain_b source_b} 2 2]
@@ -162,7 +160,7 @@ proc lombias::pair_plan {options} {
 # Subcircuit
 # ---------------------------------------------------------------------------
 
-# Devices are numbered along the rows from the lower left, dummies as D.
+# Numbered from the lower left
 proc lombias::pair_subcircuit {options layout path} {
     set type [dict get $options -type]
     set w    [dict get $options -w]

@@ -46,8 +46,7 @@ proc lombias::output_nets {outputs} {
     return $nets
 }
 
-# Units of each output outward on the right of a mirror's middle, in rounds
-# that turn direction each time. The left half is their mirror image.
+# Rounds that turn each time
 proc lombias::output_rounds {outputs rounds} {
     set right {}
     for {set round 0} {$round < $rounds} {incr round} {
@@ -60,12 +59,13 @@ proc lombias::output_rounds {outputs rounds} {
     return $right
 }
 
-# Tracks follow on from those of the bus, the first outputs above the row.
+# Outputs after the bus's tracks
 proc lombias::output_sides {bus outputs above} {
     set count {up 0 down 0}
     foreach place [dict values $bus] {
         dict incr count [lindex $place 0]
     }
+
     for {set k 1} {$k <= $outputs} {incr k} {
         set side [expr {$k <= $above ? "up" : "down"}]
         dict set bus output_$k [list $side [dict get $count $side]]
@@ -85,7 +85,7 @@ proc lombias::source_dummies {elements count gate_sides lengths} {
     return $elements
 }
 
-# Each dummy finger is one gate, or two in series over a middle node
+# Single or stacked dummy fingers
 proc lombias::dummy_devices {options lengths} {
     dict with options {}
     lassign $lengths first second

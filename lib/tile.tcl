@@ -6,6 +6,10 @@ proc lombias::tile_defaults {} {
     return [dict create -name tiles -cell "" -columns 2 -rows 1]
 }
 
+# ---------------------------------------------------------------------------
+# Option checks
+# ---------------------------------------------------------------------------
+
 proc lombias::tile_check {arguments} {
     variable outlines
     variable tiles
@@ -22,7 +26,7 @@ proc lombias::tile_check {arguments} {
         fail tile -cell "'$cell' is not a primitive drawn in this session; allowed [join [lsort [array names outlines]] {, }], or draw it first"
     }
 
-    # A free name for the copy
+    # Free name for the copy
     set copy [copy_name $name]
     if {[info exists outlines($copy)] || [info exists tiles($copy)]} {
         fail tile -name "'$name' would draw its copy over the cell $copy of this session; allowed another name"
@@ -38,9 +42,11 @@ proc lombias::copy_name {tile} {
     return ${tile}_inner
 }
 
-# The cell drawn again from its planned layout without ring or body pin,
-# under a name of the tile's own. A pfet copy keeps an n-well over its inside,
-# so that none of its devices stands outside n-well in the copy alone.
+# ---------------------------------------------------------------------------
+# Copies and pins
+# ---------------------------------------------------------------------------
+
+# Ring-less copy of a primitive
 proc lombias::tile_copy {cell name} {
     variable output
     variable planned
@@ -49,6 +55,9 @@ proc lombias::tile_copy {cell name} {
     new_cell tile $name
     set layout [draw_rows $layout]
     port_pins $layout [draw_routes $layout]
+
+    # N-well over a pfet copy's inside, so that no device of the copy alone
+    # stands outside n-well
     if {[dict get $layout type] eq "pfet"} {
         paint nwell 0 0 [dict get $layout inner_right] [dict get $layout inner_top]
     }
@@ -67,11 +76,12 @@ proc lombias::tile_ports {cell} {
     return $ports
 }
 
-# Tiles step by the ring's outer size less one ring width, so that
-# neighbours share one ring edge.
 proc lombias::place_copies {cell copy columns rows} {
     variable outlines
     variable planned
+
+    # Steps of the ring's outer size less one ring width, so that neighbours
+    # share one ring edge
     lassign $outlines($cell) X0 Y0 X1 Y1
     set band    [ring_width]
     set pitch_x [expr {$X1 - $X0 - $band}]
@@ -79,6 +89,7 @@ proc lombias::place_copies {cell copy columns rows} {
     set right   [dict get $planned($cell) inner_right]
     set top     [dict get $planned($cell) inner_top]
 
+    # Copies, rows from the bottom
     set offsets {}
     set inners  {}
     for {set row 0} {$row < $rows} {incr row} {
@@ -94,8 +105,7 @@ proc lombias::place_copies {cell copy columns rows} {
     return [list $offsets $inners]
 }
 
-# Each tile's ports become NET_K in the top cell, K counted along rows from
-# the lower left, and the body is one.
+# Ports NET_K of copy K
 proc lombias::tile_pins {name cell ports offsets outline} {
     variable pins
     set instances {}
@@ -119,6 +129,8 @@ proc lombias::tile_pins {name cell ports offsets outline} {
         }
         lappend instances [list $k $cell $nets]
     }
+
+    # One body for all copies
     if {"body" in $ports} {
         body_pin $name $index $outline
         lappend top_ports body
@@ -126,8 +138,10 @@ proc lombias::tile_pins {name cell ports offsets outline} {
     return [list $top_ports $instances]
 }
 
-# The tile paints the ring around every tile position itself, so that no
-# layer of it lies in two subcells.
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
+
 proc lombias::tile {args} {
     variable output
     variable planned
@@ -139,17 +153,19 @@ proc lombias::tile {args} {
     set copy  [copy_name $name]
     set ports [tile_ports $cell]
 
-    # The old tile goes first, which frees its copy to be drawn again.
+    # Old tile first, which frees its copy to be drawn again
     new_cell tile $name
     tile_copy $cell $copy
     load $name -silent
     lassign [place_copies $cell $copy ${-columns} ${-rows}] offsets inners
 
-    # Ring before the labels, because Magic adjusts every label after each paint
+    # Ring in the tile itself, so that no layer of it lies in two subcells,
+    # and before the labels, because Magic adjusts every label after each paint
     set outers  [rings [dict get $planned($cell) type] $inners]
     set outline [concat [lrange [lindex $outers 0] 0 1] [lrange [lindex $outers end] 2 3]]
     lassign [tile_pins $name $cell $ports $offsets $outline] top_ports instances
 
+    # Cell and subcircuit
     save [file join $output $name]
     emit [file join $output $name.spice] $name $top_ports {} $instances
     set tiles($name) $cell
