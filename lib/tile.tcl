@@ -145,6 +145,7 @@ proc lombias::tile_pins {name cell ports offsets outline} {
 proc lombias::tile {args} {
     variable output
     variable planned
+    variable outlines
     variable tiles
     set options [tile_check $args]
     dict with options {}
@@ -168,6 +169,9 @@ proc lombias::tile {args} {
     # Cell and subcircuit
     save [file join $output $name]
     emit [file join $output $name.spice] $name $top_ports {} $instances
+
+    # Name no longer a primitive
+    unset -nocomplain outlines($name)
     set tiles($name) $cell
     return $name
 }

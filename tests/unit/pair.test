@@ -272,6 +272,20 @@ test tile-bad-tile-reason "a tile of a tile is refused because only a primitive'
     removeDirectory tiles
 } -result [list 1 {LOMBIAS -cell} "tile -cell: 'tiles_once' is not a primitive drawn in this session but a tile, and a tile cannot be tiled, because only a primitive's own ring steps the tiles; allowed -cell pair_in_tile with more -columns or -rows" 0]
 
+test tile-bad-tile-renamed "a tile drawn under the name of a primitive is refused as a tile" -body {
+    set folder [makeDirectory tiles]
+    set saved $lombias::output
+    set lombias::output $folder
+    lombias::pair -name pair_in_tile -fingers 2
+    lombias::pair -name pair_renamed -fingers 2
+    lombias::tile -name pair_renamed -cell pair_in_tile -columns 2
+    set failed [catch {lombias::tile -name tiles_twice -cell pair_renamed} message result]
+    set lombias::output $saved
+    list $failed [dict get $result -errorcode] $message
+} -cleanup {
+    removeDirectory tiles
+} -result [list 1 {LOMBIAS -cell} "tile -cell: 'pair_renamed' is not a primitive drawn in this session but a tile, and a tile cannot be tiled, because only a primitive's own ring steps the tiles; allowed -cell pair_in_tile with more -columns or -rows"]
+
 test tile-bad-cell "a tile of a cell not drawn in the run is refused" -body {
     list [catch {lombias::tile -name tiles_case -cell nokit_pair} message] [string match {tile -cell: 'nokit_pair' is not a primitive drawn in this session*} $message]
 } -result {1 1}
