@@ -2,17 +2,14 @@
 # layout.tcl  guard-ring and common-centroid check of primitive layouts
 # ---------------------------------------------------------------------------
 
-# Run in Magic from the project root. LAYOUT_CHECK_FILES lists the .mag
-# files to check and LAYOUT_CHECK_WORK the folder for their extraction,
-# because Magic passes a script no arguments.
 set here [file dirname [file normalize [info script]]]
 foreach part {files geometry devices} {
     source [file join $here layout_$part.tcl]
 }
 
 namespace eval layout_check {
-    # Tap within this distance of an instance may close its ring, so that a
-    # neighbouring tile's ring counts and a ring around a whole block does not
+    # Tap this near an instance may close its ring, so that a neighbouring
+    # tile's ring counts and a ring around a whole block does not
     variable margin_um 1.0
     variable limit_um  0.005
 
@@ -38,7 +35,6 @@ proc layout_check::reset {} {
 # Extraction
 # ---------------------------------------------------------------------------
 
-# Magic extracts the whole hierarchy of the top cell into the work folder.
 proc layout_check::extract_cell {path work} {
     file delete -force $work
     file mkdir $work
@@ -56,7 +52,6 @@ proc layout_check::extract_cell {path work} {
     }
 }
 
-# Devices of a primitive cell with their sides, once for every cell
 proc layout_check::analyse {cell work} {
     variable analyses
     if {![info exists analyses($cell)]} {
@@ -74,9 +69,8 @@ proc layout_check::analyse {cell work} {
 # Guard rings
 # ---------------------------------------------------------------------------
 
-# Failures of the ring around the devices of one kind in an instance. An
-# opening is reported where free space crosses the outline of the
-# instance's own tap, or of the instance where it draws none.
+# An opening is reported on the outline of the instance's own tap, or of
+# the instance where it draws none
 proc layout_check::ring {top child transform kind gates} {
     variable margin_um
     variable tap_layers
@@ -119,8 +113,6 @@ proc layout_check::ring {top child transform kind gates} {
 # One cell
 # ---------------------------------------------------------------------------
 
-# Checks one layout file. Returns {failures summary}: a line for each failure
-# and one line on the cell.
 proc layout_check::check_file {path work} {
     variable limit_um
     variable folders
@@ -150,7 +142,7 @@ proc layout_check::check_file {path work} {
                 lappend failures "$where: $problem"
             }
 
-            # Rings
+            # Ring of each device kind
             set gates [dict create]
             foreach device $devices {
                 foreach rect [dict get $device rects] {
@@ -163,7 +155,7 @@ proc layout_check::check_file {path work} {
                 }
             }
 
-            # Centroids, in the primitive's own axes
+            # Centroids in the primitive's axes
             set ports [dict get [read_layout $child] ports]
             set kind [kind $ports]
             set centroids [centroids $devices]
@@ -213,12 +205,12 @@ proc layout_check::check_file {path work} {
 # Run
 # ---------------------------------------------------------------------------
 
+# Magic renames Tcl's clock to orig_clock, which times each cell here
+# unless the unit tests have aliased clock back
 proc layout_check::now {} {
     return [expr {[info commands ::clock] ne "" ? [::clock milliseconds] : [::orig_clock milliseconds]}]
 }
 
-# Checks every file, prints a line for each failure and each cell, and
-# returns the number of failures.
 proc layout_check::run {paths work} {
     set total 0
     if {![llength $paths]} {
@@ -240,6 +232,8 @@ proc layout_check::run {paths work} {
     return $total
 }
 
+# Files and work folder from the environment, as Magic passes a script no
+# arguments
 if {[info exists ::env(LAYOUT_CHECK_FILES)]} {
     set work [expr {[info exists ::env(LAYOUT_CHECK_WORK)] ? $::env(LAYOUT_CHECK_WORK) : "build/layout_check"}]
     set failures [layout_check::run $::env(LAYOUT_CHECK_FILES) [file normalize $work]]

@@ -6,7 +6,7 @@ namespace eval layout_check {
     variable analyses
     array set analyses {}
 
-    # Gate layers of the kit's Magic technology by device kind
+    # Gate layers by device kind
     variable gate_layers {
         nfet {nmos nmoslvt nnmos mvnmos mvnnmos scnmos npd npass}
         pfet {pmos pmoslvt pmosmvt pmoshvt mvpmos scpmos scpmoshvt ppu}
@@ -17,7 +17,6 @@ namespace eval layout_check {
 # Kinds of primitive
 # ---------------------------------------------------------------------------
 
-# Kind of primitive that a set of ports names, or "" for another cell
 proc layout_check::kind {ports} {
     if {"cascode" in $ports && "gate" in $ports && [outputs $ports] ne ""} {
         return cascode
@@ -36,8 +35,6 @@ proc layout_check::outputs {ports} {
     return [lsort -dictionary $names]
 }
 
-# Side of each port whose diffusion names a side, the rails whose gate marks
-# a dummy, and the sides that must hold devices
 proc layout_check::roles {kind ports} {
     set outputs [outputs $ports]
     switch -- $kind {
@@ -66,8 +63,7 @@ proc layout_check::roles {kind ports} {
 # Gates
 # ---------------------------------------------------------------------------
 
-# Gate regions of a cell's own paint as {kind layer rects}, one for each
-# connected region of one gate layer
+# Connected gate regions
 proc layout_check::gate_regions {cell} {
     variable gate_layers
     set layout [read_layout $cell]
@@ -78,6 +74,8 @@ proc layout_check::gate_regions {cell} {
             set rects [dict get $layout paint $layer]
             set count [llength $rects]
             set parent [indices $rects]
+
+            # Join rectangles that share an edge
             for {set i 0} {$i < $count} {incr i} {
                 lassign [lindex $rects $i] a0 b0 a1 b1
                 for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
@@ -91,6 +89,8 @@ proc layout_check::gate_regions {cell} {
                     }
                 }
             }
+
+            # One region a group
             set members [dict create]
             for {set i 0} {$i < $count} {incr i} {
                 dict lappend members [root $parent $i] [lindex $rects $i]
@@ -118,8 +118,6 @@ proc layout_check::micro {value} {
     return [format %.3f [expr {$value * [units]}]]
 }
 
-# Every extracted device of a primitive with its kind, its gate rectangles
-# and its side, or "dummy". Returns {devices failures}.
 proc layout_check::devices {cell extracted} {
     set layout [read_layout $cell]
     set ports [dict get $layout ports]
@@ -171,10 +169,8 @@ proc layout_check::devices {cell extracted} {
         }
     }
 
-    # Side of each device from the ports on its diffusion. A device whose
-    # gate sits on a rail is a dummy. Other devices that share a diffusion
-    # net that is no port, such as the middle of a cascode finger, share
-    # one side.
+    # Devices joined by a net that is no port, such as the middle of a
+    # cascode finger, share one side
     set sides [dict get $roles sides]
     set groups [indices $devices]
     foreach device $devices i [indices $devices] {
@@ -220,9 +216,8 @@ proc layout_check::devices {cell extracted} {
 # Centroids
 # ---------------------------------------------------------------------------
 
-# Gate area and area-weighted centre of each side, dummies left out, as
-# {side {area x y}} in layout units
 proc layout_check::centroids {devices} {
+    # Area and moments of each side
     set sums [dict create]
     foreach device $devices {
         set side [dict get $device side]
@@ -236,6 +231,8 @@ proc layout_check::centroids {devices} {
                                      [expr {$sy + $area * ($y0 + $y1) / 2.0}]]
         }
     }
+
+    # Area-weighted centre of each side
     set centroids [dict create]
     dict for {side sum} $sums {
         lassign $sum a sx sy
@@ -244,9 +241,7 @@ proc layout_check::centroids {devices} {
     return $centroids
 }
 
-# Sides that are held to the reference side's centroid: the other side of a
-# pair, each output and the cascode bias unit against the input, or, for a
-# cascode mirror without its reference side, each output against the first
+# A cascode mirror without its input side holds its outputs to the first
 proc layout_check::comparisons {kind centroids ports} {
     if {$kind eq "pair"} {
         return {a {b}}

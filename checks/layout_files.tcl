@@ -7,7 +7,7 @@ namespace eval layout_check {
     variable layouts
     array set layouts {}
 
-    # Record keywords of Magic's extraction format that the check passes by
+    # Extraction records left unread
     variable ext_records {
         timestamp version tech style scale resistclasses parameters port
         substrate node attr equiv merge cap subcap killnode resist distance use abstract
@@ -51,9 +51,8 @@ proc layout_check::integers {path number values} {
 # Layout files
 # ---------------------------------------------------------------------------
 
-# A layout as a dict: its paint by layer, its ports, its uses and its
-# magscale. Every line must be one that Magic writes, and the file must reach
-# its end marker, so that a truncated or garbled file stops the check.
+# Every line must be one that Magic writes and the file must reach its end
+# marker, so that a truncated or garbled file stops the check
 proc layout_check::read_layout {cell} {
     variable layouts
     if {[info exists layouts($cell)]} {
@@ -173,9 +172,8 @@ proc layout_check::read_layout {cell} {
     return $layouts($cell)
 }
 
-# Magic saves a cell at the coarsest scale that holds its coordinates, so a
-# file's units may be a multiple of Magic's internal units, which the
-# extraction uses.
+# Magic saves a cell at the coarsest scale that holds it, so a file's units
+# may be a multiple of the internal units that the extraction uses
 proc layout_check::rescale {layout} {
     lassign [dict get $layout magscale] a b
     lassign [magic::tech lambda] A B
@@ -204,9 +202,6 @@ proc layout_check::rescale {layout} {
 # Extraction files
 # ---------------------------------------------------------------------------
 
-# MOS devices of one extracted cell. A device is the lower-left corner of
-# its gate, its length and width in layout units, its gate net and its
-# diffusion nets.
 proc layout_check::read_extraction {path} {
     variable ext_records
     set devices {}

@@ -8,7 +8,7 @@ namespace eval layout_check {
     variable flat
     array set flat {}
 
-    # Sections of a layout that hold no drawn layer
+    # Sections that draw nothing
     variable not_drawn {checkpaint error_p error_s error_ps}
 }
 
@@ -16,8 +16,6 @@ namespace eval layout_check {
 # Transforms
 # ---------------------------------------------------------------------------
 
-# Magic's transform {a b c d e f} takes a child's (x, y) to the parent's
-# (a x + b y + c, d x + e y + f).
 proc layout_check::compose {outer inner} {
     lassign $outer A B C D E F
     lassign $inner a b c d e f
@@ -43,7 +41,6 @@ proc layout_check::identity {} {
 # Hierarchy
 # ---------------------------------------------------------------------------
 
-# Bounding box of a cell's drawn layers and of its subcells, in its own units
 proc layout_check::bounds {cell} {
     variable bounds
     variable not_drawn
@@ -79,7 +76,6 @@ proc layout_check::enclosing {boxes} {
     return [list $X0 $Y0 $X1 $Y1]
 }
 
-# Paint of some layers in a cell and all its subcells, in the cell's units
 proc layout_check::flatten {cell layers} {
     variable flat
     if {[info exists flat($cell,$layers)]} {
@@ -102,8 +98,6 @@ proc layout_check::flatten {cell layers} {
     return $rects
 }
 
-# Every primitive instance down the hierarchy, as {path cell transform}.
-# A primitive is not opened.
 proc layout_check::instances {cell {path ""} {transform {1 0 0 0 1 0}}} {
     set layout [read_layout $cell]
     if {$path eq ""} {
@@ -133,7 +127,6 @@ proc layout_check::indices {items} {
     return $numbers
 }
 
-# Sorted, disjoint intervals {x0 x1} of positive length
 proc layout_check::merge {intervals} {
     set merged {}
     foreach interval [lsort -integer -index 0 $intervals] {
@@ -201,11 +194,8 @@ proc layout_check::clip {rects box} {
 # Free space inside a box
 # ---------------------------------------------------------------------------
 
-# Cuts the box into horizontal bands at every edge of the given rectangles
-# and of the extra heights, and returns {heights covered}: the band edges,
-# and for each band the intervals that SELECT covers, where SELECT combines
-# the cover of two rectangle sets (both, or the first less the second).
 proc layout_check::bands {box first second select heights} {
+    # Band edges
     lassign $box X0 Y0 X1 Y1
     set ys [list $Y0 $Y1]
     foreach rect [concat $first $second] {
@@ -218,6 +208,7 @@ proc layout_check::bands {box first second select heights} {
     }
     set ys [lsort -integer -unique $ys]
 
+    # Cover of each band
     set covered {}
     foreach y0 [lrange $ys 0 end-1] {
         set a {}
@@ -237,14 +228,16 @@ proc layout_check::bands {box first second select heights} {
     return [list $ys $covered]
 }
 
-# Free intervals of each band reached from the box edge through free space:
-# returns, per band, the free intervals with a flag set where reached.
 proc layout_check::reach {box ys covered} {
     lassign $box X0 Y0 X1 Y1
+
+    # Free space of each band
     set free {}
     foreach blocked $covered {
         lappend free [subtract [list [list $X0 $X1]] $blocked]
     }
+
+    # Free space on the box edge
     set last [expr {[llength $free] - 1}]
     set reached {}
     set queue {}
@@ -260,6 +253,8 @@ proc layout_check::reach {box ys covered} {
         }
         lappend reached $flags
     }
+
+    # Spread into overlapping bands
     while {[llength $queue]} {
         set queue [lassign $queue here]
         lassign $here band index
@@ -278,7 +273,6 @@ proc layout_check::reach {box ys covered} {
     return [list $free $reached]
 }
 
-# Whether reached free space overlaps a rectangle
 proc layout_check::touches {rect ys free reached} {
     lassign $rect x0 y0 x1 y1
     foreach b0 [lrange $ys 0 end-1] b1 [lrange $ys 1 end] intervals $free flags $reached {
@@ -292,11 +286,11 @@ proc layout_check::touches {rect ys free reached} {
     return 0
 }
 
-# Where reached free space crosses into an inner box just inside its edges,
-# as {edge from to} in layout units, bottom and top first, then left, right
 proc layout_check::openings {inner ys free reached} {
     lassign $inner x0 y0 x1 y1
     set openings {}
+
+    # Bottom and top edges
     foreach edge {bottom top} at [list $y0 $y1] {
         foreach b0 [lrange $ys 0 end-1] b1 [lrange $ys 1 end] intervals $free flags $reached {
             if {($edge eq "bottom" && $b0 != $at) || ($edge eq "top" && $b1 != $at)} continue
@@ -309,6 +303,8 @@ proc layout_check::openings {inner ys free reached} {
             }
         }
     }
+
+    # Left and right edges
     foreach edge {left right} at [list $x0 $x1] {
         set run {}
         foreach b0 [lrange $ys 0 end-1] b1 [lrange $ys 1 end] intervals $free flags $reached {
