@@ -80,23 +80,23 @@ proc layout_check::ring {top child transform kind gates} {
     set box [list [expr {$x0 - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]]
     set wells [clip [flatten $top nwell] $box]
     set other [expr {$kind eq "nfet" ? "pfet" : "nfet"}]
-    set select [expr {$kind eq "nfet" ? "subtract" : "intersect"}]
+    set combine [expr {$kind eq "nfet" ? "subtract" : "intersect"}]
     set taps [clip [flatten $top [dict get $tap_layers $kind]] $box]
     set name [dict get $tap_names $kind]
     set own [lmap rect [flatten $child [dict get $tap_layers $kind]] {place $transform $rect}]
     set outline [expr {[llength $own] ? [enclosing $own] : [list $x0 $y0 $x1 $y1]}]
     lassign $outline - y0 - y1
 
-    lassign [bands $box $taps $wells $select [list $y0 $y1]] ys covered
+    lassign [bands $box $taps $wells $combine [list $y0 $y1]] heights covered
     if {![llength [join $covered]]} {
         set found [clip [flatten $top [dict get $tap_layers $other]] $box]
         set instead [expr {[llength $found] ? ", only [lindex [dict get $tap_names $other] 0] tap" : ""}]
         return [list "ring around the $kind devices has no $name$instead"]
     }
-    lassign [reach $box $ys $covered] free reached
+    lassign [reach $box $covered] free reached
     foreach gate $gates {
-        if {[touches $gate $ys $free $reached]} {
-            set openings [openings $outline $ys $free $reached]
+        if {[touches $gate $heights $free $reached]} {
+            set openings [openings $outline $heights $free $reached]
             if {![llength $openings]} {
                 return [list "ring of $name does not enclose the $kind gate at ([micro [lindex $gate 0]], [micro [lindex $gate 1]]) um"]
             }
@@ -167,10 +167,10 @@ proc layout_check::check_file {path work} {
             lassign [comparisons $kind $centroids $ports] reference others
             foreach side $others {
                 if {![dict exists $centroids $side] || ![dict exists $centroids $reference]} continue
-                lassign [dict get $centroids $reference] - rx ry
-                lassign [dict get $centroids $side] - sx sy
-                set dx [expr {($sx - $rx) * [units]}]
-                set dy [expr {($sy - $ry) * [units]}]
+                lassign [dict get $centroids $reference] - reference_x reference_y
+                lassign [dict get $centroids $side] - side_x side_y
+                set dx [expr {($side_x - $reference_x) * [units]}]
+                set dy [expr {($side_y - $reference_y) * [units]}]
                 set offset [expr {max(abs($dx), abs($dy))}]
                 if {![llength $worst] || $offset > [lindex $worst 0]} {
                     set worst [list $offset "$side against $reference in $where"]
@@ -178,8 +178,8 @@ proc layout_check::check_file {path work} {
                 if {abs($dx) > $limit_um + 1e-9 || abs($dy) > $limit_um + 1e-9} {
                     lappend failures [format "%s: centroid of %s is offset from %s by dx %.2f nm and dy %.2f nm, past %.0f nm; %s at (%.5f, %.5f) um, %s at (%.5f, %.5f) um" \
                         $where $side $reference [expr {$dx * 1e3}] [expr {$dy * 1e3}] [expr {$limit_um * 1e3}] \
-                        $reference [expr {$rx * [units]}] [expr {$ry * [units]}] \
-                        $side [expr {$sx * [units]}] [expr {$sy * [units]}]]
+                        $reference [expr {$reference_x * [units]}] [expr {$reference_y * [units]}] \
+                        $side [expr {$side_x * [units]}] [expr {$side_y * [units]}]]
                 }
             }
             incr count

@@ -80,12 +80,10 @@ proc layout_check::gate_regions {cell} {
                 lassign [lindex $rects $i] a0 b0 a1 b1
                 for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
                     lassign [lindex $rects $j] c0 d0 c1 d1
-                    set side_x [expr {($a1 == $c0 || $c1 == $a0) && min($b1, $d1) > max($b0, $d0)}]
-                    set side_y [expr {($b1 == $d0 || $d1 == $b0) && min($a1, $c1) > max($a0, $c0)}]
-                    if {$side_x || $side_y} {
-                        set p [root $parent $i]
-                        set q [root $parent $j]
-                        lset parent $q $p
+                    set beside [expr {($a1 == $c0 || $c1 == $a0) && min($b1, $d1) > max($b0, $d0)}]
+                    set stacked [expr {($b1 == $d0 || $d1 == $b0) && min($a1, $c1) > max($a0, $c0)}]
+                    if {$beside || $stacked} {
+                        lset parent [root $parent $j] [root $parent $i]
                     }
                 }
             }
@@ -225,18 +223,18 @@ proc layout_check::centroids {devices} {
         foreach rect [dict get $device rects] {
             lassign $rect x0 y0 x1 y1
             set area [expr {($x1 - $x0) * ($y1 - $y0)}]
-            lassign [expr {[dict exists $sums $side] ? [dict get $sums $side] : {0 0 0}}] a sx sy
-            dict set sums $side [list [expr {$a + $area}] \
-                                     [expr {$sx + $area * ($x0 + $x1) / 2.0}] \
-                                     [expr {$sy + $area * ($y0 + $y1) / 2.0}]]
+            lassign [expr {[dict exists $sums $side] ? [dict get $sums $side] : {0 0 0}}] total sum_x sum_y
+            dict set sums $side [list [expr {$total + $area}] \
+                                     [expr {$sum_x + $area * ($x0 + $x1) / 2.0}] \
+                                     [expr {$sum_y + $area * ($y0 + $y1) / 2.0}]]
         }
     }
 
     # Area-weighted centre of each side
     set centroids [dict create]
     dict for {side sum} $sums {
-        lassign $sum a sx sy
-        dict set centroids $side [list $a [expr {$sx / $a}] [expr {$sy / $a}]]
+        lassign $sum total sum_x sum_y
+        dict set centroids $side [list $total [expr {$sum_x / $total}] [expr {$sum_y / $total}]]
     }
     return $centroids
 }

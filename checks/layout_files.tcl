@@ -8,7 +8,7 @@ namespace eval layout_check {
     array set layouts {}
 
     # Extraction records left unread
-    variable ext_records {
+    variable extraction_records {
         timestamp version tech style scale resistclasses parameters port
         substrate node attr equiv merge cap subcap killnode resist distance use abstract
     }
@@ -203,7 +203,7 @@ proc layout_check::rescale {layout} {
 # ---------------------------------------------------------------------------
 
 proc layout_check::read_extraction {path} {
-    variable ext_records
+    variable extraction_records
     set devices {}
     set number 0
     foreach line [split [read_text $path] \n] {
@@ -213,7 +213,7 @@ proc layout_check::read_extraction {path} {
         set words [lmap word $words {string trim $word \"}]
         set keyword [lindex $words 0]
         if {$keyword ne "device"} {
-            if {$keyword ni $ext_records} {
+            if {$keyword ni $extraction_records} {
                 fail "$path line $number is not read: $line"
             }
             continue

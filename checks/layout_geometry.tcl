@@ -194,23 +194,23 @@ proc layout_check::clip {rects box} {
 # Free space inside a box
 # ---------------------------------------------------------------------------
 
-proc layout_check::bands {box first second select heights} {
+proc layout_check::bands {box first second combine cuts} {
     # Band edges
     lassign $box X0 Y0 X1 Y1
-    set ys [list $Y0 $Y1]
+    set heights [list $Y0 $Y1]
     foreach rect [concat $first $second] {
-        lappend ys [lindex $rect 1] [lindex $rect 3]
+        lappend heights [lindex $rect 1] [lindex $rect 3]
     }
-    foreach y $heights {
+    foreach y $cuts {
         if {$y > $Y0 && $y < $Y1} {
-            lappend ys $y
+            lappend heights $y
         }
     }
-    set ys [lsort -integer -unique $ys]
+    set heights [lsort -integer -unique $heights]
 
     # Cover of each band
     set covered {}
-    foreach y0 [lrange $ys 0 end-1] {
+    foreach y0 [lrange $heights 0 end-1] {
         set a {}
         foreach rect $first {
             if {[lindex $rect 1] <= $y0 && [lindex $rect 3] > $y0} {
@@ -223,12 +223,12 @@ proc layout_check::bands {box first second select heights} {
                 lappend b [list [lindex $rect 0] [lindex $rect 2]]
             }
         }
-        lappend covered [$select [merge $a] [merge $b]]
+        lappend covered [$combine [merge $a] [merge $b]]
     }
-    return [list $ys $covered]
+    return [list $heights $covered]
 }
 
-proc layout_check::reach {box ys covered} {
+proc layout_check::reach {box covered} {
     lassign $box X0 Y0 X1 Y1
 
     # Free space of each band
@@ -273,9 +273,9 @@ proc layout_check::reach {box ys covered} {
     return [list $free $reached]
 }
 
-proc layout_check::touches {rect ys free reached} {
+proc layout_check::touches {rect heights free reached} {
     lassign $rect x0 y0 x1 y1
-    foreach b0 [lrange $ys 0 end-1] b1 [lrange $ys 1 end] intervals $free flags $reached {
+    foreach b0 [lrange $heights 0 end-1] b1 [lrange $heights 1 end] intervals $free flags $reached {
         if {$b1 <= $y0 || $b0 >= $y1} continue
         foreach interval $intervals flag $flags {
             if {$flag && min($x1, [lindex $interval 1]) > max($x0, [lindex $interval 0])} {
@@ -286,13 +286,13 @@ proc layout_check::touches {rect ys free reached} {
     return 0
 }
 
-proc layout_check::openings {inner ys free reached} {
+proc layout_check::openings {inner heights free reached} {
     lassign $inner x0 y0 x1 y1
     set openings {}
 
     # Bottom and top edges
     foreach edge {bottom top} at [list $y0 $y1] {
-        foreach b0 [lrange $ys 0 end-1] b1 [lrange $ys 1 end] intervals $free flags $reached {
+        foreach b0 [lrange $heights 0 end-1] b1 [lrange $heights 1 end] intervals $free flags $reached {
             if {($edge eq "bottom" && $b0 != $at) || ($edge eq "top" && $b1 != $at)} continue
             foreach interval $intervals flag $flags {
                 set a [expr {max($x0, [lindex $interval 0])}]
@@ -307,7 +307,7 @@ proc layout_check::openings {inner ys free reached} {
     # Left and right edges
     foreach edge {left right} at [list $x0 $x1] {
         set run {}
-        foreach b0 [lrange $ys 0 end-1] b1 [lrange $ys 1 end] intervals $free flags $reached {
+        foreach b0 [lrange $heights 0 end-1] b1 [lrange $heights 1 end] intervals $free flags $reached {
             set open 0
             if {$b0 >= $y0 && $b1 <= $y1} {
                 foreach interval $intervals flag $flags {
