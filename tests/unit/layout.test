@@ -114,6 +114,39 @@ test layout-garbled "a file cut part way fails at its first unread line" -body {
     lindex [check garbled] 0
 } -result {{garbled: tests/cases/layout/garbled.mag line 39 is not read: rect 140 -15 1}}
 
+# Copy of pair_clean with its first FROM replaced by TO, checked in the work
+# folder
+proc check_edited {case from to} {
+    set text [layout_check::read_text [file join $::cases pair_clean.mag]]
+    set at [string first $from $text]
+    set text [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
+    set folder [file join $::work edited]
+    file mkdir $folder
+    set path [file join $folder $case.mag]
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+    return [lindex [layout_check::check_file $path [file join $::work $case]] 0]
+}
+
+foreach {case from to message} {
+    after_end       "<< end >>"          "<< end >>\nrect 0 0 1 1"          {line 84 follows the end marker}
+    no_end          "<< end >>"          ""                                 {ends before its << end >> marker}
+    other_tech      "tech sky130A"       "tech sky130B"                     {is drawn in technology 'sky130B', not the loaded sky130A}
+    word_coordinate "rect 0 0 50 100"    "rect 0 0 50 1x0"                  {line 7 has '1x0' where a coordinate belongs}
+    labels_rect     "<< labels >>"       "<< labels >>\nrect 0 0 1 1"       {line 45 has a rectangle outside a layer section}
+    bare_port       "port 2 nsew"        "port 2 nsew\nport 2 nsew"         {line 55 gives a port to no label}
+    short_label     "rlabel ndiff -30 45 -20 55 0 source_a" "rlabel ndiff -30 45 -20 55" {line 45 is not read: rlabel ndiff -30 45 -20 55}
+    lone_transform  "<< labels >>"       "transform 1 0 0 0 1 0\n<< labels >>" {line 44 is not read: transform 1 0 0 0 1 0}
+    array_use       "<< labels >>"       "array 0 1 10 0 1 10\n<< labels >>" {line 44 holds 'array', which the check does not read}
+    bad_section     "<< labels >>"       "<< labels"                        {line 44 is not read: << labels}
+    stray_string    "<< labels >>"       "string drawn_by none\n<< labels >>" {line 44 is not read: string drawn_by none}
+} {
+    test layout-read-$case "a layout with $case fails where it is not read" -body {
+        check_edited $case $from $to
+    } -result [list "$case: [file join $::work edited $case.mag] $message"]
+}
+
 # ---------------------------------------------------------------------------
 # Command and drawings
 # ---------------------------------------------------------------------------
