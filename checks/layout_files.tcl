@@ -6,6 +6,8 @@ namespace eval layout_check {
     variable folders {}
     variable layouts
     array set layouts {}
+    variable reading
+    array set reading {}
 
     # Extraction records left unread
     variable extraction_records {
@@ -55,6 +57,7 @@ proc layout_check::integers {path number values} {
 # marker, so that a truncated or garbled file stops the check
 proc layout_check::read_layout {cell} {
     variable layouts
+    variable reading
     if {[info exists layouts($cell)]} {
         return $layouts($cell)
     }
@@ -64,112 +67,162 @@ proc layout_check::read_layout {cell} {
         fail "$path is not a Magic layout: its first line is '[lindex $lines 0]'"
     }
 
-    set layout [dict create path $path ports {} uses {} magscale {1 1}]
-    set paint [dict create]
-    set section ""
-    set label ""
-    set use {}
-    set ended 0
+    # Lines up to the end marker
+    array set reading [list path $path ports {} uses {} magscale {1 1} paint {} \
+                           section "" label "" use {} ended 0]
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set line [string trim $line]
         if {$line eq ""} continue
-        if {$ended} {
+        if {$reading(ended)} {
             fail "$path line $number follows the end marker"
         }
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [lindex $words 0]
-        switch -- $keyword {
-            tech {
-                if {[lindex $words 1] ne [magic::tech name]} {
-                    fail "$path is drawn in technology '[lindex $words 1]', not the loaded [magic::tech name]"
-                }
-            }
-            magscale {
-                integers $path $number [lrange $words 1 2]
-                dict set layout magscale [lrange $words 1 2]
-            }
-            timestamp {
-                integers $path $number [lrange $words 1 1]
-            }
-            << {
-                if {![regexp {^<< (\S+) >>$} $line - section]} {
-                    fail "$path line $number is not read: $line"
-                }
-                if {$section eq "end"} {
-                    set ended 1
-                }
-            }
-            rect {
-                if {[llength $words] != 5} {
-                    fail "$path line $number is not read: $line"
-                }
-                integers $path $number [lrange $words 1 4]
-                if {$section in {"" labels properties}} {
-                    fail "$path line $number has a rectangle outside a layer section"
-                }
-                dict lappend paint $section [lrange $words 1 4]
-            }
-            rlabel - flabel {
-                set fields [lrange $words 1 end]
-                if {[lindex $fields 1] eq "s"} {
-                    set fields [lreplace $fields 1 1]
-                }
-                set count [expr {$keyword eq "rlabel" ? 7 : 12}]
-                if {[llength $fields] < $count} {
-                    fail "$path line $number is not read: $line"
-                }
-                integers $path $number [lrange $fields 1 4]
-                set label [join [lrange $fields [expr {$count - 1}] end]]
-            }
-            port {
-                if {$label eq ""} {
-                    fail "$path line $number gives a port to no label"
-                }
-                integers $path $number [lrange $words 1 1]
-                if {$label ni [dict get $layout ports]} {
-                    dict lappend layout ports $label
-                }
-                set label ""
-            }
-            use {
-                if {[llength $words] < 3} {
-                    fail "$path line $number is not read: $line"
-                }
-                set use [dict create cell [lindex $words 1] id [lindex $words 2] transform {}]
-            }
-            transform {
-                if {$use eq {} || [llength $words] != 7} {
-                    fail "$path line $number is not read: $line"
-                }
-                integers $path $number [lrange $words 1 6]
-                dict set use transform [lrange $words 1 6]
-                dict lappend layout uses $use
-                set use {}
-            }
-            box {
-                integers $path $number [lrange $words 1 4]
-            }
-            string {
-                if {$section ne "properties"} {
-                    fail "$path line $number is not read: $line"
-                }
-            }
-            array - tri {
-                fail "$path line $number holds '$keyword', which the check does not read"
-            }
-            default {
+        read_line $number $line
+    }
+    if {!$reading(ended)} {
+        fail "$path ends before its << end >> marker"
+    }
+
+    set layout [dict create path $path ports $reading(ports) uses $reading(uses) \
+                    magscale $reading(magscale) paint $reading(paint)]
+    set layouts($cell) [rescale $layout]
+    return $layouts($cell)
+}
+
+proc layout_check::read_line {number line} {
+    variable reading
+    set path $reading(path)
+    set words [regexp -all -inline {\S+} $line]
+    set keyword [lindex $words 0]
+    switch -- $keyword {
+        tech - magscale - timestamp {
+            read_header $number $words
+        }
+        << {
+            read_section $number $line
+        }
+        rect {
+            read_rect $number $line $words
+        }
+        rlabel - flabel {
+            read_label $number $line $words
+        }
+        port {
+            read_port $number $words
+        }
+        use - transform - box {
+            read_use $number $line $words
+        }
+        string {
+            if {$reading(section) ne "properties"} {
                 fail "$path line $number is not read: $line"
             }
         }
+        array - tri {
+            fail "$path line $number holds '$keyword', which the check does not read"
+        }
+        default {
+            fail "$path line $number is not read: $line"
+        }
     }
-    if {!$ended} {
-        fail "$path ends before its << end >> marker"
+}
+
+proc layout_check::read_header {number words} {
+    variable reading
+    set path $reading(path)
+    switch -- [lindex $words 0] {
+        tech {
+            if {[lindex $words 1] ne [magic::tech name]} {
+                fail "$path is drawn in technology '[lindex $words 1]', not the loaded [magic::tech name]"
+            }
+        }
+        magscale {
+            integers $path $number [lrange $words 1 2]
+            set reading(magscale) [lrange $words 1 2]
+        }
+        timestamp {
+            integers $path $number [lrange $words 1 1]
+        }
     }
-    dict set layout paint $paint
-    set layouts($cell) [rescale $layout]
-    return $layouts($cell)
+}
+
+proc layout_check::read_section {number line} {
+    variable reading
+    if {![regexp {^<< (\S+) >>$} $line - section]} {
+        fail "$reading(path) line $number is not read: $line"
+    }
+    set reading(section) $section
+    set reading(ended) [expr {$section eq "end"}]
+}
+
+proc layout_check::read_rect {number line words} {
+    variable reading
+    set path $reading(path)
+    if {[llength $words] != 5} {
+        fail "$path line $number is not read: $line"
+    }
+    integers $path $number [lrange $words 1 4]
+    if {$reading(section) in {"" labels properties}} {
+        fail "$path line $number has a rectangle outside a layer section"
+    }
+    dict lappend reading(paint) $reading(section) [lrange $words 1 4]
+}
+
+proc layout_check::read_label {number line words} {
+    variable reading
+    set path $reading(path)
+
+    # Sticky flag left out
+    set fields [lrange $words 1 end]
+    if {[lindex $fields 1] eq "s"} {
+        set fields [lreplace $fields 1 1]
+    }
+
+    set count [expr {[lindex $words 0] eq "rlabel" ? 7 : 12}]
+    if {[llength $fields] < $count} {
+        fail "$path line $number is not read: $line"
+    }
+    integers $path $number [lrange $fields 1 4]
+    set reading(label) [join [lrange $fields [expr {$count - 1}] end]]
+}
+
+proc layout_check::read_port {number words} {
+    variable reading
+    set path $reading(path)
+    if {$reading(label) eq ""} {
+        fail "$path line $number gives a port to no label"
+    }
+    integers $path $number [lrange $words 1 1]
+    if {$reading(label) ni $reading(ports)} {
+        lappend reading(ports) $reading(label)
+    }
+    set reading(label) ""
+}
+
+proc layout_check::read_use {number line words} {
+    variable reading
+    set path $reading(path)
+    switch -- [lindex $words 0] {
+        use {
+            if {[llength $words] < 3} {
+                fail "$path line $number is not read: $line"
+            }
+            set reading(use) [dict create cell [lindex $words 1] id [lindex $words 2] transform {}]
+        }
+        transform {
+            if {$reading(use) eq {} || [llength $words] != 7} {
+                fail "$path line $number is not read: $line"
+            }
+            integers $path $number [lrange $words 1 6]
+            dict set reading(use) transform [lrange $words 1 6]
+            lappend reading(uses) $reading(use)
+            set reading(use) {}
+        }
+        box {
+            integers $path $number [lrange $words 1 4]
+        }
+    }
 }
 
 # Magic saves a cell at the coarsest scale that holds it, so a file's units
