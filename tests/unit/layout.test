@@ -148,6 +148,50 @@ foreach {case from to message} {
 }
 
 # ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+
+# Failures of pair_clean's devices with its extraction changed by SCRIPT,
+# which edits the list of device dicts in the variable devices
+proc device_failures {script} {
+    check pair_clean
+    layout_check::reset
+    set layout_check::folders [list $::cases]
+    set devices [layout_check::read_extraction [file join $::work pair_clean pair_clean.ext]]
+    eval $script
+    return [lindex [layout_check::devices pair_clean $devices] 1]
+}
+
+test layout-devices-clean "pair_clean's own extraction gives no failure" -body {
+    device_failures {}
+} -result {}
+
+test layout-devices-no-gate "a device off every gate fails" -body {
+    device_failures {lset devices 1 [dict replace [lindex $devices 1] x -400]}
+} -result {{device at (-2.000, 0.000) um has no gate on a MOS gate layer} {gate of nmos at (5.600, 0.000) um is claimed by 0 extracted devices}}
+
+test layout-devices-twice "a gate claimed by two devices fails" -body {
+    device_failures {lappend devices [lindex $devices 1]}
+} -result {{gate of nmos at (5.600, 0.000) um is claimed by 2 extracted devices}}
+
+test layout-devices-size "a gate whose area differs from the extracted size fails" -body {
+    device_failures {lset devices 1 [dict replace [lindex $devices 1] width 150]}
+} -result {{device at (5.600, 0.000) um has 0.5000 um2 of nmos, but extraction gives 0.750 by 0.500 um}}
+
+test layout-devices-two-sides "a device on the diffusion of both sides fails" -body {
+    device_failures {lset devices 1 [dict replace [lindex $devices 1] nets {drain_a drain_b}]}
+} -result {{device at (5.600, 0.000) um (gate gate_a) joins sides a and b}}
+
+# A net that is no port joins the two devices, so the one on drain_b takes
+# side a as well
+test layout-devices-inner-net "devices joined by an inner net share their sides" -body {
+    device_failures {
+        lset devices 1 [dict replace [lindex $devices 1] nets {source_a inner}]
+        lset devices 2 [dict replace [lindex $devices 2] nets {inner drain_b}]
+    }
+} -result {{device at (5.600, 0.000) um (gate gate_a) joins sides a and b} {device at (4.200, 0.000) um (gate gate_b) joins sides a and b}}
+
+# ---------------------------------------------------------------------------
 # Command and drawings
 # ---------------------------------------------------------------------------
 
