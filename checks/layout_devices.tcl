@@ -117,39 +117,33 @@ proc layout_check::micro {value} {
 }
 
 proc layout_check::devices {cell extracted} {
-    set layout [read_layout $cell]
-    set ports [dict get $layout ports]
+    set ports [dict get [read_layout $cell] ports]
     set roles [roles [kind $ports] $ports]
+    lassign [gates $cell $extracted] devices failures
+    lassign [sides $devices $ports $roles] assigned problems
+    lappend failures {*}$problems
+    return [list $assigned $failures]
+}
+
+proc layout_check::gates {cell extracted} {
     set regions [gate_regions $cell]
     set claimed [lrepeat [llength $regions] 0]
-    set failures {}
-
-    # Gate of each device
     set devices {}
+    set failures {}
     foreach device $extracted {
         set x [dict get $device x]
         set y [dict get $device y]
         set where "device at ([micro $x], [micro $y]) um"
-        set found -1
-        foreach region $regions index [indices $regions] {
-            foreach rect [lindex $region 2] {
-                lassign $rect x0 y0 x1 y1
-                if {$x >= $x0 && $x < $x1 && $y >= $y0 && $y < $y1} {
-                    set found $index
-                }
-            }
-        }
+        set found [region_at $regions $x $y]
         if {$found < 0} {
             lappend failures "$where has no gate on a MOS gate layer"
             continue
         }
         lset claimed $found [expr {[lindex $claimed $found] + 1}]
+
+        # Gate area against the extracted size
         lassign [lindex $regions $found] kind layer rects
-        set area 0
-        foreach rect $rects {
-            lassign $rect x0 y0 x1 y1
-            incr area [expr {($x1 - $x0) * ($y1 - $y0)}]
-        }
+        set area [area $rects]
         set product [expr {[dict get $device length] * [dict get $device width]}]
         if {$area != $product} {
             lappend failures "$where has [format %.4f [expr {$area * [units] ** 2}]] um2 of $layer, but extraction gives [micro [dict get $device width]] by [micro [dict get $device length]] um"
@@ -160,21 +154,75 @@ proc layout_check::devices {cell extracted} {
         dict set device where $where
         lappend devices $device
     }
+
+    # Gates of no device or of several
     foreach region $regions count $claimed {
         if {$count != 1} {
             lassign [lindex $region 2 0] x0 y0
             lappend failures "gate of [lindex $region 1] at ([micro $x0], [micro $y0]) um is claimed by $count extracted devices"
         }
     }
+    return [list $devices $failures]
+}
 
-    # Devices joined by a net that is no port, such as the middle of a
-    # cascode finger, share one side
+proc layout_check::region_at {regions x y} {
+    set found -1
+    foreach region $regions index [indices $regions] {
+        foreach rect [lindex $region 2] {
+            lassign $rect x0 y0 x1 y1
+            if {$x >= $x0 && $x < $x1 && $y >= $y0 && $y < $y1} {
+                set found $index
+            }
+        }
+    }
+    return $found
+}
+
+proc layout_check::sides {devices ports roles} {
+    set rails [dict get $roles rails]
     set sides [dict get $roles sides]
+    set groups [side_groups $devices $ports $rails]
+
+    # Sides of the ports on each group's diffusion
+    set named [dict create]
+    foreach device $devices i [indices $devices] {
+        foreach net [dict get $device nets] {
+            if {[dict exists $sides $net]} {
+                dict lappend named [root $groups $i] [dict get $sides $net]
+            }
+        }
+    }
+
+    # One side a device, dummy for a gate on a rail
+    set assigned {}
+    set failures {}
+    foreach device $devices i [indices $devices] {
+        set group [root $groups $i]
+        set names [expr {[dict exists $named $group] ? [lsort -unique [dict get $named $group]] : {}}]
+        if {[dict get $device gate] in $rails} {
+            dict set device side dummy
+        } elseif {[llength $names] == 1} {
+            dict set device side [lindex $names 0]
+        } elseif {[llength $names] == 0} {
+            lappend failures "[dict get $device where] (gate [dict get $device gate], diffusion [join [dict get $device nets] {, }]) belongs to no side"
+            continue
+        } else {
+            lappend failures "[dict get $device where] (gate [dict get $device gate]) joins sides [join $names { and }]"
+            continue
+        }
+        lappend assigned $device
+    }
+    return [list $assigned $failures]
+}
+
+# Devices joined by a net that is no port, such as the middle of a cascode
+# finger, share one side
+proc layout_check::side_groups {devices ports rails} {
     set groups [indices $devices]
     foreach device $devices i [indices $devices] {
-        if {[dict get $device gate] in [dict get $roles rails]} continue
+        if {[dict get $device gate] in $rails} continue
         foreach other $devices j [indices $devices] {
-            if {$j <= $i || [dict get $other gate] in [dict get $roles rails]} continue
+            if {$j <= $i || [dict get $other gate] in $rails} continue
             foreach net [dict get $device nets] {
                 if {$net ni $ports && $net in [dict get $other nets]} {
                     lset groups [root $groups $j] [root $groups $i]
@@ -182,32 +230,7 @@ proc layout_check::devices {cell extracted} {
             }
         }
     }
-    set found [dict create]
-    foreach device $devices i [indices $devices] {
-        foreach net [dict get $device nets] {
-            if {[dict exists $sides $net]} {
-                dict lappend found [root $groups $i] [dict get $sides $net]
-            }
-        }
-    }
-    set assigned {}
-    foreach device $devices i [indices $devices] {
-        set group [root $groups $i]
-        set named [expr {[dict exists $found $group] ? [lsort -unique [dict get $found $group]] : {}}]
-        if {[dict get $device gate] in [dict get $roles rails]} {
-            dict set device side dummy
-        } elseif {[llength $named] == 1} {
-            dict set device side [lindex $named 0]
-        } elseif {[llength $named] == 0} {
-            lappend failures "[dict get $device where] (gate [dict get $device gate], diffusion [join [dict get $device nets] {, }]) belongs to no side"
-            continue
-        } else {
-            lappend failures "[dict get $device where] (gate [dict get $device gate]) joins sides [join $named { and }]"
-            continue
-        }
-        lappend assigned $device
-    }
-    return [list $assigned $failures]
+    return $groups
 }
 
 # ---------------------------------------------------------------------------

@@ -76,6 +76,15 @@ proc layout_check::enclosing {boxes} {
     return [list $X0 $Y0 $X1 $Y1]
 }
 
+proc layout_check::area {rects} {
+    set area 0
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        incr area [expr {($x1 - $x0) * ($y1 - $y0)}]
+    }
+    return $area
+}
+
 proc layout_check::flatten {cell layers} {
     variable flat
     if {[info exists flat($cell,$layers)]} {
