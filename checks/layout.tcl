@@ -69,44 +69,114 @@ proc layout_check::analyse {cell work} {
 # Guard rings
 # ---------------------------------------------------------------------------
 
-# An opening is reported on the outline of the instance's own tap, or of
-# the instance where it draws none
+proc layout_check::rings {top child transform devices} {
+    set gates [dict create]
+    foreach device $devices {
+        foreach rect [dict get $device rects] {
+            dict lappend gates [dict get $device kind] [place $transform $rect]
+        }
+    }
+    set failures {}
+    dict for {kind rects} $gates {
+        lappend failures {*}[ring $top $child $transform $kind $rects]
+    }
+    return $failures
+}
+
 proc layout_check::ring {top child transform kind gates} {
     variable margin_um
     variable tap_layers
-    variable tap_names
+
+    # Box around the instance
     set margin [expr {round($margin_um / [units])}]
     lassign [place $transform [bounds $child]] x0 y0 x1 y1
     set box [list [expr {$x0 - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]]
-    set wells [clip [flatten $top nwell] $box]
-    set other [expr {$kind eq "nfet" ? "pfet" : "nfet"}]
-    set combine [expr {$kind eq "nfet" ? "subtract" : "intersect"}]
-    set taps [clip [flatten $top [dict get $tap_layers $kind]] $box]
-    set name [dict get $tap_names $kind]
+
+    # An opening is reported on the outline of the instance's own tap, or of
+    # the instance where it draws none
     set own [lmap rect [flatten $child [dict get $tap_layers $kind]] {place $transform $rect}]
     set outline [expr {[llength $own] ? [enclosing $own] : [list $x0 $y0 $x1 $y1]}]
-    lassign $outline - y0 - y1
+    lassign $outline - outline_bottom - outline_top
 
-    lassign [bands $box $taps $wells $combine [list $y0 $y1]] heights covered
+    # Tap in the right well
+    set wells [clip [flatten $top nwell] $box]
+    set taps [clip [flatten $top [dict get $tap_layers $kind]] $box]
+    set combine [expr {$kind eq "nfet" ? "subtract" : "intersect"}]
+    lassign [bands $box $taps $wells $combine [list $outline_bottom $outline_top]] heights covered
     if {![llength [join $covered]]} {
-        set found [clip [flatten $top [dict get $tap_layers $other]] $box]
-        set instead [expr {[llength $found] ? ", only [lindex [dict get $tap_names $other] 0] tap" : ""}]
-        return [list "ring around the $kind devices has no $name$instead"]
+        return [list [missing_tap $top $box $kind]]
     }
+
+    # Free space reaching a gate
     lassign [reach $box $covered] free reached
     foreach gate $gates {
         if {[touches $gate $heights $free $reached]} {
-            set openings [openings $outline $heights $free $reached]
-            if {![llength $openings]} {
-                return [list "ring of $name does not enclose the $kind gate at ([micro [lindex $gate 0]], [micro [lindex $gate 1]]) um"]
-            }
-            lassign [lindex $openings 0] edge a b
-            set axis [expr {$edge in {bottom top} ? "x" : "y"}]
-            set more [expr {[llength $openings] > 1 ? ", and at [expr {[llength $openings] - 1}] more places" : ""}]
-            return [list "ring of $name is open on the $edge edge at $axis [micro $a] to [micro $b] um$more"]
+            return [list [open_ring $kind $gate $outline $heights $free $reached]]
         }
     }
     return {}
+}
+
+proc layout_check::missing_tap {top box kind} {
+    variable tap_layers
+    variable tap_names
+    set other [expr {$kind eq "nfet" ? "pfet" : "nfet"}]
+    set found [clip [flatten $top [dict get $tap_layers $other]] $box]
+    set instead [expr {[llength $found] ? ", only [lindex [dict get $tap_names $other] 0] tap" : ""}]
+    return "ring around the $kind devices has no [dict get $tap_names $kind]$instead"
+}
+
+proc layout_check::open_ring {kind gate outline heights free reached} {
+    variable tap_names
+    set name [dict get $tap_names $kind]
+    set openings [openings $outline $heights $free $reached]
+    if {![llength $openings]} {
+        return "ring of $name does not enclose the $kind gate at ([micro [lindex $gate 0]], [micro [lindex $gate 1]]) um"
+    }
+    lassign [lindex $openings 0] edge from to
+    set axis [expr {$edge in {bottom top} ? "x" : "y"}]
+    set more [expr {[llength $openings] > 1 ? ", and at [expr {[llength $openings] - 1}] more places" : ""}]
+    return "ring of $name is open on the $edge edge at $axis [micro $from] to [micro $to] um$more"
+}
+
+# ---------------------------------------------------------------------------
+# Common centroids
+# ---------------------------------------------------------------------------
+
+proc layout_check::centroid_check {where child devices worst} {
+    variable limit_um
+    set ports [dict get [read_layout $child] ports]
+    set kind [kind $ports]
+    set centroids [centroids $devices]
+    set failures {}
+
+    # Sides without devices
+    foreach side [dict get [roles $kind $ports] required] {
+        if {![dict exists $centroids $side]} {
+            lappend failures "$kind has no device on side $side"
+        }
+    }
+
+    # Offsets in the primitive's axes
+    lassign [comparisons $kind $centroids $ports] reference others
+    foreach side $others {
+        if {![dict exists $centroids $side] || ![dict exists $centroids $reference]} continue
+        lassign [dict get $centroids $reference] - reference_x reference_y
+        lassign [dict get $centroids $side] - side_x side_y
+        set dx [expr {($side_x - $reference_x) * [units]}]
+        set dy [expr {($side_y - $reference_y) * [units]}]
+        set offset [expr {max(abs($dx), abs($dy))}]
+        if {![llength $worst] || $offset > [lindex $worst 0]} {
+            set worst [list $offset "$side against $reference in $where"]
+        }
+        if {abs($dx) > $limit_um + 1e-9 || abs($dy) > $limit_um + 1e-9} {
+            lappend failures [format "centroid of %s is offset from %s by dx %.2f nm and dy %.2f nm, past %.0f nm; %s at (%.5f, %.5f) um, %s at (%.5f, %.5f) um" \
+                $side $reference [expr {$dx * 1e3}] [expr {$dy * 1e3}] [expr {$limit_um * 1e3}] \
+                $reference [expr {$reference_x * [units]}] [expr {$reference_y * [units]}] \
+                $side [expr {$side_x * [units]}] [expr {$side_y * [units]}]]
+        }
+    }
+    return [list $failures $worst]
 }
 
 # ---------------------------------------------------------------------------
@@ -114,7 +184,6 @@ proc layout_check::ring {top child transform kind gates} {
 # ---------------------------------------------------------------------------
 
 proc layout_check::check_file {path work} {
-    variable limit_um
     variable folders
     reset
     set cell [file rootname [file tail $path]]
@@ -122,66 +191,18 @@ proc layout_check::check_file {path work} {
     set failures {}
     set worst {}
     set count 0
+
     if {[catch {
-        if {![file exists $path]} {
-            fail "cannot read $path"
-        }
-        read_layout $cell
-        set found [instances $cell]
-        if {![llength $found]} {
-            fail "holds no primitive: no cell has the ports of a pair, a mirror or a cascode mirror"
-        }
-        extract_cell $path $work
-        foreach instance $found {
+        foreach instance [primitives $path $cell $work] {
             lassign $instance where child transform
             if {$child ne $cell} {
                 set where "$where ($child)"
             }
             lassign [analyse $child $work] devices problems
-            foreach problem $problems {
-                lappend failures "$where: $problem"
-            }
-
-            # Ring of each device kind
-            set gates [dict create]
-            foreach device $devices {
-                foreach rect [dict get $device rects] {
-                    dict lappend gates [dict get $device kind] [place $transform $rect]
-                }
-            }
-            dict for {kind rects} $gates {
-                foreach problem [ring $cell $child $transform $kind $rects] {
-                    lappend failures "$where: $problem"
-                }
-            }
-
-            # Centroids in the primitive's axes
-            set ports [dict get [read_layout $child] ports]
-            set kind [kind $ports]
-            set centroids [centroids $devices]
-            foreach side [dict get [roles $kind $ports] required] {
-                if {![dict exists $centroids $side]} {
-                    lappend failures "$where: $kind has no device on side $side"
-                }
-            }
-            lassign [comparisons $kind $centroids $ports] reference others
-            foreach side $others {
-                if {![dict exists $centroids $side] || ![dict exists $centroids $reference]} continue
-                lassign [dict get $centroids $reference] - reference_x reference_y
-                lassign [dict get $centroids $side] - side_x side_y
-                set dx [expr {($side_x - $reference_x) * [units]}]
-                set dy [expr {($side_y - $reference_y) * [units]}]
-                set offset [expr {max(abs($dx), abs($dy))}]
-                if {![llength $worst] || $offset > [lindex $worst 0]} {
-                    set worst [list $offset "$side against $reference in $where"]
-                }
-                if {abs($dx) > $limit_um + 1e-9 || abs($dy) > $limit_um + 1e-9} {
-                    lappend failures [format "%s: centroid of %s is offset from %s by dx %.2f nm and dy %.2f nm, past %.0f nm; %s at (%.5f, %.5f) um, %s at (%.5f, %.5f) um" \
-                        $where $side $reference [expr {$dx * 1e3}] [expr {$dy * 1e3}] [expr {$limit_um * 1e3}] \
-                        $reference [expr {$reference_x * [units]}] [expr {$reference_y * [units]}] \
-                        $side [expr {$side_x * [units]}] [expr {$side_y * [units]}]]
-                }
-            }
+            lappend failures {*}[prefixed $where $problems]
+            lappend failures {*}[prefixed $where [rings $cell $child $transform $devices]]
+            lassign [centroid_check $where $child $devices $worst] problems worst
+            lappend failures {*}[prefixed $where $problems]
             incr count
         }
     } message options]} {
@@ -190,15 +211,35 @@ proc layout_check::check_file {path work} {
         }
         lappend failures "$cell: $message"
     }
-    if {[llength $failures]} {
-        set summary "$cell: [llength $failures] failure(s)"
-    } else {
-        set summary "$cell: $count primitive instance(s), rings closed"
-        if {[llength $worst]} {
-            append summary [format ", largest centroid offset %.2f nm (%s)" [expr {[lindex $worst 0] * 1e3}] [lindex $worst 1]]
-        }
+
+    return [list $failures [summary $cell $failures $count $worst]]
+}
+
+proc layout_check::primitives {path cell work} {
+    if {![file exists $path]} {
+        fail "cannot read $path"
     }
-    return [list $failures $summary]
+    set found [instances $cell]
+    if {![llength $found]} {
+        fail "holds no primitive: no cell has the ports of a pair, a mirror or a cascode mirror"
+    }
+    extract_cell $path $work
+    return $found
+}
+
+proc layout_check::prefixed {where problems} {
+    return [lmap problem $problems {string cat $where ": " $problem}]
+}
+
+proc layout_check::summary {cell failures count worst} {
+    if {[llength $failures]} {
+        return "$cell: [llength $failures] failure(s)"
+    }
+    set summary "$cell: $count primitive instance(s), rings closed"
+    if {[llength $worst]} {
+        append summary [format ", largest centroid offset %.2f nm (%s)" [expr {[lindex $worst 0] * 1e3}] [lindex $worst 1]]
+    }
+    return $summary
 }
 
 # ---------------------------------------------------------------------------
