@@ -67,7 +67,7 @@ proc layout_check::read_layout {cell} {
         fail "$path is not a Magic layout: its first line is '[lindex $lines 0]'"
     }
 
-    # Lines up to the end marker
+    # Lines to the end marker
     array set reading [list path $path ports {} uses {} magscale {1 1} paint {} \
                            section "" label "" use {} ended 0]
     set number 1
@@ -237,6 +237,8 @@ proc layout_check::rescale {layout} {
     if {$factor == 1} {
         return $layout
     }
+
+    # Paint and use offsets scaled
     set paint [dict create]
     dict for {layer rects} [dict get $layout paint] {
         dict set paint $layer [lmap rect $rects {lmap value $rect {expr {$value * $factor}}}]
@@ -265,40 +267,44 @@ proc layout_check::read_extraction {path} {
         set words [regexp -all -inline {"[^"]*"|\S+} $line]
         set words [lmap word $words {string trim $word \"}]
         set keyword [lindex $words 0]
-        if {$keyword ne "device"} {
-            if {$keyword ni $extraction_records} {
-                fail "$path line $number is not read: $line"
-            }
-            continue
-        }
-        if {[lindex $words 1] ne "msubckt"} {
-            fail "$path line $number is a [lindex $words 1] device, which the check does not read"
-        }
-        lassign [lrange $words 3 6] x0 y0 x1 y1
-        integers $path $number [list $x0 $y0 $x1 $y1]
-        set length ""
-        set width ""
-        set rest [lrange $words 7 end]
-        while {[llength $rest] && [regexp {^(\w+)=(.*)$} [lindex $rest 0] - key value]} {
-            if {$key eq "l"} { set length $value }
-            if {$key eq "w"} { set width $value }
-            set rest [lrange $rest 1 end]
-        }
-        if {![string is integer -strict $length] || ![string is integer -strict $width]} {
-            fail "$path line $number gives no whole length and width: $line"
-        }
-        # Substrate, then name, length and attributes of the gate and of
-        # each diffusion terminal
-        set terminals [lrange $rest 1 end]
-        if {[llength $terminals] < 6 || [llength $terminals] % 3} {
+        if {$keyword eq "device"} {
+            lappend devices [read_device $path $number $line $words]
+        } elseif {$keyword ni $extraction_records} {
             fail "$path line $number is not read: $line"
         }
-        set nets {}
-        foreach {net - -} [lrange $terminals 3 end] {
-            lappend nets $net
-        }
-        lappend devices [dict create x $x0 y $y0 length $length width $width \
-                             gate [lindex $terminals 0] nets $nets]
     }
     return $devices
+}
+
+proc layout_check::read_device {path number line words} {
+    if {[lindex $words 1] ne "msubckt"} {
+        fail "$path line $number is a [lindex $words 1] device, which the check does not read"
+    }
+    lassign [lrange $words 3 6] x0 y0 x1 y1
+    integers $path $number [list $x0 $y0 $x1 $y1]
+
+    # Length and width
+    set length ""
+    set width ""
+    set rest [lrange $words 7 end]
+    while {[llength $rest] && [regexp {^(\w+)=(.*)$} [lindex $rest 0] - key value]} {
+        if {$key eq "l"} { set length $value }
+        if {$key eq "w"} { set width $value }
+        set rest [lrange $rest 1 end]
+    }
+    if {![string is integer -strict $length] || ![string is integer -strict $width]} {
+        fail "$path line $number gives no whole length and width: $line"
+    }
+
+    # Substrate, then name, length and attributes of the gate and of
+    # each diffusion terminal
+    set terminals [lrange $rest 1 end]
+    if {[llength $terminals] < 6 || [llength $terminals] % 3} {
+        fail "$path line $number is not read: $line"
+    }
+    set nets {}
+    foreach {net - -} [lrange $terminals 3 end] {
+        lappend nets $net
+    }
+    return [dict create x $x0 y $y0 length $length width $width gate [lindex $terminals 0] nets $nets]
 }
