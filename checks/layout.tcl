@@ -11,8 +11,11 @@ namespace eval layout_check {
     # Tap this near an instance may close its ring, so that a neighbouring
     # tile's ring counts and a ring around a whole block does not
     variable margin_um 1.0
-    variable limit_um  0.005
 
+    # Largest centroid offset
+    variable limit_um 0.005
+
+    # Tap layers by device kind
     variable tap_layers {
         nfet {psubdiff psubdiffcont mvpsubdiff mvpsubdiffcont}
         pfet {nsubdiff nsubdiffcont mvnsubdiff mvnsubdiffcont}
@@ -36,9 +39,11 @@ proc layout_check::reset {} {
 # ---------------------------------------------------------------------------
 
 proc layout_check::extract_cell {path work} {
+    set cell [file rootname [file tail $path]]
     file delete -force $work
     file mkdir $work
-    set cell [file rootname [file tail $path]]
+
+    # Hierarchy into the work folder
     magic::addpath [file dirname $path]
     if {[catch {magic::load [file rootname $path]} message]} {
         fail "Magic cannot load $path: $message"
@@ -253,11 +258,13 @@ proc layout_check::now {} {
 }
 
 proc layout_check::run {paths work} {
-    set total 0
     if {![llength $paths]} {
         puts "FAIL layout check: no layout files given"
         return 1
     }
+
+    # Lines of failures and cells
+    set total 0
     foreach path $paths {
         set start [now]
         set cell [file rootname [file tail $path]]
@@ -273,8 +280,7 @@ proc layout_check::run {paths work} {
     return $total
 }
 
-# Files and work folder from the environment, as Magic passes a script no
-# arguments
+# Magic passes a script no arguments, so the files come from the environment
 if {[info exists ::env(LAYOUT_CHECK_FILES)]} {
     set work [expr {[info exists ::env(LAYOUT_CHECK_WORK)] ? $::env(LAYOUT_CHECK_WORK) : "build/layout_check"}]
     set failures [layout_check::run $::env(LAYOUT_CHECK_FILES) [file normalize $work]]

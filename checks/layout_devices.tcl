@@ -75,7 +75,7 @@ proc layout_check::gate_regions {cell} {
             set count [llength $rects]
             set parent [indices $rects]
 
-            # Join rectangles that share an edge
+            # Join rectangles sharing an edge
             for {set i 0} {$i < $count} {incr i} {
                 lassign [lindex $rects $i] a0 b0 a1 b1
                 for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
@@ -141,7 +141,7 @@ proc layout_check::gates {cell extracted} {
         }
         lset claimed $found [expr {[lindex $claimed $found] + 1}]
 
-        # Gate area against the extracted size
+        # Gate area against extraction
         lassign [lindex $regions $found] kind layer rects
         set area [area $rects]
         set product [expr {[dict get $device length] * [dict get $device width]}]
@@ -155,7 +155,7 @@ proc layout_check::gates {cell extracted} {
         lappend devices $device
     }
 
-    # Gates of no device or of several
+    # Unclaimed and shared gates
     foreach region $regions count $claimed {
         if {$count != 1} {
             lassign [lindex $region 2 0] x0 y0
@@ -183,7 +183,7 @@ proc layout_check::sides {devices ports roles} {
     set sides [dict get $roles sides]
     set groups [side_groups $devices $ports $rails]
 
-    # Sides of the ports on each group's diffusion
+    # Sides named by ports
     set named [dict create]
     foreach device $devices i [indices $devices] {
         foreach net [dict get $device nets] {
@@ -193,7 +193,7 @@ proc layout_check::sides {devices ports roles} {
         }
     }
 
-    # One side a device, dummy for a gate on a rail
+    # Side of each device
     set assigned {}
     set failures {}
     foreach device $devices i [indices $devices] {
@@ -238,7 +238,7 @@ proc layout_check::side_groups {devices ports rails} {
 # ---------------------------------------------------------------------------
 
 proc layout_check::centroids {devices} {
-    # Area and moments of each side
+    # Area and moments by side
     set sums [dict create]
     foreach device $devices {
         set side [dict get $device side]

@@ -246,7 +246,7 @@ proc layout_check::reach {box covered} {
         lappend free [subtract [list [list $X0 $X1]] $blocked]
     }
 
-    # Free space on the box edge
+    # Free space on the edge
     set last [expr {[llength $free] - 1}]
     set reached {}
     set queue {}
