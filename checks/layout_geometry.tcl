@@ -219,22 +219,20 @@ proc layout_check::bands {box first second combine cuts} {
 
     # Cover of each band
     set covered {}
-    foreach y0 [lrange $heights 0 end-1] {
-        set a {}
-        foreach rect $first {
-            if {[lindex $rect 1] <= $y0 && [lindex $rect 3] > $y0} {
-                lappend a [list [lindex $rect 0] [lindex $rect 2]]
-            }
-        }
-        set b {}
-        foreach rect $second {
-            if {[lindex $rect 1] <= $y0 && [lindex $rect 3] > $y0} {
-                lappend b [list [lindex $rect 0] [lindex $rect 2]]
-            }
-        }
-        lappend covered [$combine [merge $a] [merge $b]]
+    foreach y [lrange $heights 0 end-1] {
+        lappend covered [$combine [spans $first $y] [spans $second $y]]
     }
     return [list $heights $covered]
+}
+
+proc layout_check::spans {rects y} {
+    set spans {}
+    foreach rect $rects {
+        if {[lindex $rect 1] <= $y && [lindex $rect 3] > $y} {
+            lappend spans [list [lindex $rect 0] [lindex $rect 2]]
+        }
+    }
+    return [merge $spans]
 }
 
 proc layout_check::reach {box covered} {
