@@ -43,16 +43,16 @@ signoff: layout
 
 # The gate-area density table of the primitive guide, from the last run
 density:
-	tclsh doc/density.tcl build/layout build/signoff/primitives/report.json cells/primitives.tcl
+	tclsh checks/density.tcl build/layout build/signoff/primitives/report.json cells/primitives.tcl
 
 # The library's 40% density bar on the cells that it holds, after a run
 density-check:
-	tclsh doc/density.tcl --check cells/density_misses.txt build/layout build/signoff/primitives/report.json cells/primitives.tcl
+	tclsh checks/density.tcl --check cells/density_misses.txt build/layout build/signoff/primitives/report.json cells/primitives.tcl
 
 # The pair offset sigma of the primitive guide, from 30 mismatch samples
 sigma: layout
 	signoff sim signoff/primitives.toml pair --samples 30
-	tclsh doc/sigma.tcl build/signoff/primitives.sim.pair/spec 30
+	tclsh study/primitives/sigma.tcl build/signoff/primitives.sim.pair/spec 30
 
 # ---------------------------------------------------------------------------
 # Layout check

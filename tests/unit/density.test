@@ -5,7 +5,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-source [file join $::root doc density.tcl]
+source [file join $::root checks density.tcl]
 set cases  [file join $::root tests cases density]
 set report [file join $cases report.json]
 

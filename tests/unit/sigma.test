@@ -5,7 +5,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-source [file join $::root doc sigma.tcl]
+source [file join $::root study primitives sigma.tcl]
 set cases [file join $::root tests cases sigma]
 
 # Two samples of 3 and 4 uV give an RMS of sqrt((9 + 16) / 2) = 3.536 uV.

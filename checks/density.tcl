@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 # Prints the guide's density table from the emitted subcircuits and the
-# cell areas of a signoff run: tclsh doc/density.tcl LAYOUT REPORT CELLS.
+# cell areas of a signoff run: tclsh checks/density.tcl LAYOUT REPORT CELLS.
 # With --check MISSES it holds the cells to the library's density bar.
 package require json
 source [file join [file dirname [file normalize [info script]]] text.tcl]
@@ -142,7 +142,7 @@ proc density::density_table {rows} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "density.tcl"} {
-    set usage "usage: tclsh doc/density.tcl \[--check MISSES\] LAYOUT_FOLDER REPORT_JSON CELL_LIST"
+    set usage "usage: tclsh checks/density.tcl \[--check MISSES\] LAYOUT_FOLDER REPORT_JSON CELL_LIST"
     set misses ""
     if {[lindex $argv 0] eq "--check"} {
         set misses [lindex $argv 1]

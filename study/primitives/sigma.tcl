@@ -4,8 +4,8 @@
 
 # Prints the guide's sigma table from the sample logs that
 # "signoff sim signoff/primitives.toml pair --samples 30" leaves:
-# tclsh doc/sigma.tcl SPEC SAMPLES, with SPEC the run's spec folder.
-source [file join [file dirname [file normalize [info script]]] text.tcl]
+# tclsh study/primitives/sigma.tcl SPEC SAMPLES, with SPEC the run's spec folder.
+source [file join [file dirname [file normalize [info script]]] .. .. checks text.tcl]
 
 namespace eval sigma {
     variable positions {
@@ -74,7 +74,7 @@ proc sigma::table {spec samples} {
 
 if {[info exists argv0] && [file tail $argv0] eq "sigma.tcl"} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh doc/sigma.tcl SPEC_FOLDER SAMPLES"
+        puts stderr "usage: tclsh study/primitives/sigma.tcl SPEC_FOLDER SAMPLES"
         exit 2
     }
     if {[catch {sigma::table {*}$argv} rows]} {

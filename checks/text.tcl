@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# text.tcl  file reading shared by the guide's table scripts
+# text.tcl  file reading shared by checks and measurements
 # ---------------------------------------------------------------------------
 
 # Reads a whole file, or stops with the script's name and the path.
