@@ -34,6 +34,15 @@ test density-missing-subcircuit "a cell without its subcircuit stops the table" 
     list [catch {density::gate_area $cases nokit} message] [string match {density: cannot read *nokit.spice} $message]
 } -result {1 1}
 
+foreach {case cell pattern} {
+    no_devices   empty   {density: empty has no devices}
+    unread_line  unread  {density: unread has an unread line: XA1}
+} {
+    test density-bad-$case "a subcircuit with $case stops the table" -body {
+        list [catch {density::gate_area $cases $cell} message] [string match $pattern $message]
+    } -result {1 1}
+}
+
 test density-stack "both devices of a stacked finger count and its dummies do not" -body {
     density::density_rows $cases $report unit_stack
 } -result {{unit_stack 3.0 10.0 30.0 2 2.0}}
