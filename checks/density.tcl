@@ -1,42 +1,41 @@
 # ---------------------------------------------------------------------------
-# density.tcl  gate-area density of every signed-off primitive cell
+# density.tcl  gate-area density table and bar of the primitives
 # ---------------------------------------------------------------------------
 
-# Prints the guide's density table from the emitted subcircuits and the
-# cell areas of a signoff run: tclsh checks/density.tcl LAYOUT REPORT CELLS.
-# With --check MISSES it holds the cells to the library's density bar.
 package require json
 source [file join [file dirname [file normalize [info script]]] text.tcl]
 
-namespace eval density {}
+namespace eval density {
+    # Bar and the cells it holds
+    variable floor_percent 40.0
+    variable least_fingers 16
+    variable least_width   4.0
+}
 
 proc density::read_text {path} {
     return [read_whole density $path]
 }
 
-# Bar of the primitive library: every cell of 16 fingers or more, all at
-# least 4 um wide, draws its gates at 40% of its area or better.
-namespace eval density {
-    variable floor_pct     40.0
-    variable least_fingers 16
-    variable least_width   4.0
-}
+# ---------------------------------------------------------------------------
+# Gate area
+# ---------------------------------------------------------------------------
 
-# Width and length of each device of a cell, dummies left out, tiles opened
 proc density::devices {folder cell} {
     set devices {}
     set count 0
-    foreach line [split [density::read_text [file join $folder $cell.spice]] \n] {
+    foreach line [split [read_text [file join $folder $cell.spice]] \n] {
         if {![string match X* $line]} continue
         incr count
+
+        # Dummies left out, tiles opened
         if {[regexp {^XD[0-9_]+ } $line]} continue
-        if {[regexp {sky130_fd_pr__[np]fet_01v8 w=(\S+) l=(\S+)$} $line - w l]} {
-            if {![string is double -strict $w] || ![string is double -strict $l]} {
+        if {[regexp {sky130_fd_pr__[np]fet_01v8 w=(\S+) l=(\S+)$} $line - width length]} {
+            if {![string is double -strict $width] || ![string is double -strict $length]} {
                 error "density: $cell has a device without a size: $line"
             }
-            lappend devices [list $w $l]
+            lappend devices [list $width $length]
         } elseif {[regexp {^X\S+ .* (\S+)$} $line - child]} {
-            set devices [concat $devices [density::devices $folder $child]]
+            lappend devices {*}[devices $folder $child]
         } else {
             error "density: $cell has an unread line: $line"
         }
@@ -48,87 +47,51 @@ proc density::devices {folder cell} {
 }
 
 proc density::gate_area {folder cell} {
+    return [total_area [devices $folder $cell]]
+}
+
+proc density::total_area {devices} {
     set area 0.0
-    foreach device [density::devices $folder $cell] {
-        lassign $device w l
-        set area [expr {$area + $w * $l}]
+    foreach device $devices {
+        lassign $device width length
+        set area [expr {$area + $width * $length}]
     }
     return $area
 }
 
-# Rows of {cell gate area density fingers narrowest}
+proc density::narrowest {devices} {
+    set narrowest Inf
+    foreach device $devices {
+        set narrowest [expr {min($narrowest, [lindex $device 0])}]
+    }
+    return $narrowest
+}
+
+# ---------------------------------------------------------------------------
+# Density of each cell
+# ---------------------------------------------------------------------------
+
 proc density::density_rows {folder report cells} {
-    set figures [dict get [json::json2dict [density::read_text $report]] figures]
+    set figures [dict get [json::json2dict [read_text $report]] figures]
     set rows {}
     foreach cell $cells {
-        if {![dict exists $figures $cell.area_um2]} {
-            error "density: $report has no $cell.area_um2"
-        }
-        set area [dict get $figures $cell.area_um2]
-        if {![string is double -strict $area] || $area <= 0} {
-            error "density: $cell.area_um2 is '$area' in $report"
-        }
-        set devices [density::devices $folder $cell]
-        set gate 0.0
-        set narrowest Inf
-        foreach device $devices {
-            lassign $device w l
-            set gate [expr {$gate + $w * $l}]
-            set narrowest [expr {min($narrowest, $w)}]
-        }
-        lappend rows [list $cell $gate $area [expr {100.0 * $gate / $area}] [llength $devices] $narrowest]
+        set area [cell_area $figures $report $cell]
+        set devices [devices $folder $cell]
+        set gate [total_area $devices]
+        lappend rows [list $cell $gate $area [expr {100.0 * $gate / $area}] [llength $devices] [narrowest $devices]]
     }
     return $rows
 }
 
-# Lines of the bar's verdict for every cell that it holds, and the count of
-# failures. A listed miss stays below the bar without failing, and a listed
-# cell that meets the bar or is no longer held fails, so the list stays true.
-proc density::check {rows misses} {
-    variable floor_pct
-    variable least_fingers
-    variable least_width
-    set lines {}
-    set failures 0
-    set held {}
-    foreach row $rows {
-        lassign $row cell gate area density fingers narrowest
-        if {$fingers < $least_fingers || $narrowest < $least_width} continue
-        lappend held $cell
-        set shown [format %.1f $density]
-        if {$density >= $floor_pct && [dict exists $misses $cell]} {
-            lappend lines "density: $cell $shown% meets the $floor_pct% bar but is listed as a miss"
-            incr failures
-        } elseif {$density >= $floor_pct} {
-            lappend lines "density: $cell $shown% meets the $floor_pct% bar"
-        } elseif {[dict exists $misses $cell]} {
-            lappend lines "density: $cell $shown% is a listed miss: [dict get $misses $cell]"
-        } else {
-            lappend lines "density: $cell $shown% is below the $floor_pct% bar"
-            incr failures
-        }
+proc density::cell_area {figures report cell} {
+    if {![dict exists $figures $cell.area_um2]} {
+        error "density: $report has no $cell.area_um2"
     }
-    foreach cell [dict keys $misses] {
-        if {$cell ni $held} {
-            lappend lines "density: $cell is listed as a miss but the bar does not hold it"
-            incr failures
-        }
+    set area [dict get $figures $cell.area_um2]
+    if {![string is double -strict $area] || $area <= 0} {
+        error "density: $cell.area_um2 is '$area' in $report"
     }
-    return [list $lines $failures]
-}
-
-# Listed misses, a cell name and its reason a line, # for comments
-proc density::read_misses {path} {
-    set misses {}
-    foreach line [split [density::read_text $path] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {![regexp {^([A-Za-z]\w*)\s+(\S.*)$} $line - cell reason]} {
-            error "density: $path has an unread line: $line"
-        }
-        dict set misses $cell $reason
-    }
-    return $misses
+    return $area
 }
 
 proc density::density_table {rows} {
@@ -141,20 +104,81 @@ proc density::density_table {rows} {
     return [join $lines \n]
 }
 
+# ---------------------------------------------------------------------------
+# Density bar
+# ---------------------------------------------------------------------------
+
+# A listed cell that meets the bar or that the bar no longer holds fails, so
+# that the list of misses stays true
+proc density::check {rows misses} {
+    variable floor_percent
+    variable least_fingers
+    variable least_width
+    set lines {}
+    set failures 0
+
+    # Cells the bar holds
+    set held {}
+    foreach row $rows {
+        lassign $row cell gate area density fingers narrowest
+        if {$fingers < $least_fingers || $narrowest < $least_width} continue
+        lappend held $cell
+        set shown [format %.1f $density]
+        if {$density >= $floor_percent && [dict exists $misses $cell]} {
+            lappend lines "density: $cell $shown% meets the $floor_percent% bar but is listed as a miss"
+            incr failures
+        } elseif {$density >= $floor_percent} {
+            lappend lines "density: $cell $shown% meets the $floor_percent% bar"
+        } elseif {[dict exists $misses $cell]} {
+            lappend lines "density: $cell $shown% is a listed miss: [dict get $misses $cell]"
+        } else {
+            lappend lines "density: $cell $shown% is below the $floor_percent% bar"
+            incr failures
+        }
+    }
+
+    # Listed cells no longer held
+    foreach cell [dict keys $misses] {
+        if {$cell ni $held} {
+            lappend lines "density: $cell is listed as a miss but the bar does not hold it"
+            incr failures
+        }
+    }
+    return [list $lines $failures]
+}
+
+proc density::read_misses {path} {
+    set misses {}
+    foreach line [split [read_text $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^([A-Za-z]\w*)\s+(\S.*)$} $line - cell reason]} {
+            error "density: $path has an unread line: $line"
+        }
+        dict set misses $cell $reason
+    }
+    return $misses
+}
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
 if {[info exists argv0] && [file tail $argv0] eq "density.tcl"} {
-    set usage "usage: tclsh checks/density.tcl \[--check MISSES\] LAYOUT_FOLDER REPORT_JSON CELL_LIST"
     set misses ""
     if {[lindex $argv 0] eq "--check"} {
         set misses [lindex $argv 1]
         set argv [lrange $argv 2 end]
     }
     if {[llength $argv] != 3} {
-        puts stderr $usage
+        puts stderr "usage: tclsh checks/density.tcl \[--check MISSES\] LAYOUT_FOLDER REPORT_JSON CELL_LIST"
         exit 2
     }
-    lassign $argv folder report list
+    lassign $argv folder report cell_list
+
+    # Table, or the bar's verdict with --check
     if {[catch {
-        source $list
+        source $cell_list
         set rows [density::density_rows $folder $report [lmap call $cells {lindex $call 2}]]
         if {$misses eq ""} {
             puts [density::density_table $rows]
