@@ -2,6 +2,8 @@
 # layout_files.tcl  reads Magic layouts and their extractions
 # ---------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] text.tcl]
+
 namespace eval layout_check {
     variable folders {}
     variable layouts
@@ -24,10 +26,7 @@ proc layout_check::read_text {path} {
     if {![file isfile $path] || ![file readable $path]} {
         fail "cannot read $path"
     }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
+    return [read_whole layout_check $path]
 }
 
 proc layout_check::find {cell} {
