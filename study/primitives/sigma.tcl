@@ -1,10 +1,7 @@
 # ---------------------------------------------------------------------------
-# sigma.tcl  pair offset sigma from a sampled signoff sim of the pair bench
+# sigma.tcl  pair offset sigma from sampled runs of the pair bench
 # ---------------------------------------------------------------------------
 
-# Prints the guide's sigma table from the sample logs that
-# "signoff sim signoff/primitives.toml pair --samples 30" leaves:
-# tclsh study/primitives/sigma.tcl SPEC SAMPLES, with SPEC the run's spec folder.
 source [file join [file dirname [file normalize [info script]]] .. .. checks text.tcl]
 
 namespace eval sigma {
