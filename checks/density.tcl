@@ -6,7 +6,7 @@ package require json
 source [file join [file dirname [file normalize [info script]]] text.tcl]
 
 namespace eval density {
-    # Bar and the cells it holds
+    # Bar and cells it holds
     variable floor_percent 40.0
     variable least_fingers 16
     variable least_width   4.0
@@ -176,7 +176,7 @@ if {[info exists argv0] && [file tail $argv0] eq "density.tcl"} {
     }
     lassign $argv folder report cell_list
 
-    # Table, or the bar's verdict with --check
+    # Table or bar verdict
     if {[catch {
         source $cell_list
         set rows [density::density_rows $folder $report [lmap call $cells {lindex $call 2}]]
