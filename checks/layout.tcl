@@ -8,8 +8,8 @@ foreach part {files geometry devices} {
 }
 
 namespace eval layout_check {
-    # Tap this near an instance may close its ring, so that a neighbouring
-    # tile's ring counts and a ring around a whole block does not
+    # Tap within this distance of an instance may close its ring, so that a
+    # neighbouring tile's ring counts and a ring around a whole block does not
     variable margin_um 1.0
 
     # Largest centroid offset

@@ -8,6 +8,8 @@ namespace eval layout_check {
     variable folders {}
     variable layouts
     array set layouts {}
+
+    # Layout being read
     variable reading
     array set reading {}
 
