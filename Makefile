@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layout netlist signoff density density-check sigma layout-check layout-cases test unit clean
+.PHONY: all layout netlist signoff density density-check sigma tables layout-check layout-cases test unit clean
 
 all: signoff
 
@@ -53,6 +53,10 @@ density-check:
 sigma: layout
 	signoff sim signoff/primitives.toml pair --samples 30
 	tclsh study/primitives/sigma.tcl build/signoff/primitives.sim.pair/spec 30
+
+# The long result tables of the primitive guide, from the last run
+tables:
+	tclsh study/primitives/tables.tcl build/layout build/signoff/primitives cells/primitives.tcl signoff/primitives.limits.toml
 
 # ---------------------------------------------------------------------------
 # Layout check
