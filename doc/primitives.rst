@@ -275,10 +275,10 @@ unflattened tiles of the list. A copy loaded alone has no tap and shows only
 LU.2 or LU.3, and nwell.4 for pfet.
 
 Only a primitive's own ring steps the tiles, so a tile cannot be tiled. A tile
-named as ``-cell`` is refused with a reason of its own and the error code
-``LOMBIAS -cell``. A tile whose copy would take the name of a cell of the
-session is refused, and so is a new cell under the name of a tile's copy while
-the tile exists.
+named as ``-cell`` is refused under ``LOMBIAS -cell``, with that reason and
+the primitive it tiles as the allowed ``-cell``. A tile whose copy would take
+the name of a cell of the session is refused, and so is a new cell under the
+name of a tile's copy while the tile exists.
 
 8 Signed-off variants
 ---------------------
