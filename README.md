@@ -1,27 +1,46 @@
 # lombias
 
-lombias is a low-noise bias generator for the SKY130 1.8 V devices, and the
-Magic Tcl library of parameterised layout primitives it is built from. The
-library draws a common-centroid pair, a multi-output mirror with dummies and a
-wide-swing cascode mirror, each inside its own guard ring, and writes the
-matching SPICE subcircuit from the same options. The generator delivers four
-10 uA sinks and four 10 uA sources from a constant-gm core with start-up and
-3-bit trim, with a trim register and a power-down sequencer beside it. The
-state of every part is listed in `signoff/pending`.
+lombias is a low-noise bias generator for the SKY130 1.8 V devices, built
+from a Magic Tcl library of parameterised layout primitives. The library
+draws a common-centroid pair, a multi-output mirror with dummies and a
+wide-swing cascode mirror, each inside its own guard ring, tiles any of them,
+and writes the matching SPICE subcircuit from the same options.
 
-## Build and test
+## 1 State of the design
 
-On a fresh machine, two commands do all set-up and work.
+The primitive library is signed off. Its 38 variants pass DRC, LVS,
+extraction and the pair, mirror and cascode benches at every corner under
+`signoff run signoff/primitives.toml`. The bias generator itself is in
+progress. Its constant-gm core, start-up, 3-bit trim, four 10 uA sinks and
+four 10 uA sources, trim register and power-down sequencer are not built yet.
+Every part not yet built or met is listed with its reason in
+`signoff/pending`.
 
-| Command     | What it does |
-|-------------|--------------|
-| `make`      | Builds every layout (Magic and GDS) and netlist from source and runs sign-off |
-| `make test` | Runs the unit tests, the layout check, the whole sign-off and the primitives' density bar |
+## 2 Build and test
+
+The Makefile takes the kit from `PDK_ROOT`, which defaults to `/opt/pdk`. On
+a fresh machine `make` and `make test` do all set-up. The table gives every
+target and its wall time on two cores (TIMES_RUN).
+
+| Target | What it does | Time |
+|---|---|---|
+| `make` | Builds every layout and runs sign-off, as `make signoff` | T_SIGNOFF |
+| `make layout` | Draws every cell of `cells/primitives.tcl` into `build/layout`, with its subcircuit and GDS | T_LAYOUT |
+| `make signoff` | Runs `signoff run` on each configuration and prints its wall time | T_SIGNOFF |
+| `make unit` | Runs the unit tests of the library, the checks and the scripts inside Magic | T_UNIT |
+| `make layout-check` | Checks the guard rings and common centroids of every listed cell | T_CHECK |
+| `make density-check` | Holds the cells to the library's 40% gate-density bar, after a sign-off run | T_DENSITY_CHECK |
+| `make density` | Prints the gate-area density table of the primitive guide, after a sign-off run | T_DENSITY |
+| `make tables` | Prints the guide's result tables from the last sign-off run | T_TABLES |
+| `make sigma` | Runs 30 mismatch samples of the pair bench and prints the offset sigma table | T_SIGMA |
+| `make layout-cases` | Redraws the committed test layouts of the layout check from their scripts | T_CASES |
+| `make test` | Runs `unit`, `layout-check`, `signoff` and `density-check` | T_TEST |
+| `make clean` | Removes `build` | |
 
 CI runs `.ci/run`, which installs what is missing, checks the tools and the
 kit, and calls `make test` with an empty `HOME`.
 
-## Sign-off
+## 3 Sign-off
 
 The project needs the `signoff` command (version 1.6) on the machine. It
 judges every configuration in `signoff/`, and the last line of each run is the
@@ -29,7 +48,7 @@ verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 item that failed is listed in `signoff/pending`, and `SIGNOFF FAIL` or
 `SIGNOFF ERROR` fails CI.
 
-## Tools
+## 4 Tools
 
 The tools below are used as installed, with the sky130A kit under `PDK_ROOT`.
 
@@ -46,7 +65,10 @@ The tools below are used as installed, with the sky130A kit under `PDK_ROOT`.
 | tclsh 8.6, tcllib, tcltest   | Generators, check drivers and their unit tests |
 | Python 3.11                  | The datasheet table check |
 
-## Documents
+## 5 Documents
 
-The primitive guide is `doc/primitives.rst`, and the review table of the
-design is `doc/design_review.rst`.
+The documents are in `doc/`. The lombias primitive library guide is the
+datasheet of the library, with its options, ports, layouts, signed-off
+variants and results. The lombias design review table keeps a row for each
+finding of the design review and of the later readings of the architecture,
+with its fix and the test or run that covers it.
