@@ -20,28 +20,13 @@ proc density::read_text {path} {
 # Gate area
 # ---------------------------------------------------------------------------
 
+# Every device but the dummies
 proc density::devices {folder cell} {
     set devices {}
-    set count 0
-    foreach line [split [read_text [file join $folder $cell.spice]] \n] {
-        if {![string match X* $line]} continue
-        incr count
-
-        # Dummies left out, tiles opened
-        if {[regexp {^XD[0-9_]+ } $line]} continue
-        if {[regexp {sky130_fd_pr__[np]fet_01v8 w=(\S+) l=(\S+)$} $line - width length]} {
-            if {![string is double -strict $width] || ![string is double -strict $length]} {
-                error "density: $cell has a device without a size: $line"
-            }
-            lappend devices [list $width $length]
-        } elseif {[regexp {^X\S+ .* (\S+)$} $line - child]} {
-            lappend devices {*}[devices $folder $child]
-        } else {
-            error "density: $cell has an unread line: $line"
-        }
-    }
-    if {$count == 0} {
-        error "density: $cell has no devices"
+    foreach device [read_devices density $folder $cell] {
+        lassign $device name width length
+        if {[regexp {^XD[0-9_]+$} $name]} continue
+        lappend devices [list $width $length]
     }
     return $devices
 }
@@ -88,7 +73,7 @@ proc density::cell_area {figures report cell} {
         error "density: $report has no $cell.area_um2"
     }
     set area [dict get $figures $cell.area_um2]
-    if {![string is double -strict $area] || $area <= 0} {
+    if {![is_number $area] || $area <= 0} {
         error "density: $cell.area_um2 is '$area' in $report"
     }
     return $area

@@ -2,9 +2,8 @@
 # tables.tcl  long result tables of the primitive guide
 # ---------------------------------------------------------------------------
 
-# Prints the guide's long tables in reStructuredText from one sign-off run:
-# tclsh study/primitives/tables.tcl LAYOUT RUN CELLS LIMITS
 package require json
+source [file join [file dirname [file normalize [info script]]] .. .. checks text.tcl]
 
 namespace eval tables {}
 
@@ -13,18 +12,7 @@ namespace eval tables {}
 # ---------------------------------------------------------------------------
 
 proc tables::read_text {path} {
-    if {![file readable $path]} {
-        error "tables: cannot read $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-# Digits only, so that nan, inf and a cut number are refused
-proc tables::is_number {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+    return [read_whole tables $path]
 }
 
 # Corner names of the specification, in its order
@@ -100,30 +88,6 @@ proc tables::areas {report cells} {
         dict set areas $cell $area
     }
     return $areas
-}
-
-# Devices of an emitted subcircuit as {name w l}, tiles opened
-proc tables::devices {layout cell} {
-    set devices {}
-    set count 0
-    foreach line [split [read_text [file join $layout $cell.spice]] \n] {
-        if {![string match X* $line]} continue
-        incr count
-        if {[regexp {^(X\S+) .* sky130_fd_pr__[np]fet_01v8 w=(\S+) l=(\S+)$} $line - name w l]} {
-            if {![is_number $w] || ![is_number $l]} {
-                error "tables: $cell has a device without a size: $line"
-            }
-            lappend devices [list $name $w $l]
-        } elseif {[regexp {^X\S+ .* (\S+)$} $line - child]} {
-            set devices [concat $devices [devices $layout $child]]
-        } else {
-            error "tables: $cell has an unread line: $line"
-        }
-    }
-    if {$count == 0} {
-        error "tables: $cell has no devices"
-    }
-    return $devices
 }
 
 # ---------------------------------------------------------------------------
@@ -267,24 +231,6 @@ proc tables::literal {name} {
     return "``$name``"
 }
 
-# A simple table with one header row
-proc tables::simple {header rows} {
-    set widths [lmap title $header {string length $title}]
-    foreach row $rows {
-        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [concat [list $header] $rows] {
-        lappend lines [string trimright [join [lmap width $widths cell $row {format %-*s $width $cell}] "  "]]
-        if {$row eq $header} {
-            lappend lines $rule
-        }
-    }
-    lappend lines $rule
-    return [join $lines \n]
-}
-
 # Cells of the list that a figure holds, in the list's order
 proc tables::measured {records figure cells} {
     set held [lmap record [select $records figure $figure] {lindex $record 1}]
@@ -309,7 +255,7 @@ proc tables::worst_table {records figure unit cells} {
         set worst   [worst [select $records figure $figure cell $cell]]
         lappend rows [list [literal $cell] [number [lindex $typical 5]] [number [lindex $worst 5]] [literal [lindex $worst 4]]]
     }
-    return [simple [list Cell "TT ($unit)" "Worst ($unit)" Corner] $rows]
+    return [simple_table [list Cell "TT ($unit)" "Worst ($unit)" Corner] $rows]
 }
 
 proc tables::cascode_table {records cells} {
@@ -321,7 +267,7 @@ proc tables::cascode_table {records cells} {
         lappend rows [list [literal $cell] [number [lindex $typical 5]] [number [lindex $ratio 5]] [literal [lindex $ratio 4]] \
                            [number [lindex $compliance 5]] [literal [lindex $compliance 4]]]
     }
-    return [simple {Cell "Ratio, TT (%)" "Ratio, worst (%)" Corner "Compliance, worst (%)" Corner} $rows]
+    return [simple_table {Cell "Ratio, TT (%)" "Ratio, worst (%)" Corner "Compliance, worst (%)" Corner} $rows]
 }
 
 # The bias device is two fingers of a bias gate and a cascode gate in
@@ -329,7 +275,7 @@ proc tables::cascode_table {records cells} {
 proc tables::bias {layout cell} {
     set reference 0.0
     set fingers {}
-    foreach device [devices $layout $cell] {
+    foreach device [read_devices tables $layout $cell] {
         lassign $device name w l
         if {[regexp {^XC0_[0-9]+$} $name]} {
             set reference [expr {$reference + $w / $l}]
@@ -360,7 +306,7 @@ proc tables::bias_table {records layout cells} {
         lappend rows [list [literal $cell] [format %.3f $length] [format %.1f $ratio] \
                            [number [lindex $typical 0 5]] [span [select $records figure vds_reference_mv cell $cell]]]
     }
-    return [simple {Cell "Bias gate (um)" "W/L ratio" "Reference VDS, TT (mV)" "Reference VDS, all corners (mV)"} $rows]
+    return [simple_table {Cell "Bias gate (um)" "W/L ratio" "Reference VDS, TT (mV)" "Reference VDS, all corners (mV)"} $rows]
 }
 
 proc tables::drain_table {records cells} {
@@ -371,7 +317,7 @@ proc tables::drain_table {records cells} {
                            [span [select $records figure vds_offset_mv cell $cell corner tt end 1.4]] \
                            [span [select $records figure vds_offset_mv cell $cell]]]
     }
-    return [simple {Cell "At 0.4 V, TT (mV)" "At 1.4 V, TT (mV)" "All corners (mV)"} $rows]
+    return [simple_table {Cell "At 0.4 V, TT (mV)" "At 1.4 V, TT (mV)" "All corners (mV)"} $rows]
 }
 
 # Each cell's call without its name, and its gate area over its cell area,
@@ -381,7 +327,7 @@ proc tables::density_table {layout areas calls} {
     foreach call $calls {
         set cell [lindex $call 2]
         set gate 0.0
-        foreach device [devices $layout $cell] {
+        foreach device [read_devices tables $layout $cell] {
             lassign $device name w l
             if {![regexp {^XD[0-9_]+$} $name]} {
                 set gate [expr {$gate + $w * $l}]
@@ -390,7 +336,7 @@ proc tables::density_table {layout areas calls} {
         set area [dict get $areas $cell]
         lappend rows [list [literal $cell] [literal [join [lreplace $call 1 2]]] [format %.1f $area] [format %.1f [expr {100.0 * $gate / $area}]]]
     }
-    return [simple {Cell Call "Area (um2)" "Density (%)"} $rows]
+    return [simple_table {Cell Call "Area (um2)" "Density (%)"} $rows]
 }
 
 # Every table, each after a comment line that names it

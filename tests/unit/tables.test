@@ -60,15 +60,6 @@ foreach {case path cell pattern} {
     } -result {1 1}
 }
 
-foreach {case cell pattern} {
-    missing_subcircuit  nokit    {tables: cannot read *nokit.spice}
-    unsized             unsized  {tables: unsized has a device without a size*}
-} {
-    test tables-subcircuit-$case "a $case stops the tables" -body {
-        list [catch {tables::devices $cases $cell} message] [string match $pattern $message]
-    } -result {1 1}
-}
-
 # ---------------------------------------------------------------------------
 # Selection
 # ---------------------------------------------------------------------------
@@ -103,15 +94,6 @@ test tables-number "three significant digits, at most three decimals" -body {
     lmap value {47.7923 13.3225 1.07124 0.252009 0.0046122 173.422 -40.64 0} {tables::number $value}
 } -result {47.8 13.3 1.07 0.252 0.005 173 -40.6 0}
 
-test tables-simple "a simple table sized to its widest cell" -body {
-    tables::simple {Cell Value} {{``a``  1.0} {``long_name`` 22.5}}
-} -result {=============  =====
-Cell           Value
-=============  =====
-``a``          1.0
-``long_name``  22.5
-=============  =====}
-
 # ---------------------------------------------------------------------------
 # Subcircuit tables
 # ---------------------------------------------------------------------------
@@ -130,6 +112,10 @@ test tables-bias-half "a bias finger without its cascode gate stops the tables" 
 test tables-bias-none "a cell without a bias device stops the tables" -body {
     list [catch {tables::bias $cases unit_pair} message] $message
 } -result {1 {tables: unit_pair has no reference cascode and bias device}}
+
+test tables-bias-missing "a cell without its subcircuit stops the tables" -body {
+    list [catch {tables::bias $cases nokit} message] [string match {tables: cannot read *nokit.spice} $message]
+} -result {1 1}
 
 # unit_pair has 2.0 um2 of gate in 8 um2 beside a dummy, three tiles of it
 # 6.0 um2 in 20 um2. unit_cascode has 7.5 um2 in its reference and output,
