@@ -54,7 +54,7 @@ sigma: layout
 	signoff sim signoff/primitives.toml pair --samples 30
 	tclsh study/primitives/sigma.tcl build/signoff/primitives.sim.pair/spec 30
 
-# The long result tables of the primitive guide, from the last run
+# The bench result tables of the primitive guide, from the last run
 tables:
 	tclsh study/primitives/tables.tcl build/layout build/signoff/primitives cells/primitives.tcl signoff/primitives.limits.toml
 

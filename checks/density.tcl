@@ -57,7 +57,7 @@ proc density::narrowest {devices} {
 # ---------------------------------------------------------------------------
 
 proc density::density_rows {folder report cells} {
-    set figures [dict get [json::json2dict [read_text $report]] figures]
+    set figures [figures $report]
     set rows {}
     foreach cell $cells {
         set area [cell_area $figures $report $cell]
@@ -66,6 +66,14 @@ proc density::density_rows {folder report cells} {
         lappend rows [list $cell $gate $area [expr {100.0 * $gate / $area}] [llength $devices] [narrowest $devices]]
     }
     return $rows
+}
+
+proc density::figures {report} {
+    set text [read_text $report]
+    if {[catch {json::json2dict $text} content] || ![dict exists $content figures]} {
+        error "density: $report is not a sign-off report"
+    }
+    return [dict get $content figures]
 }
 
 proc density::cell_area {figures report cell} {
@@ -79,14 +87,15 @@ proc density::cell_area {figures report cell} {
     return $area
 }
 
-proc density::density_table {rows} {
-    set lines [list ".. list-table::" "   :header-rows: 1" "   :widths: 40 20 20 20" "" \
-                   "   * - Cell" "     - Gate area (um2)" "     - Cell area (um2)" "     - Density (%)"]
+# Each cell's call without its name, its area and its density
+proc density::density_table {calls rows} {
+    set entries {}
     foreach row $rows {
         lassign $row cell gate area density
-        lappend lines "   * - ``$cell``" "     - [format %.1f $gate]" "     - [format %.1f $area]" "     - [format %.1f $density]"
+        set call [lsearch -exact -inline -index 2 $calls $cell]
+        lappend entries [list "``$cell``" "``[join [lreplace $call 1 2]]``" [format %.1f $area] [format %.1f $density]]
     }
-    return [join $lines \n]
+    return [simple_table {Cell Call "Area (um2)" "Density (%)"} $entries]
 }
 
 # ---------------------------------------------------------------------------
@@ -166,7 +175,7 @@ if {[info exists argv0] && [file tail $argv0] eq "density.tcl"} {
         source $cell_list
         set rows [density::density_rows $folder $report [lmap call $cells {lindex $call 2}]]
         if {$misses eq ""} {
-            puts [density::density_table $rows]
+            puts [density::density_table $cells $rows]
             set failures 0
         } else {
             lassign [density::check $rows [density::read_misses $misses]] lines failures

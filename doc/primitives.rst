@@ -320,10 +320,10 @@ Magic's full rules), LVS and extraction with wire resistance passed for all 38
 cells, the four rows held at all seven corners, and the ``dummy_spacing``
 fault failed DRC as it must. ngspice ran one thread with seed 1 at each corner.
 
-``make tables`` prints the tables of sections 9.2 to 9.4 and 10 with
+``make tables`` prints the tables of sections 9.2 to 9.4 with
 ``study/primitives/tables.tcl`` from the run's ``build/signoff/primitives``,
-each value from a corner's bench log in the order printed and each area from
-the run's report, and stops on a missing file or an unreadable line. A cell's
+each value from a corner's bench log in the order printed, and stops on a
+missing file or an unreadable line. A cell's
 TT column is its worst output at TT, its worst column the worst over every
 output and the seven corners, and a tile's row the worst over its tiles.
 
@@ -488,9 +488,10 @@ runs ``checks/density.tcl``, which fails when such a cell falls below the bar
 unless ``cells/density_misses.txt`` lists it with its reason. It lists
 ``pair_nfet_large`` at 39.1% and ``pair_pfet_medium``, the W/L 40 core pair
 at 1 um length, at 33.5%, one-row pairs in which every finger owns a source
-column. The table gives every signed-off cell with its call.
+column. The table gives every signed-off cell with its call. ``make density``
+prints it with ``checks/density.tcl`` from the run's report.
 
-.. tables.tcl density
+.. density.tcl density
 
 ============================  =================================================================================  ==========  ===========
 Cell                          Call                                                                               Area (um2)  Density (%)

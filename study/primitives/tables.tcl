@@ -1,8 +1,7 @@
 # ---------------------------------------------------------------------------
-# tables.tcl  long result tables of the primitive guide
+# tables.tcl  bench result tables of the primitive guide
 # ---------------------------------------------------------------------------
 
-package require json
 source [file join [file dirname [file normalize [info script]]] .. .. checks text.tcl]
 
 namespace eval tables {}
@@ -67,27 +66,6 @@ proc tables::figures {log names} {
         dict lappend values $name $value
     }
     return $values
-}
-
-# Area of each cell, from the run's report
-proc tables::areas {report cells} {
-    set text [read_text $report]
-    if {[catch {json::json2dict $text} content] || ![dict exists $content figures]} {
-        error "tables: $report is not a sign-off report"
-    }
-    set figures [dict get $content figures]
-    set areas {}
-    foreach cell $cells {
-        if {![dict exists $figures $cell.area_um2]} {
-            error "tables: $report has no $cell.area_um2"
-        }
-        set area [dict get $figures $cell.area_um2]
-        if {![is_number $area] || $area <= 0} {
-            error "tables: $cell.area_um2 is '$area' in $report"
-        }
-        dict set areas $cell $area
-    }
-    return $areas
 }
 
 # ---------------------------------------------------------------------------
@@ -320,25 +298,6 @@ proc tables::drain_table {records cells} {
     return [simple_table {Cell "At 0.4 V, TT (mV)" "At 1.4 V, TT (mV)" "All corners (mV)"} $rows]
 }
 
-# Each cell's call without its name, and its gate area over its cell area,
-# every device counted but the dummies
-proc tables::density_table {layout areas calls} {
-    set rows {}
-    foreach call $calls {
-        set cell [lindex $call 2]
-        set gate 0.0
-        foreach device [read_devices tables $layout $cell] {
-            lassign $device name w l
-            if {![regexp {^XD[0-9_]+$} $name]} {
-                set gate [expr {$gate + $w * $l}]
-            }
-        }
-        set area [dict get $areas $cell]
-        lappend rows [list [literal $cell] [literal [join [lreplace $call 1 2]]] [format %.1f $area] [format %.1f [expr {100.0 * $gate / $area}]]]
-    }
-    return [simple_table {Cell Call "Area (um2)" "Density (%)"} $rows]
-}
-
 # Every table, each after a comment line that names it
 proc tables::tables {layout run calls limits} {
     set cells   [lmap call $calls {lindex $call 2}]
@@ -349,15 +308,13 @@ proc tables::tables {layout run calls limits} {
     set pair    [records $run pair $corners]
     set mirror  [records $run mirror $corners]
     set cascode [records $run cascode $corners]
-    set areas   [areas [file join $run report.json] $cells]
 
     set parts [list \
         pair_offset   [worst_table $pair offset_uv uV $cells] \
         mirror_ratio  [worst_table $mirror ratio_error_pct % $cells] \
         cascode       [cascode_table $cascode $cells] \
         cascode_bias  [bias_table $cascode $layout $cells] \
-        cascode_drain [drain_table $cascode $cells] \
-        density       [density_table $layout $areas $calls]]
+        cascode_drain [drain_table $cascode $cells]]
     set text {}
     foreach {name table} $parts {
         lappend text ".. tables.tcl $name\n\n$table"

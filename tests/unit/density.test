@@ -47,6 +47,50 @@ test density-stack "both devices of a stacked finger count and its dummies do no
     density::density_rows $cases $report unit_stack
 } -result {{unit_stack 3.0 10.0 30.0 2 2.0}}
 
+test density-bad-cut_report "a report cut part way stops the table" -body {
+    list [catch {density::density_rows $cases [file join $cases cut_report.json] unit_pair} message] \
+         [string match {density: *cut_report.json is not a sign-off report} $message]
+} -result {1 1}
+
+# ---------------------------------------------------------------------------
+# Table of the guide
+# ---------------------------------------------------------------------------
+
+# unit_cascode has 7.5 um2 in its reference and output, 15.0 um2 in its
+# bias device and its dummy left out, 22.5 um2 in 45 um2.
+test density-table "dummies left out, tiles opened, each call without its name" -body {
+    set tables [file join $::root tests cases tables]
+    set calls {
+        {pair    -name unit_pair    -w 2 -l 0.5}
+        {tile    -name unit_tiles   -cell unit_pair -columns 3}
+        {cascode -name unit_cascode -w 1}
+    }
+    set rows [density::density_rows $tables [file join $tables report.json] [lmap call $calls {lindex $call 2}]]
+    density::density_table $calls $rows
+} -result {================  ===================================  ==========  ===========
+Cell              Call                                 Area (um2)  Density (%)
+================  ===================================  ==========  ===========
+``unit_pair``     ``pair -w 2 -l 0.5``                 8.0         25.0
+``unit_tiles``    ``tile -cell unit_pair -columns 3``  20.0        30.0
+``unit_cascode``  ``cascode -w 1``                     45.0        50.0
+================  ===================================  ==========  ===========}
+
+test density-command-table "the command prints the table of a cell list" -body {
+    exec tclsh [file join $::root checks density.tcl] $cases $report [file join $cases cells.tcl]
+} -result {==============  ==============================================================  ==========  ===========
+Cell            Call                                                            Area (um2)  Density (%)
+==============  ==============================================================  ==========  ===========
+``unit_pair``   ``pair -type nfet -w 2 -l 0.5 -fingers 2``                      8.0         25.0
+``unit_tiles``  ``tile -cell unit_pair -columns 3``                             20.0        30.0
+``unit_stack``  ``cascode -type nfet -w 2 -l 1 -lc 0.5 -fingers 1 -outputs 1``  10.0        30.0
+==============  ==============================================================  ==========  ===========}
+
+test density-command-missing-report "the command fails on a report that is not there" -body {
+    list [catch {exec tclsh [file join $::root checks density.tcl] $cases [file join $cases nokit.json] \
+                     [file join $cases cells.tcl]} message] \
+         [string match {density: cannot read *nokit.json*} $message]
+} -result {1 1}
+
 # ---------------------------------------------------------------------------
 # Density bar
 # ---------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# tables.test  long result tables of the primitive guide
+# tables.test  bench result tables of the primitive guide
 # ---------------------------------------------------------------------------
 
 package require tcltest
@@ -8,7 +8,6 @@ namespace import ::tcltest::*
 source [file join $::root study primitives tables.tcl]
 set cases  [file join $::root tests cases tables]
 set limits [file join $cases limits.toml]
-set report [file join $cases report.json]
 
 # ---------------------------------------------------------------------------
 # Reading
@@ -46,17 +45,6 @@ foreach {case path pattern} {
 } {
     test tables-limits-$case "a $case specification stops the tables" -body {
         list [catch {tables::corners [file join $cases $path]} message] [string match $pattern $message]
-    } -result {1 1}
-}
-
-foreach {case path cell pattern} {
-    missing_report  nokit.json   unit_pair  {tables: cannot read *nokit.json}
-    missing_area    report.json  nokit      {tables: * has no nokit.area_um2}
-    garbled_area    report.json  garbled    {tables: garbled.area_um2 is 'wide' in *}
-    garbled_report  limits.toml  unit_pair  {tables: * is not a sign-off report}
-} {
-    test tables-report-$case "a $case stops the tables" -body {
-        list [catch {tables::areas [file join $cases $path] $cell} message] [string match $pattern $message]
     } -result {1 1}
 }
 
@@ -116,19 +104,6 @@ test tables-bias-none "a cell without a bias device stops the tables" -body {
 test tables-bias-missing "a cell without its subcircuit stops the tables" -body {
     list [catch {tables::bias $cases nokit} message] [string match {tables: cannot read *nokit.spice} $message]
 } -result {1 1}
-
-# unit_pair has 2.0 um2 of gate in 8 um2 beside a dummy, three tiles of it
-# 6.0 um2 in 20 um2. unit_cascode has 7.5 um2 in its reference and output,
-# 15.0 um2 in its bias device and its dummy left out, 22.5 um2 in 45 um2.
-test tables-density "dummies left out, tiles opened, each call without its name" -body {
-    set calls {
-        {pair -name unit_pair -w 2 -l 0.5}
-        {tile -name unit_tiles -cell unit_pair -columns 3}
-        {cascode -name unit_cascode -w 1}
-    }
-    set areas [tables::areas $report [lmap call $calls {lindex $call 2}]]
-    lrange [split [tables::density_table $cases $areas $calls] \n] 3 5
-} -result {{``unit_pair``     ``pair -w 2 -l 0.5``                 8.0         25.0} {``unit_tiles``    ``tile -cell unit_pair -columns 3``  20.0        30.0} {``unit_cascode``  ``cascode -w 1``                     45.0        50.0}}
 
 # ---------------------------------------------------------------------------
 # Whole run
