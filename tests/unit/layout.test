@@ -132,7 +132,7 @@ proc check_edited {case from to} {
 foreach {case from to message} {
     after_end       "<< end >>"          "<< end >>\nrect 0 0 1 1"          {line 84 follows the end marker}
     no_end          "<< end >>"          ""                                 {ends before its << end >> marker}
-    other_tech      "tech sky130A"       "tech sky130B"                     {is drawn in technology 'sky130B', not the loaded sky130A}
+    other_tech      "tech sky130A"       "tech nokit"                       {is drawn in technology 'nokit', not the loaded sky130A}
     word_coordinate "rect 0 0 50 100"    "rect 0 0 50 1x0"                  {line 7 has '1x0' where a coordinate belongs}
     labels_rect     "<< labels >>"       "<< labels >>\nrect 0 0 1 1"       {line 45 has a rectangle outside a layer section}
     bare_port       "port 2 nsew"        "port 2 nsew\nport 2 nsew"         {line 55 gives a port to no label}
