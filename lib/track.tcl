@@ -124,7 +124,8 @@ proc lombias::strap {layout gates vertical_x low high} {
     set width [dict get $layout vertical_width]
 
     # Past the vertical, so that the poly encloses the contact by licon.8a's
-    # 0.08 um on all four sides, where the rule asks it on two
+    # 0.08 um on all four sides, where the rule asks it on one of two adjacent
+    # sides
     set left  [expr {min($vertical_x - 0.02, [tcl::mathfunc::min {*}[lmap gate $gates {lindex $gate 2}]])}]
     set right [expr {max($vertical_x + $width + 0.02, [tcl::mathfunc::max {*}[lmap gate $gates {lindex $gate 3}]])}]
     paint poly $left $low $right $high
