@@ -29,8 +29,7 @@ proc sigma::sample {folder seed} {
     }
     set values {}
     foreach {- value} [regexp -all -inline -line {^offset_uv\s*=\s*(\S*)\s*$} [read_text [file join $folder run.log]]] {
-        # Digits only, so that nan and inf are refused too
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        if {![is_number $value]} {
             error "sigma: $folder/run.log holds '$value' as an offset"
         }
         lappend values $value
