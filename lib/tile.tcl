@@ -82,12 +82,12 @@ proc lombias::place_copies {cell copy columns rows} {
 
     # Steps of the ring's outer size less one ring width, so that neighbours
     # share one ring edge
-    lassign $outlines($cell) X0 Y0 X1 Y1
-    set band    [ring_width]
-    set pitch_x [expr {$X1 - $X0 - $band}]
-    set pitch_y [expr {$Y1 - $Y0 - $band}]
-    set right   [dict get $planned($cell) inner_right]
-    set top     [dict get $planned($cell) inner_top]
+    lassign $outlines($cell) left bottom right top
+    set ring        [ring_width]
+    set pitch_x     [expr {$right - $left - $ring}]
+    set pitch_y     [expr {$top - $bottom - $ring}]
+    set inner_right [dict get $planned($cell) inner_right]
+    set inner_top   [dict get $planned($cell) inner_top]
 
     # Copies, rows from the bottom
     set offsets {}
@@ -99,7 +99,7 @@ proc lombias::place_copies {cell copy columns rows} {
             box values [snap $dx]um [snap $dy]um [snap $dx]um [snap $dy]um
             getcell $copy child 0 0 parent [snap $dx]um [snap $dy]um
             lappend offsets [list $dx $dy]
-            lappend inners  [list $dx $dy [expr {$dx + $right}] [expr {$dy + $top}]]
+            lappend inners  [list $dx $dy [expr {$dx + $inner_right}] [expr {$dy + $inner_top}]]
         }
     }
     return [list $offsets $inners]
