@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layout netlist signoff density density-check sigma tables layout-check layout-cases test unit clean
+.PHONY: all layout netlist signoff density density-check sigma tables sizing layout-check layout-cases test unit clean
 
 all: signoff
 
@@ -59,6 +59,15 @@ tables:
 	tclsh study/primitives/tables.tcl build/layout build/signoff/primitives cells/primitives.tcl signoff/primitives.limits.toml
 
 # ---------------------------------------------------------------------------
+# Sizing study
+# ---------------------------------------------------------------------------
+
+# The PMOS mirror at fan-outs 2, 4 and 8 against the conveyor analysis,
+# which writes its report and fails on a ratio outside its band
+sizing: layout
+	tclsh study/sizing/sizing.tcl doc/sizing.rst
+
+# ---------------------------------------------------------------------------
 # Layout check
 # ---------------------------------------------------------------------------
 
@@ -82,7 +91,7 @@ layout-cases:
 unit: layout
 	$(MAGIC) tests/unit/all.tcl
 
-test: unit layout-check signoff density-check
+test: unit layout-check signoff density-check sizing
 
 clean:
 	rm -rf build

@@ -1,0 +1,1 @@
+* mirror_pfet_medium, an extraction cut before its subcircuit line
