@@ -299,7 +299,8 @@ The medium pairs are those that the core takes, the 1:4 NMOS beta-multiplier
 pair, whose unit side A runs at 2.5 uA beside B's 10 uA, and the W/L 40 PMOS
 pair. The medium cascode mirrors are the block's branch devices. A mirror
 output carries ``-ratio`` times its input current and a cascode output its
-input current. The fan-out 2 and 8 mirrors run at 10 uA, and
+input current. The fan-out 2 and 8 mirrors run at 10 uA, as the medium mirror
+does, and the sizing study of the multi-output PMOS mirror compares the three.
 ``pair_nfet_tiled`` and ``mirror_nfet_tiled`` each tile at the small cell's
 current. ``cascode_pfet_row``, four copies of the source size without its
 reference side, runs from the gate lines of ``cascode_pfet_medium``. No bench
