@@ -489,7 +489,7 @@ proc sizing::four {value} {
 }
 
 # The fan-out 4 point worked in the units of the report, each step rounded
-# to four figures as by hand
+# to four figures as a hand calculation would be
 proc sizing::hand {parameters} {
     set cox      [four [expr {[dict get $parameters cox] * 1e3}]]
     set mobility [four [expr {[dict get $parameters mobility] * 1e4}]]
@@ -914,6 +914,9 @@ proc sizing::main {report} {
     file delete -force $work
 
     set parameters [fit_run $work $width $length $fingers]
+    puts [format "sizing: Cox %.3f fF/um2, uP %.2f cm2/Vs from the fit at %.1f uA" \
+        [expr {[dict get $parameters cox] * 1e3}] [expr {[dict get $parameters mobility] * 1e4}] \
+        [expr {[dict get $parameters bias] * 1e6}]]
     set extracted [extract [dict values $cells]]
     set rows [lmap {fanout cell} $cells {fanout_run $work $extracted $fanout $cell $parameters}]
     set hand [worked $parameters]

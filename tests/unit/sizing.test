@@ -16,10 +16,10 @@ proc figures {value} {
 # Formulas
 # ---------------------------------------------------------------------------
 
-# By hand: 3.9 x 8.8542e-12 / 4.23e-9 = 8.1634e-3 F/m2. At fan-out 4,
-# 6 x (2/3) x 8.1634e-3 x 20e-6 x 1e-6 = 6.5307e-13 F. With uP 5.302e-3 and
-# IB 10 uA, 5.302e-8 / (2 x 8.1634e-3 x 20e-6 x 1e-18) = 1.6237e17, whose
-# root 4.0295e8 times 3/6 is 2.0148e8 rad/s.
+# Worked step by step, Cox is 3.9 x 8.8542e-12 / 4.23e-9 = 8.1634e-3 F/m2.
+# At fan-out 4, 6 x (2/3) x 8.1634e-3 x 20e-6 x 1e-6 = 6.5307e-13 F. With uP
+# 5.302e-3 and IB 10 uA, 5.302e-8 / (2 x 8.1634e-3 x 20e-6 x 1e-18) is
+# 1.6237e17, whose root 4.0295e8 times 3/6 is 2.0148e8 rad/s.
 test sizing-oxide "Cox from the model's permittivity and oxide thickness" -body {
     figures [sizing::oxide_capacitance 3.9 4.23e-9]
 } -result 0.0081634
