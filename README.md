@@ -22,8 +22,9 @@ Every part not yet built or met is listed with its reason in
 
 The Makefile takes the kit from `PDK_ROOT`, which defaults to `/opt/pdk`. On
 a fresh machine `make` and `make test` do all set-up. The table gives every
-target and its wall time on two cores, measured in a clean clone at commit
-935c086 under `taskset -c 0,1`.
+target and its wall time on two cores, measured in a clean clone under
+`taskset -c 0,1`, at commit 0e2703f for `make sizing` and `make test` and at
+commit 935c086 for the others.
 
 | Target | What it does | Time |
 |---|---|---|
@@ -38,7 +39,7 @@ target and its wall time on two cores, measured in a clean clone at commit
 | `make sigma` | Runs 30 mismatch samples of the pair bench and prints the offset sigma table | 21 s |
 | `make sizing` | Runs the sizing study of the PMOS mirror, writes its report `doc/sizing.rst` and fails on a ratio outside its band | 19 s |
 | `make layout-cases` | Redraws the committed test layouts of the layout check from their scripts | under 1 s |
-| `make test` | Runs `unit`, `layout-check`, `signoff`, `density-check` and `sizing`, as `.ci/run` timed it | 130 s |
+| `make test` | Runs `unit`, `layout-check`, `signoff`, `density-check` and `sizing`, as `.ci/run` timed it | 140 s |
 | `make clean` | Removes `build` | |
 
 CI runs `.ci/run`, which installs what is missing, checks the tools and the
