@@ -28,6 +28,9 @@ namespace eval sizing {
     }
     variable limits {0.5 2}
 
+    # Fit sweep as fractions of IB: first, last and step
+    variable sweep {0.9 1.1 0.01}
+
     # Guards on the measurement itself, each with its reason in section 4
     variable guards {
         gain      {0.90 1.10}
@@ -192,14 +195,13 @@ proc sizing::header {title} {
 # Diode-connected input device, swept around IB
 proc sizing::fit_deck {width length fingers} {
     variable bias
+    variable sweep
     set lines [list [header "input device of the mirror, swept around IB"]]
     foreach k [count $fingers] {
         lappend lines "XP$k drain drain vdd vdd sky130_fd_pr__pfet_01v8 w=$width l=$length"
     }
     lappend lines "Ib drain 0 $bias"
-    set first [format %g [expr {0.9 * $bias}]]
-    set last  [format %g [expr {1.1 * $bias}]]
-    set step  [format %g [expr {0.01 * $bias}]]
+    lassign [lmap fraction $sweep {format %g [expr {$fraction * $bias}]}] first last step
     set device "m.xp%d.msky130_fd_pr__pfet_01v8"
     lappend lines \
         ".control" \
@@ -447,6 +449,7 @@ proc sizing::parameters {fit width length fingers} {
     set mobility [mobility $slope $cox $total $channel]
     return [dict create \
         model     [dict get $fit model] \
+        samples   [llength [dict get $fit points]] \
         toxe      [dict get $fit toxe] \
         epsrox    [dict get $fit epsrox] \
         cox       $cox \
@@ -540,9 +543,9 @@ proc sizing::misses {rows parameters hand} {
         foreach quantity {capacitance frequency} {
             set ratio [dict get $row ${quantity}_ratio]
             if {![within $ratio $limits]} {
-                lappend misses "fan-out $fanout: $quantity ratio [format %.3f $ratio] is outside 0.5 to 2"
+                lappend misses "fan-out $fanout: $quantity ratio [format %.3f $ratio] is outside [band_text $limits]"
             } elseif {![within $ratio [dict get $bands $quantity]]} {
-                lappend misses "fan-out $fanout: $quantity ratio [format %.3f $ratio] is outside the band [join [dict get $bands $quantity] { to }]"
+                lappend misses "fan-out $fanout: $quantity ratio [format %.3f $ratio] is outside the band [band_text [dict get $bands $quantity]]"
             }
         }
         foreach variant $variants {
@@ -641,6 +644,7 @@ proc sizing::band_text {band} {
 # Sections 1 to 3
 proc sizing::report_device {run parameters} {
     variable cells
+    variable sweep
     dict with parameters {}
     set names [lmap {fanout cell} $cells {string cat ``$cell``}]
     set finger [expr {$width / $fingers}]
@@ -664,7 +668,7 @@ proc sizing::report_device {run parameters} {
         [paragraph "Cox is the model's permittivity over its electrical oxide thickness,
             both read from the model bin that ngspice chose for one finger. uP comes
             from a least-squares line of sqrt(ID) against VSG for the diode-connected
-            input device, swept from 0.9 IB to 1.1 IB in 21 points, as
+            input device, swept from [lindex $sweep 0] IB to [lindex $sweep 1] IB in $samples points, as
             uP = 2 L s^2 / (Cox W) for the slope s. The parameters of the run are
             given below."] \
         [table {Parameter Value Source} [list \
