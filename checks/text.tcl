@@ -21,6 +21,25 @@ proc is_number {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
 }
 
+# Values that a log prints under each name, in order. A line that starts
+# with one of the names must read NAME = NUMBER.
+proc read_figures {script log names} {
+    set values [dict create]
+    foreach name $names {
+        dict set values $name {}
+    }
+    set number 0
+    foreach line [split [read_whole $script $log] \n] {
+        incr number
+        if {![regexp {^([a-z_]+)\M(.*)$} $line - name rest] || $name ni $names} continue
+        if {![regexp {^\s*=\s*(\S+)\s*$} $rest - value] || ![is_number $value]} {
+            error "$script: $log line $number is not read: $line"
+        }
+        dict lappend values $name $value
+    }
+    return $values
+}
+
 # Devices of an emitted subcircuit as {name width length}, tiles opened and
 # dummies kept
 proc read_devices {script folder cell} {

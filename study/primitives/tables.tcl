@@ -49,25 +49,6 @@ proc tables::corner_name {limits start name} {
     return $name
 }
 
-# Values that a bench log prints under each figure, in order. A line that
-# starts with a figure's name must read NAME = NUMBER.
-proc tables::figures {log names} {
-    set values [dict create]
-    foreach name $names {
-        dict set values $name {}
-    }
-    set number 0
-    foreach line [split [read_text $log] \n] {
-        incr number
-        if {![regexp {^([a-z_]+)\M(.*)$} $line - name rest] || $name ni $names} continue
-        if {![regexp {^\s*=\s*(\S+)\s*$} $rest - value] || ![is_number $value]} {
-            error "tables: $log line $number is not read: $line"
-        }
-        dict lappend values $name $value
-    }
-    return $values
-}
-
 # ---------------------------------------------------------------------------
 # Bench positions
 # ---------------------------------------------------------------------------
@@ -135,7 +116,7 @@ proc tables::records {run bench corners} {
     set records {}
     foreach corner $corners {
         set log [file join $run spec $bench $corner run.log]
-        set values [figures $log [dict keys $expected]]
+        set values [read_figures tables $log [dict keys $expected]]
         dict for {figure places} $expected {
             set found [dict get $values $figure]
             if {[llength $found] != [llength $places]} {

@@ -8,7 +8,7 @@ namespace eval sizing {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     # Fan-out and cell, all drawn at one device size in cells/primitives.tcl
-    variable cells {
+    variable fanouts {
         2 mirror_pfet_fanout2
         4 mirror_pfet_medium
         8 mirror_pfet_fanout8
@@ -46,42 +46,18 @@ namespace eval sizing {
 # Device and formulas
 # ---------------------------------------------------------------------------
 
-# Options of each studied cell, as cells/primitives.tcl calls the generator
-proc sizing::calls {list} {
-    variable cells
-    set interp [interp create -safe]
-    if {[catch {$interp eval [read_whole sizing $list]; $interp eval {set cells}} calls]} {
-        interp delete $interp
-        error "sizing: $list is not read: $calls"
-    }
-    interp delete $interp
-
-    set found [dict create]
-    foreach call $calls {
-        set options [lrange $call 1 end]
-        if {[dict exists $options -name]} {
-            dict set found [dict get $options -name] [list [lindex $call 0] $options]
-        }
-    }
-    set result [dict create]
-    foreach {fanout cell} $cells {
-        if {![dict exists $found $cell]} {
-            error "sizing: $list has no call for $cell"
-        }
-        dict set result $cell [dict get $found $cell]
-    }
-    return $result
-}
-
 # Finger width and length in um and finger count of a mirror device, the
-# same in every studied cell
+# same in every studied cell, from the calls of cells/primitives.tcl
 proc sizing::device {calls} {
-    variable cells
+    variable fanouts
     set sizes {}
-    foreach {fanout cell} $cells {
-        lassign [dict get $calls $cell] generator options
-        set options [dict merge {-ratio 1} $options]
-        if {$generator ne "mirror" || [dict get $options -type] ne "pfet"} {
+    foreach {fanout cell} $fanouts {
+        set call [lsearch -exact -inline -index 2 $calls $cell]
+        if {$call eq ""} {
+            error "sizing: the cell list has no call for $cell"
+        }
+        set options [dict merge {-ratio 1} [lrange $call 1 end]]
+        if {[lindex $call 0] ne "mirror" || [dict get $options -type] ne "pfet"} {
             error "sizing: $cell is not a pfet mirror"
         }
         if {[dict get $options -outputs] != $fanout} {
@@ -173,11 +149,7 @@ proc sizing::mobility {slope cox width length} {
 # The kit's ngspice start-up file, with one thread for the run
 proc sizing::spiceinit {folder} {
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit]
-    set text [read_whole sizing $kit]
-    set file [open [file join $folder .spiceinit] w]
-    puts $file [string trimright $text]
-    puts $file "set num_threads=1"
-    close $file
+    write_file [file join $folder .spiceinit] "[string trimright [read_whole sizing $kit]]\nset num_threads=1\n"
 }
 
 proc sizing::header {title} {
@@ -373,19 +345,12 @@ proc sizing::log_errors {path text} {
 
 # One number for each name, printed once as NAME = VALUE
 proc sizing::values {path names} {
-    set text [read_whole sizing $path]
-    log_errors $path $text
-    set values [dict create]
-    foreach name $names {
-        set found [regexp -all -inline -line "^$name\\s*=\\s*(.*)\$" $text]
-        if {[llength $found] != 2} {
-            error "sizing: $path prints $name [expr {[llength $found] / 2}] times, not once"
+    log_errors $path [read_whole sizing $path]
+    set values [read_figures sizing $path $names]
+    dict for {name found} $values {
+        if {[llength $found] != 1} {
+            error "sizing: $path prints $name [llength $found] times, not once"
         }
-        set value [string trim [lindex $found 1]]
-        if {![is_number $value]} {
-            error "sizing: $path prints '$value' as $name"
-        }
-        dict set values $name $value
     }
     return $values
 }
@@ -406,21 +371,13 @@ proc sizing::read_fit {folder} {
     }
     dict set values model $model
 
-    set currents [regexp -all -inline -line {^sweep_current\s*=\s*(.*)$} $text]
-    set voltages [regexp -all -inline -line {^sweep_vsg\s*=\s*(.*)$} $text]
+    set sweep [read_figures sizing $path {sweep_current sweep_vsg}]
+    set currents [dict get $sweep sweep_current]
+    set voltages [dict get $sweep sweep_vsg]
     if {[llength $currents] != [llength $voltages]} {
-        error "sizing: $path prints [expr {[llength $currents] / 2}] sweep currents and [expr {[llength $voltages] / 2}] voltages"
+        error "sizing: $path prints [llength $currents] sweep currents and [llength $voltages] voltages"
     }
-    set points {}
-    foreach {- current} $currents {- vsg} $voltages {
-        set current [string trim $current]
-        set vsg     [string trim $vsg]
-        if {![is_number $current] || ![is_number $vsg]} {
-            error "sizing: $path prints the sweep point '$current' '$vsg'"
-        }
-        lappend points [list $current $vsg]
-    }
-    dict set values points $points
+    dict set values points [lmap current $currents vsg $voltages {list $current $vsg}]
     return $values
 }
 
@@ -643,10 +600,10 @@ proc sizing::band_text {band} {
 
 # Sections 1 to 3
 proc sizing::report_device {run parameters} {
-    variable cells
+    variable fanouts
     variable sweep
     dict with parameters {}
-    set names [lmap {fanout cell} $cells {string cat ``$cell``}]
+    set names [lmap {fanout cell} $fanouts {string cat ``$cell``}]
     set finger [expr {$width / $fingers}]
     return [list \
         [section 1 Scope] \
@@ -908,12 +865,13 @@ proc sizing::worked {parameters} {
 
 proc sizing::main {report} {
     variable root
-    variable cells
+    variable fanouts
     cd $root
     if {![info exists ::env(PDK_ROOT)]} {
         error "sizing: PDK_ROOT is not set"
     }
-    lassign [device [calls [file join $root cells primitives.tcl]]] width length fingers
+    source [file join $root cells primitives.tcl]
+    lassign [device $cells] width length fingers
     set work [file join $root build sizing]
     file delete -force $work
 
@@ -921,8 +879,8 @@ proc sizing::main {report} {
     puts [format "sizing: Cox %.3f fF/um2, uP %.2f cm2/Vs from the fit at %.1f uA" \
         [expr {[dict get $parameters cox] * 1e3}] [expr {[dict get $parameters mobility] * 1e4}] \
         [expr {[dict get $parameters bias] * 1e6}]]
-    set extracted [extract [dict values $cells]]
-    set rows [lmap {fanout cell} $cells {fanout_run $work $extracted $fanout $cell $parameters}]
+    set extracted [extract [dict values $fanouts]]
+    set rows [lmap {fanout cell} $fanouts {fanout_run $work $extracted $fanout $cell $parameters}]
     set hand [worked $parameters]
 
     report $report [run_name] $parameters $rows $hand

@@ -77,6 +77,34 @@ test sizing-extremes-empty "no values stop the comparison" -body {
 } -result {1 {sizing: no values to compare}}
 
 # ---------------------------------------------------------------------------
+# Device
+# ---------------------------------------------------------------------------
+
+test sizing-device "the studied cells share 4 fingers of 5 um by 1 um" -body {
+    source [file join $::root cells primitives.tcl]
+    sizing::device $cells
+} -result {5 1 4}
+
+foreach {case calls pattern} {
+    missing  {{mirror -name mirror_pfet_fanout2 -type pfet -w 5 -l 1 -fingers 4 -outputs 2}}
+             {sizing: the cell list has no call for mirror_pfet_medium}
+    outputs  {{mirror -name mirror_pfet_fanout2 -type pfet -w 5 -l 1 -fingers 4 -outputs 4}}
+             {sizing: mirror_pfet_fanout2 has 4 outputs, not 2}
+    nfet     {{mirror -name mirror_pfet_fanout2 -type nfet -w 5 -l 1 -fingers 4 -outputs 2}}
+             {sizing: mirror_pfet_fanout2 is not a pfet mirror}
+    ratio    {{mirror -name mirror_pfet_fanout2 -type pfet -w 5 -l 1 -fingers 4 -outputs 2 -ratio 2}}
+             {sizing: mirror_pfet_fanout2 has outputs of ratio 2, not 1}
+    sizes    {{mirror -name mirror_pfet_fanout2 -type pfet -w 5 -l 1 -fingers 4 -outputs 2}
+              {mirror -name mirror_pfet_medium  -type pfet -w 5 -l 2 -fingers 4 -outputs 4}
+              {mirror -name mirror_pfet_fanout8 -type pfet -w 5 -l 1 -fingers 4 -outputs 8}}
+             {sizing: the studied cells differ in device size: *}
+} {
+    test sizing-device-$case "a cell list with a $case call stops the study" -body {
+        list [catch {sizing::device $calls} message] [string match $pattern $message]
+    } -result {1 1}
+}
+
+# ---------------------------------------------------------------------------
 # Decks and netlists
 # ---------------------------------------------------------------------------
 
@@ -118,7 +146,7 @@ test sizing-read-fanout "the values of a fan-out run" -body {
 } -result {12 7.681896e+07 2.6090934037e-13}
 
 foreach {case folder pattern} {
-    garbled  garbled  {sizing: * prints 'nan' as extracted_capacitance}
+    garbled  garbled  {sizing: * line 32 is not read: extracted_capacitance = nan}
     short    short    {sizing: * prints schematic_capacitance 0 times, not once}
     twice    twice    {sizing: * prints schematic_gain 2 times, not once}
     failed   failed   {sizing: * reports: Error: measure  extracted_corner  when(WHEN) : out of interval}

@@ -18,7 +18,7 @@ test tables-corners "corners in the specification's order" -body {
 } -result {tt hot}
 
 test tables-figures "the values of a figure in the order printed" -body {
-    dict get [tables::figures [file join $cases short spec pair tt run.log] offset_uv] offset_uv
+    dict get [read_figures tables [file join $cases short spec pair tt run.log] offset_uv] offset_uv
 } -result {1.5 1.5 1.5 1.5 1.5 1.5 1.5}
 
 foreach {case path pattern} {
@@ -28,7 +28,7 @@ foreach {case path pattern} {
     missing  nokit    {tables: cannot read *nokit*run.log}
 } {
     test tables-log-$case "a $case log stops the tables" -body {
-        list [catch {tables::figures [file join $cases $path spec pair tt run.log] offset_uv} message] [string match $pattern $message]
+        list [catch {read_figures tables [file join $cases $path spec pair tt run.log] offset_uv} message] [string match $pattern $message]
     } -result {1 1}
 }
 
