@@ -6,6 +6,8 @@ proc lombias::model {type} {
     return "sky130_fd_pr__${type}_01v8"
 }
 
+# From the generator's options, never from the layout, so that LVS compares
+# two independent descriptions
 proc lombias::emit {path name ports devices {instances {}}} {
     set lines [list "* $name, emitted by the lombias primitive library from its options" \
                     ".subckt $name [join $ports]"]
