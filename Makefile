@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layout netlist signoff density density-check sigma tables sizing layout-check layout-cases test unit clean
+.PHONY: all layout netlist schematic signoff density density-check sigma tables sizing layout-check layout-cases test unit clean
 
 all: signoff
 
@@ -26,6 +26,27 @@ build/layout/.built: $(wildcard lib/*.tcl) cells/primitives.tcl
 
 # Each primitive's subcircuit is emitted beside its layout.
 netlist: layout
+
+# ---------------------------------------------------------------------------
+# Schematics
+# ---------------------------------------------------------------------------
+
+BLOCKS     := lombias_core
+SCHEMATICS := blocks/lombias/xschem
+XSCHEM     := xschem -n -s -q -x --rcfile xschemrc --preinit 'set top_is_subckt 1'
+NETLISTS   := $(patsubst %,build/lombias/%.spice,$(BLOCKS))
+
+# The block netlists from xschem, each checked against its symbol
+schematic: $(NETLISTS)
+
+# xschem's status goes to the check, which fails on any but 0. A netlist
+# that fails is removed, so that the next make runs again.
+$(NETLISTS): build/lombias/%.spice: $(SCHEMATICS)/%.sch $(SCHEMATICS)/%.sym build/layout/.built \
+              $(wildcard $(SCHEMATICS)/*.sch $(SCHEMATICS)/*.sym cells/xschem/*.sym) xschemrc checks/netlist.tcl
+	mkdir -p build/lombias
+	rm -f $@
+	status=0; $(XSCHEM) -o build/lombias -N $*.spice $< || status=$$?; \
+	tclsh checks/netlist.tcl --status $$status --append build/layout $@ $(SCHEMATICS)/$*.sym || { rm -f $@; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Sign-off
@@ -91,7 +112,7 @@ layout-cases:
 unit: layout
 	$(MAGIC) tests/unit/all.tcl
 
-test: unit layout-check signoff density-check sizing
+test: unit schematic layout-check signoff density-check sizing
 
 clean:
 	rm -rf build

@@ -24,12 +24,15 @@ The Makefile takes the kit from `PDK_ROOT`, which defaults to `/opt/pdk`. On
 a fresh machine `make` and `make test` do all set-up. The table gives every
 target and its wall time on two cores, measured in a clean clone under
 `taskset -c 0,1`, at commit 0e2703f for `make sizing` and `make test` and at
-commit 935c086 for the others.
+commit 935c086 for the others. `make schematic` was timed under
+`taskset -c 2,3` with the unit test block of `tests/cases/netlist` as its only
+block, because the core's schematic is not drawn yet.
 
 | Target | What it does | Time |
 |---|---|---|
 | `make` | Builds every layout and runs sign-off, as `make signoff` | 111 s |
 | `make layout` | Draws every cell of `cells/primitives.tcl` into `build/layout`, with its subcircuit and GDS | 2 s |
+| `make schematic` | Netlists `lombias_core` from `blocks/lombias/xschem` into `build/lombias`, appends the primitive subcircuits and checks the `.subckt` against the block's symbol | 2 s |
 | `make signoff` | Runs `signoff run` on each configuration and prints its wall time | 111 s |
 | `make unit` | Runs the unit tests of the library, the checks and the scripts inside Magic | 27 s |
 | `make layout-check` | Checks the guard rings and common centroids of every listed cell | 2 s |
@@ -39,7 +42,7 @@ commit 935c086 for the others.
 | `make sigma` | Runs 30 mismatch samples of the pair bench and prints the offset sigma table | 21 s |
 | `make sizing` | Runs the sizing study of the PMOS mirror, writes its report `doc/sizing.rst` and fails on a ratio outside its band | 19 s |
 | `make layout-cases` | Redraws the committed test layouts of the layout check from their scripts | under 1 s |
-| `make test` | Runs `unit`, `layout-check`, `signoff`, `density-check` and `sizing`, as `.ci/run` timed it | 140 s |
+| `make test` | Runs `unit`, `schematic`, `layout-check`, `signoff`, `density-check` and `sizing`, as `.ci/run` timed it | 140 s |
 | `make clean` | Removes `build` | |
 
 CI runs `.ci/run`, which installs what is missing, checks the tools and the
