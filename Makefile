@@ -7,7 +7,7 @@ export PDK_ROOT
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/lombias.toml
 
 .PHONY: all layout netlist schematic signoff density density-check sigma tables sizing layout-check layout-cases test unit clean
 
@@ -53,7 +53,7 @@ $(NETLISTS): build/lombias/%.spice: $(SCHEMATICS)/%.sch $(SCHEMATICS)/%.sym buil
 # ---------------------------------------------------------------------------
 
 # Every configuration runs, and the first failure sets the exit status.
-signoff: layout
+signoff: layout schematic
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    start=$$(date +%s); \

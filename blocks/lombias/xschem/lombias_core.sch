@@ -216,7 +216,7 @@ N 420 1480 420 1510 {lab=gate_n}
 N 420 1570 420 1600 {lab=vss}
 N 360 1540 380 1540 {lab=pd_core}
 N 420 1540 540 1540 {lab=vss}
-N 1020 1240 1020 1270 {lab=vdd}
+N 1020 1240 1020 1270 {lab=kick_pull}
 N 1020 1330 1020 1360 {lab=kick}
 N 960 1300 980 1300 {lab=pd_core}
 N 1020 1300 1140 1300 {lab=vdd}
@@ -608,14 +608,14 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=Su
 W=0.42
-L=20
+L=10
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1540 0 0 {name=Sn
-W=1
+W=2
 L=1
 nf=1
 mult=1
@@ -898,7 +898,7 @@ C {lab_pin.sym} 420 1480 0 1 {name=l133 lab=gate_n}
 C {lab_pin.sym} 420 1600 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} 360 1540 0 0 {name=l135 lab=pd_core}
 C {lab_pin.sym} 540 1540 0 1 {name=l136 lab=vss}
-C {lab_pin.sym} 1020 1240 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 1020 1240 0 1 {name=l137 lab=kick_pull}
 C {lab_pin.sym} 1020 1360 0 1 {name=l138 lab=kick}
 C {lab_pin.sym} 960 1300 0 0 {name=l139 lab=pd_core}
 C {lab_pin.sym} 1140 1300 0 1 {name=l140 lab=vdd}
@@ -973,3 +973,16 @@ C {lab_pin.sym} 3020 2130 0 1 {name=l208 lab=fast}
 C {lab_pin.sym} 3020 2250 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 2960 2190 0 0 {name=l210 lab=timer_b}
 C {lab_pin.sym} 3140 2190 0 1 {name=l211 lab=vss}
+N 1020 1150 1140 1150 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1150 0 0 {name=St
+W=0.42
+L=10
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+C {lab_pin.sym} 1020 1120 0 1 {name=l300 lab=vdd}
+C {lab_pin.sym} 1020 1180 0 1 {name=l301 lab=kick_pull}
+C {lab_pin.sym} 980 1150 0 0 {name=l302 lab=pd_core}
+C {lab_pin.sym} 1140 1150 0 1 {name=l303 lab=vdd}
