@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := signoff/primitives.toml signoff/lombias.toml
 
-.PHONY: all layout netlist schematic signoff density density-check sigma tables sizing layout-check layout-cases test unit clean
+.PHONY: all layout netlist schematic signoff density density-check sigma tables sizing layout-check layout-cases core-study test unit clean
 
 all: signoff
 
@@ -87,6 +87,31 @@ tables:
 # which writes its report and fails on a ratio outside its band
 sizing: layout
 	tclsh study/sizing/sizing.tcl doc/sizing.rst
+
+# ---------------------------------------------------------------------------
+# Core study
+# ---------------------------------------------------------------------------
+
+# The design notes' core figures, at the corners and crossings of the study
+# configuration. Never run by CI. Each bench keeps its runs in its own folder.
+CORE_STUDY   := core_dc core_headroom
+CORE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot sf_cold fs_cold
+STUDY        := signoff sim signoff/crossings.toml
+
+core-study: schematic
+	tclsh study/core/uncascoded.tcl build/lombias/lombias_core.spice build/study/lombias_core_uncascoded.spice
+	for bench in $(CORE_STUDY); do \
+	    $(STUDY) $$bench --schematic || exit 1; \
+	done
+	for corner in $(CORE_CORNERS); do \
+	    for bench in core_line core_line_uncascoded; do \
+	        $(STUDY) $$bench --corner $$corner --schematic --out build/signoff/study.$$bench.$$corner || exit 1; \
+	    done; \
+	done
+	for corner in tt ss_cold sf_cold ff_hot; do \
+	    $(STUDY) core_lambda_uncascoded --corner $$corner --schematic --out build/signoff/study.lambda.$$corner || exit 1; \
+	done
+	$(STUDY) core_hold --corner ss_cold --schematic --out build/signoff/study.hold
 
 # ---------------------------------------------------------------------------
 # Layout check
