@@ -111,6 +111,9 @@ core-study: schematic
 	for corner in tt ss_cold sf_cold ff_hot; do \
 	    $(STUDY) core_lambda_uncascoded --corner $$corner --schematic --out build/signoff/study.lambda.$$corner || exit 1; \
 	done
+	for corner in ss_cold ff_cold; do \
+	    $(STUDY) core_dc --corner $$corner --at temp=27 --schematic --out build/signoff/study.dc27.$$corner || exit 1; \
+	done
 	$(STUDY) core_hold --corner ss_cold --schematic --out build/signoff/study.hold
 
 # ---------------------------------------------------------------------------

@@ -67,7 +67,13 @@ blocked. The findings of the lombias design review are listed below.
        part by part to 1.5%.
      - The line bench on the schematic at TT, ``ss_cold`` and ``sf_cold``,
        with the core on its own as a check of its budget line.
-     - Not built yet.
+     - Core part built. The core row ``core_line`` (at most 0.5%) holds on
+       the schematic at every corner in ``signoff run
+       signoff/lombias.toml``, worst 0.251% at ``ss_cold``. The core without
+       its cascodes moves by 4.5 to 5.8% in ``make core-study``, within 15%
+       of a gds/id estimate. The device headroom at ``ss_cold`` and
+       ``sf_cold`` is in the core notes, section 3. The block line bench
+       comes with the tree.
    * - R4
      - With the 150 um2 rule at W/L 50 and a half-size PMOS reference, the
        sources come to 0.84 to 0.99%. That fails the 1% mismatch row for many
@@ -122,7 +128,12 @@ blocked. The findings of the lombias design review are listed below.
        architecture, section 6.1.
      - A unit test that netlists the block from a clean HOME and checks the
        ``.subckt`` line and its pins.
-     - Not built yet.
+     - Built for the core. ``tests/unit/netlist.test`` netlists a test block
+       from an empty HOME in ``make test`` and checks its ``.subckt`` line
+       against its symbol, with failing cases. ``make schematic`` netlists
+       ``lombias_core`` and fails unless ``checks/netlist.tcl`` finds
+       ``.subckt lombias_core`` with its symbol's pins. The ``lombias``
+       schematic comes with the tree.
    * - R9
      - Under capacitance-only extraction two identical devices show no DC
        offset however they are wired, so ``pair_offset`` would pass any
@@ -145,7 +156,12 @@ blocked. The findings of the lombias design review are listed below.
        simulated on the schematic.
      - ``trimmed_pct`` and ``error_pct`` from the trim and dc benches at
        ``ss_cold`` and ``ff_hot``.
-     - Not built yet.
+     - Core part built. ``core_dc`` loops the eight codes in one run. Steps
+       of 6.6 to 11.7% reach -24.7 to -26.3% and +31.8 to +35.4% from reset
+       code 4 at every corner and crossing in ``make core-study``, against a
+       27 C spread of 0.84 to 1.24 times TT. ``core_trim_step`` holds at
+       every corner, smallest step 6.63% at ``ss_hot``. ``trimmed_pct``
+       and ``error_pct`` come with the trim and dc benches.
 
 3 Cases of the second reading
 =============================
@@ -186,7 +202,14 @@ are listed below with the same columns.
        are added for ramps of 30, 100 and 300 us.
      - The startup bench at every corner on the 30, 100 and 300 us ramps, as
        project rows.
-     - Not built yet. The start-up circuit is listed under ``lombias:*``.
+     - Core part built. A canary branch starts the delay and restarts it
+       whenever it is starved. The ``core_startup`` rows and their
+       ``_ramps`` twins hold on the schematic in ``signoff run
+       signoff/lombias.toml``, hold at least 4.72 us, release at most
+       8.24 us after the later of the 90% point and the ramp's end, and
+       release current at least 99.72%. On the 300 us ramp at ``ss_cold``
+       the delay starts 97 mV of supply after the copy reaches 99%. The
+       block's ramp rows come with the start-up issue.
    * - S3
      - ``trimmed_pct`` takes the best code at each temperature, which hides
        the drift of the trimmed current with temperature.
