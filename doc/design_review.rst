@@ -10,8 +10,9 @@ lombias design review table
 =======
 
 This table keeps one row for each finding, R1 to R10, of the lombias design
-review, and one row for each case, S1 to S5, of a second reading of the
-lombias architecture. Each row gives the failing case, its severity, the fix
+review, one row for each case, S1 to S5, of a second reading of the
+lombias architecture, and one row for each fault, F1 to F5, of the review of
+the changed parts. Each row gives the failing case, its severity, the fix
 or the reason there is none, and the test or run that covers it with its
 state. A row claims no more than its state says.
 
@@ -244,3 +245,69 @@ are listed below with the same columns.
        passes DRC, LVS and ``pair_offset`` at every corner in
        ``signoff/primitives.toml``, whose run at commit ``b44db65`` ends in
        ``SIGNOFF PASS``.
+
+4 Faults of the review of the changed parts
+============================================
+
+The review of the changed parts found five faults in the plan itself. They
+are listed below with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 24 22 12
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - F1
+     - The PMOS gate line sits about 0.5 V above ground at ``ss_cold``,
+       where a PMOS fast-settle switch with its gate at ground stays open.
+     - binding row at risk
+     - NMOS switches with their gates driven to ``vdd``, or transmission
+       gates, on both lines.
+     - A tree row of the settling through closed switches at every corner.
+     - Not built yet. The switches come with the tree.
+   * - F2
+     - The copies reach 90% some tens of microseconds before full headroom
+       on a slow ramp, so a hold counted from the 90% point cannot stay
+       under 10 us.
+     - binding row at risk
+     - The upper bound counts from the later of the 90% point and the
+       ramp's end. The lower bound and the release current hold at every
+       ramp.
+     - ``core_fast_late``, ``core_fast_hold`` and ``core_release`` and their
+       ``_ramps`` twins.
+     - Built. The rows hold on the schematic at every corner and ramp in
+       ``signoff run signoff/lombias.toml``, the late time at most 8.24 us
+       at ``ss_cold`` on the 1 us ramp.
+   * - F3
+     - With a lower bound only, and loads stepping up by 7%, an unsettled
+       branch passes ``trim_ready``.
+     - check cannot fail
+     - The row is two-sided, the bench loads code 2 over 6 and 6 over 2,
+       and a fault keeps ``ready`` high through a load.
+     - ``trim_ready`` and the ``ready_kept_on_load`` fault.
+     - Not built yet. They come with the control logic.
+   * - F4
+     - signoff runs each parameter value as a run of its own, so no run can
+       print the step between adjacent trim codes.
+     - check cannot fail
+     - The eight codes are looped inside one deck with ``alterparam`` and
+       ``reset``, which keep a sample's mismatch.
+     - ``core_trim_step``, and ``trim_monotonic`` later.
+     - Built for the core. ``benches/core_dc.sp`` loops the codes and
+       prints the smallest signed step, 6.63% at ``ss_hot``.
+   * - F5
+     - Ramps at every corner took CI past its budget.
+     - build blocked
+     - The ramps between the tested ones are held at the three cold corners
+       only, and every closing note gives the CI wall time on two cores.
+     - The wall time of ``.ci/run`` under ``taskset -c 0,1``.
+     - Built for the core. The core adds 37 ngspice runs, as the budget
+       counts them. All of them are transients, because ``core_dc`` and
+       ``core_line`` reach their operating points by supply ramps (core
+       notes, sections 4 and 8).
+
