@@ -103,6 +103,8 @@ core-study: schematic
 	for bench in $(CORE_STUDY); do \
 	    $(STUDY) $$bench --schematic || exit 1; \
 	done
+	# The line decks sweep their own supply, and signoff sim refuses a deck
+	# without {vdd} unless one corner is named
 	for corner in $(CORE_CORNERS); do \
 	    for bench in core_line core_line_uncascoded; do \
 	        $(STUDY) $$bench --corner $$corner --schematic --out build/signoff/study.$$bench.$$corner || exit 1; \
