@@ -26,7 +26,8 @@ proc uncascoded::write {input output} {
             set line [join $words]
             incr renamed
         } elseif {$name in $cascodes} {
-            if {[llength $words] < 5} {
+            # Four nodes, then the kit device
+            if {![string match sky130_fd_pr__* [lindex $words 5]]} {
                 error "uncascoded: $input has an unread cascode line: $line"
             }
             lappend found $name
