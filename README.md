@@ -29,17 +29,19 @@ Every part not yet built or met is listed with its reason in
 The Makefile takes the kit from `PDK_ROOT`, which defaults to `/opt/pdk`. On
 a fresh machine `make` and `make test` do all set-up. The table gives every
 target and its wall time on two cores, measured in a clean clone under
-`taskset -c 0,1`, at commit 0e2703f for `make sizing` and `make test` and at
-commit 935c086 for the others. `make schematic` and `make core-study` were
-timed under `taskset -c 4,5` and `taskset -c 2,3` at commit df8530e, with
-`lombias_core` as the only block.
+`taskset -c 0,1`. `make test` is the wall time of `.ci/run` at commit 26ba48f,
+and `make` and `make signoff` the sum of the sign-off wall times that run
+printed. `make sizing` was timed at commit 0e2703f, and the others at commit
+935c086.
+`make schematic` and `make core-study` were timed under `taskset -c 4,5` and
+`taskset -c 2,3` at commit df8530e, with `lombias_core` as the only block.
 
 | Target | What it does | Time |
 |---|---|---|
-| `make` | Builds every layout and runs sign-off, as `make signoff` | 111 s |
+| `make` | Builds every layout and runs sign-off, as `make signoff` | 221 s |
 | `make layout` | Draws every cell of `cells/primitives.tcl` into `build/layout`, with its subcircuit and GDS | 2 s |
 | `make schematic` | Netlists `lombias_core` from `blocks/lombias/xschem` into `build/lombias`, appends the primitive subcircuits and checks the `.subckt` against the block's symbol | 2 s |
-| `make signoff` | Runs `signoff run` on each configuration and prints its wall time | 111 s |
+| `make signoff` | Runs `signoff run` on each configuration and prints its wall time | 221 s |
 | `make unit` | Runs the unit tests of the library, the checks and the scripts inside Magic | 27 s |
 | `make layout-check` | Checks the guard rings and common centroids of every listed cell | 2 s |
 | `make density-check` | Holds the cells to the library's 40% gate-density bar, after a sign-off run | under 1 s |
@@ -49,7 +51,7 @@ timed under `taskset -c 4,5` and `taskset -c 2,3` at commit df8530e, with
 | `make core-study` | Runs the core study benches of `signoff/crossings.toml` at the corners and crossings for the core design notes, never run by CI | 117 s |
 | `make sizing` | Runs the sizing study of the PMOS mirror, writes its report `doc/sizing.rst` and fails on a ratio outside its band | 19 s |
 | `make layout-cases` | Redraws the committed test layouts of the layout check from their scripts | under 1 s |
-| `make test` | Runs `unit`, `schematic`, `layout-check`, `signoff`, `density-check` and `sizing`, as `.ci/run` timed it | 140 s |
+| `make test` | Runs `unit`, `schematic`, `layout-check`, `signoff`, `density-check` and `sizing`, as `.ci/run` timed it | 294 s |
 | `make clean` | Removes `build` | |
 
 CI runs `.ci/run`, which installs what is missing, checks the tools and the
