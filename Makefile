@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := signoff/primitives.toml signoff/lombias.toml
 
-.PHONY: all layout netlist schematic signoff density density-check sigma tables sizing layout-check layout-cases core-study test unit clean
+.PHONY: all layout netlist schematic signoff density density-check sigma tables sizing layout-check layout-cases core-study crossings noise-budget test unit clean
 
 all: signoff
 
@@ -31,7 +31,7 @@ netlist: layout
 # Schematics
 # ---------------------------------------------------------------------------
 
-BLOCKS     := lombias_core
+BLOCKS     := lombias_core lombias
 SCHEMATICS := blocks/lombias/xschem
 XSCHEM     := xschem -n -s -q -x --rcfile xschemrc --preinit 'set top_is_subckt 1'
 NETLISTS   := $(patsubst %,build/lombias/%.spice,$(BLOCKS))
@@ -117,6 +117,43 @@ core-study: schematic
 	    $(STUDY) core_dc --corner $$corner --at temp=27 --schematic --out build/signoff/study.dc27.$$corner || exit 1; \
 	done
 	$(STUDY) core_hold --corner ss_cold --schematic --out build/signoff/study.hold
+
+# ---------------------------------------------------------------------------
+# Block study
+# ---------------------------------------------------------------------------
+
+# The block at the corners and crossings of the study configuration, with
+# its fast-settle switches and the sink cascode line shorted. Never run by
+# CI. Each run keeps its own folder.
+CORNERS       := tt,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,fs_cold
+LOW_RESISTORS := ss_hot_low_res,ff_hot_low_supply
+CROSSINGS     := ss_hot_low_res,ff_cold_high_res,ff_hot_low_supply,ss_cold_high_supply
+
+crossings: schematic
+	tclsh study/tree/shorted.tcl build/lombias/lombias.spice build/study/lombias_shorted.spice
+	$(STUDY) compliance --corner $(CORNERS),$(LOW_RESISTORS) --schematic --out build/signoff/study.compliance
+	# Trim code 7 raises the current by a third, more than the resistor's
+	# temperature coefficient would at 85 C, which ngspice leaves out
+	$(STUDY) compliance --corner ss_hot,ff_hot,$(LOW_RESISTORS) --at code=7 --schematic --out build/signoff/study.compliance7
+	$(STUDY) dc --corner $(CORNERS),$(CROSSINGS) --schematic --out build/signoff/study.dc
+	$(STUDY) settle --corner $(CROSSINGS) --schematic --out build/signoff/study.settle
+	$(STUDY) tree_headroom --corner $(CORNERS),$(CROSSINGS) --schematic --out build/signoff/study.headroom
+	$(STUDY) switches --corner $(CORNERS),$(CROSSINGS) --schematic --out build/signoff/study.switches
+	$(STUDY) spread_shorted currents_shorted --corner $(CORNERS) --schematic --out build/signoff/study.shorted
+
+# The noise budget lines of sink1 and source1 at TT, with the filters' noise
+# and without it. Never run by CI. signoff names each run's folder after its
+# corner and filter_noise, and the budget groups the spectra written there.
+BUDGET := build/signoff/study.noise_budget
+
+noise-budget: schematic
+	rm -rf $(BUDGET)
+	$(STUDY) noise_budget --corner tt --at filter_noise=1,0 --schematic --out $(BUDGET)
+	for noise in 1.0 0.0; do \
+	    for branch in sink1 source1; do \
+	        tclsh study/tree/budget.tcl $(BUDGET)/spec/noise_budget/tt_filter_noise_$$noise/noise_$$branch.raw $$branch || exit 1; \
+	    done; \
+	done
 
 # ---------------------------------------------------------------------------
 # Layout check

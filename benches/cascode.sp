@@ -9,6 +9,7 @@ Vdd vdd 0 {vdd}
 .nodeset v(ns_g)=0.63 v(ns_c)=0.84 v(nm_g)=0.59 v(nm_c)=0.73 v(nl_g)=0.62 v(nl_c)=0.85
 .nodeset v(ps_g)={vdd - 1.04} v(ps_c)={vdd - 1.44} v(pm_g)={vdd - 1.07} v(pm_c)={vdd - 1.22}
 .nodeset v(pl_g)={vdd - 1.12} v(pl_c)={vdd - 1.35}
+.nodeset v(nr_g)=0.59 v(nr_c)=0.73 v(pr_g)={vdd - 1.07} v(pr_c)={vdd - 1.22}
 
 * Headroom ramped in time, because signoff runs ngspice in HSPICE
 * compatibility, where a .dc sweep restarts the operating point at each
@@ -37,6 +38,11 @@ Inlb  vdd nl_c 20u
 Vnl1  nl_o1 hn 0
 Vnl2  nl_o2 hn 0
 
+Xnr   nr_g nr_c nr_o1 0 0 cascode_nfet_reference
+Inr   vdd nr_g 10u
+Inrb  vdd nr_c 10u
+Vnr1  nr_o1 hn 0
+
 * pfet mirrors, source and body at vdd
 Xps   ps_g ps_c ps_o1 ps_o2 vdd vdd cascode_pfet_small
 Ips   ps_g 0 2u
@@ -58,6 +64,11 @@ Iplb  pl_c 0 20u
 Vpl1  pl_o1 hp 0
 Vpl2  pl_o2 hp 0
 
+Xpr   pr_g pr_c pr_o1 vdd vdd cascode_pfet_reference
+Ipr   pr_g 0 10u
+Iprb  pr_c 0 10u
+Vpr1  pr_o1 hp 0
+
 * row of four source outputs on the medium pfet mirror's gate lines
 Xrow  pm_g pm_c row_o1 vdd pm_g pm_c row_o2 vdd pm_g pm_c row_o3 vdd pm_g pm_c row_o4 vdd vdd cascode_pfet_row
 Vrow1 row_o1 hp 0
@@ -65,9 +76,16 @@ Vrow2 row_o2 hp 0
 Vrow3 row_o3 hp 0
 Vrow4 row_o4 hp 0
 
+* row of four sink outputs on the nfet reference's gate lines
+Xnrow  nr_g nr_c nrow_o1 0 nr_g nr_c nrow_o2 0 nr_g nr_c nrow_o3 0 nr_g nr_c nrow_o4 0 0 cascode_nfet_row
+Vnrow1 nrow_o1 hn 0
+Vnrow2 nrow_o2 hn 0
+Vnrow3 nrow_o3 hn 0
+Vnrow4 nrow_o4 hn 0
+
 .control
 set small  = ( vns1 vns2 vps1 vps2 )
-set medium = ( vnm1 vnm2 vnm3 vnm4 vpm1 vpm2 vpm3 vpm4 vrow1 vrow2 vrow3 vrow4 )
+set medium = ( vnm1 vnm2 vnm3 vnm4 vpm1 vpm2 vpm3 vpm4 vrow1 vrow2 vrow3 vrow4 vnr1 vpr1 vnrow1 vnrow2 vnrow3 vnrow4 )
 set large  = ( vnl1 vnl2 vpl1 vpl2 )
 
 * Points every 10 mV, 18 at 0.4 V
@@ -140,10 +158,20 @@ foreach end $&first $&last
         let offset = (v(xpm.middle_0_1)[$end] - v(xpm.middle_{$k}_1)[$end]) * 1000
         echo "vds_offset_mv = $&offset"
     end
+
+    * Reference branches last, so that the other figures keep their places
+    let shown = v(xnr.middle_0_1)[$end] * 1000
+    echo "vds_reference_mv = $&shown"
+    let shown = (v(vdd)[$end] - v(xpr.middle_0_1)[$end]) * 1000
+    echo "vds_reference_mv = $&shown"
+    let offset = (v(xnr.middle_1_1)[$end] - v(xnr.middle_0_1)[$end]) * 1000
+    echo "vds_offset_mv = $&offset"
+    let offset = (v(xpr.middle_0_1)[$end] - v(xpr.middle_1_1)[$end]) * 1000
+    echo "vds_offset_mv = $&offset"
 end
 
 * Source outputs over the whole sweep, down to 0.22 V of headroom
-foreach output vpm1 vpm2 vpm3 vpm4 vrow1 vrow2 vrow3 vrow4
+foreach output vpm1 vpm2 vpm3 vpm4 vrow1 vrow2 vrow3 vrow4 vpr1
     let current = abs(i({$output}))
     let change = (vecmax(current) - vecmin(current)) / 10e-6 * 100
     echo "source_compliance_pct = $&change"

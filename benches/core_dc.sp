@@ -9,8 +9,9 @@ Vtrim0  trim[0] 0 pwl(0 0 1u {vdd*(code - 2*floor(code/2))})
 Vpd     pd_core 0 0
 Vsink   sink    0 0.9
 Vsource source  0 0.9
+Vbias   sink_bias 0 0.9
 
-X1 vdd 0 trim[2] trim[1] trim[0] pd_core fast sink source lombias_core
+X1 vdd 0 trim[2] trim[1] trim[0] pd_core fast sink source sink_bias lombias_core
 
 * Each code's current is taken 30 us after a 1 us supply ramp from 0 V.
 * An operating point from guesses near the running state landed, at fs_cold

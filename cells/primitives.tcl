@@ -7,9 +7,9 @@
 # The range cells hold the short-length, many-dummy and odd-length corners
 # of the option range, and no bench needs them. The PMOS mirror is also drawn at
 # fan-outs 2 and 8 at its medium size for the sizing study. The medium cascode
-# mirrors hold the block's sink and source branch devices, and the source
-# size is drawn again without its reference side, as the block's row of
-# source outputs takes it.
+# mirrors hold the block's sink and source branch devices. The block takes
+# them as reference cells with one output and as rows of four outputs
+# without reference side.
 
 set cells {
     {pair    -name pair_nfet_small          -type nfet -w 1   -l 0.5   -fingers 2  -pattern ABBA}
@@ -46,8 +46,12 @@ set cells {
     {cascode -name cascode_pfet_medium      -type pfet -w 10  -l 2.4   -lc 0.6   -fingers 12 -outputs 4}
     {cascode -name cascode_pfet_large       -type pfet -w 10  -l 3     -lc 0.6   -fingers 16 -outputs 2}
     {cascode -name cascode_pfet_output      -type pfet -w 10  -l 2.4   -lc 0.6   -fingers 12 -outputs 1 -reference 0}
+    {cascode -name cascode_nfet_reference   -type nfet -w 5   -l 2.5   -lc 0.5   -fingers 12 -outputs 1}
+    {cascode -name cascode_pfet_reference   -type pfet -w 10  -l 2.4   -lc 0.6   -fingers 12 -outputs 1}
+    {cascode -name cascode_nfet_output      -type nfet -w 5   -l 2.5   -lc 0.5   -fingers 12 -outputs 1 -reference 0}
     {tile    -name cascode_nfet_tiled       -cell cascode_nfet_small -columns 3 -rows 3}
     {tile    -name cascode_pfet_row         -cell cascode_pfet_output -columns 4}
+    {tile    -name cascode_nfet_row         -cell cascode_nfet_output -columns 4}
     {cascode -name cascode_nfet_range_short -type nfet -w 1   -l 0.15  -lc 0.15  -fingers 4  -outputs 3 -dummies 2}
     {cascode -name cascode_pfet_range_odd   -type pfet -w 1   -l 0.165 -lc 0.175 -fingers 4  -outputs 1 -reference 0}
 }

@@ -270,6 +270,26 @@ proc netlist::check {path symbol status primitive_folder} {
         error "netlist: $path ends .subckt $cell with '[join $ends]'"
     }
 
+    # Element names, which SPICE reads without case, once in each subcircuit
+    set seen {}
+    set scope ""
+    foreach statement $statements {
+        lassign $statement number line
+        set keyword [keyword $statement]
+        if {$keyword eq ".subckt" || $keyword eq ".ends"} {
+            set seen {}
+            set scope [expr {$keyword eq ".subckt" ? [lindex [regexp -all -inline {\S+} $line] 1] : ""}]
+            continue
+        }
+        if {![regexp {^[A-Za-z]} $line]} continue
+        set element [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+        if {[dict exists $seen $element]} {
+            set where [expr {$scope eq "" ? "the top level" : ".subckt $scope"}]
+            error "netlist: $path line $number: [lindex [regexp -all -inline {\S+} $line] 0] repeats the element name of line [dict get $seen $element] in $where"
+        }
+        dict set seen $element $number
+    }
+
     # Instances of project cells
     foreach statement $statements {
         lassign $statement number line

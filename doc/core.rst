@@ -22,7 +22,9 @@ PMOS gate).
 
 The core hands the tree one sinking copy (2.5/2 with four fingers under a
 10/0.5 cascode) and one sourcing copy (5/1 with eight fingers under a 10/0.5
-cascode), each at the core current.
+cascode), each at the core current. A third copy, ``sink_bias``, is an
+uncascoded 2.5/2 NMOS device with four fingers on the core's NMOS gate line,
+which draws the bias current of the tree's PMOS cascode gate line.
 
 The resistor is a chain of ``res_xhigh_po`` segments 2.85 um wide. A fixed
 segment of 7.2 um is followed by seven units, each four parallel segments of
@@ -53,6 +55,11 @@ it starts again whenever the canary is starved.
 ground, holds ``kick`` low and forces ``headroom`` low, which turns off the
 core, its bias branches, the copies, the canary and the timer current.
 
+Every MOSFET of the core carries the kit's junction areas for one finger, so
+that its diffusions clamp the trim taps of the resistor chain to the
+substrate, which without them could drift far below ground in a transient and
+take the ``res_xhigh_po`` model to a false state (tree notes, section 10).
+
 The pins of the core are listed below.
 
 .. list-table::
@@ -80,16 +87,22 @@ The pins of the core are listed below.
    * - ``source``
      - output
      - Copy of the core current out of the block
+   * - ``sink_bias``
+     - output
+     - Copy of the core current into the block, for the PMOS cascode bias of
+       the tree
 
 2 Runs
 ------
 
 The figures below come from two runs on the schematic netlist that
-``make schematic`` writes. The first is ``signoff run
-signoff/lombias.toml``, which holds the core rows at the seven corners of the
-specification. The second is ``make core-study``, which runs the study
-configuration ``signoff/crossings.toml`` (the seven corners and the four
-crossings) with ``signoff sim``, and which CI never runs.
+``make schematic`` writes, after the ``sink_bias`` copy and the junction
+areas of the core's MOSFETs were added. The first is ``signoff run
+signoff/lombias.toml`` of the tree issue, which holds the core rows at the
+seven corners of the specification. The second is ``make core-study``, which
+runs the study configuration ``signoff/crossings.toml`` (the seven corners
+and the four crossings) with ``signoff sim``, and which CI never runs. The
+core benches of both hold ``sink_bias`` at 0.9 V and print nothing for it.
 
 3 Headroom at the low supply
 ----------------------------
@@ -224,13 +237,13 @@ The ``signoff run`` figures of the cascoded core are the same.
      - 5.10
      - 5.32
    * - ss_cold
-     - 0.251
-     - 0.242
+     - 0.252
+     - 0.243
      - 5.56
      - 5.77
    * - ss_hot
-     - 0.180
-     - 0.176
+     - 0.181
+     - 0.177
      - 4.47
      - 4.68
    * - ff_cold
@@ -244,17 +257,17 @@ The ``signoff run`` figures of the cascoded core are the same.
      - 4.57
      - 4.76
    * - sf_cold
-     - 0.216
-     - 0.228
+     - 0.217
+     - 0.229
      - 5.54
      - 5.77
    * - fs_cold
-     - 0.179
-     - 0.186
+     - 0.180
+     - 0.187
      - 5.48
      - 5.68
 
-The worst line error of the cascoded core is 0.251% at ``ss_cold``, against
+The worst line error of the cascoded core is 0.252% at ``ss_cold``, against
 the core row of 0.5%. The cascodes cut the line error by a factor of 22 to
 34.
 
@@ -311,7 +324,8 @@ It ramps the supply to 1.62 V, waits 50 us, and raises it at 1 mV/us to
 point, and the gmin stepping that followed landed some points in states of
 several hundred uA, where the ``res_xhigh_po`` body resistance has turned
 negative (section 8). At the corners where the DC
-sweep converged in scratch runs, the two methods agreed within 0.01 points
+sweep converged in scratch runs on the netlist before the ``sink_bias`` copy
+and the junction areas, the two methods agreed within 0.01 points
 (at TT 0.173% and 0.182% by DC sweep, 0.174% and 0.183% by the transient).
 
 5 Untrimmed current
@@ -336,7 +350,7 @@ tree is sized for these currents.
      - 0.77
    * - ss_hot
      - 10.17
-     - 0.99
+     - 0.98
    * - ff_cold
      - 11.80
      - 1.14
@@ -424,7 +438,7 @@ The range is the current at codes 0 and 7 against the reset code 4.
 
 The reset code 4 gives 10.32 uA at TT. At 27 C the slow corner with high
 resistors at 1.62 V runs at 8.63 uA (0.84 times TT) and the fast corner with
-low resistors at 1.98 V at 12.79 uA (1.24 times), from the 27 C runs of
+low resistors at 1.98 V at 12.80 uA (1.24 times), from the 27 C runs of
 ``core_dc`` in ``make core-study``. The fast side is the wider. It needs
 -19.3%, and code 0 reaches -26.1% there. The slow side needs +19.6%, and code
 7 reaches +32.0%. The steps grow with the code, because each shorts a
@@ -448,7 +462,7 @@ corner and ramp that it names.
      - Where
    * - ``core_line``
      - at most 0.5%
-     - 0.251%
+     - 0.252%
      - ss_cold
    * - ``core_trim_step``
      - at least 1%
@@ -461,14 +475,14 @@ corner and ramp that it names.
    * - ``core_final``
      - at least 5 uA
      - 7.96 uA
-     - ss_cold, 1 us
+     - ss_cold, 1 ms
    * - ``core_fast_hold``
      - at least 4 us
-     - 4.72 us
+     - 4.75 us
      - ff_cold, 1 us
    * - ``core_fast_late``
      - at most 10 us
-     - 8.24 us
+     - 8.71 us
      - ss_cold, 1 us
    * - ``core_release``
      - at least 90%
@@ -484,11 +498,11 @@ corner and ramp that it names.
      - ss_cold, 30 us
    * - ``core_fast_hold_ramps``
      - at least 4 us
-     - 10.50 us
+     - 10.55 us
      - fs_cold, 30 us
    * - ``core_fast_late_ramps``
      - at most 10 us
-     - 4.73 us
+     - 4.77 us
      - sf_cold, 30 us
    * - ``core_release_ramps``
      - at least 90%
@@ -514,16 +528,16 @@ listed below, from the bench ``core_hold`` of ``make core-study``.
      - 226.0
      - 1.220
    * - Sink copy at 99% of its final current
-     - 249.5
+     - 249.4
      - 1.347
    * - ``headroom`` rises for the last time
      - 267.5
-     - 1.444
+     - 1.445
    * - ``fast`` falls
-     - 274.8
+     - 274.9
      - 1.484
 
-The canary reports full headroom 97 mV of supply after the copy reached 99%,
+The canary reports full headroom 98 mV of supply after the copy reached 99%,
 the delay starts there, and ``fast`` opens with the copy at 99.82% of its
 final current, 25 us before the ramp ends.
 

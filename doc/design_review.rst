@@ -57,7 +57,12 @@ blocked. The findings of the lombias design review are listed below.
        filter-resistor line.
      - The noise bench at TT, run once with noiseless and once with noisy
        filter resistors, and the startup bench with the switches.
-     - Not built yet.
+     - Built for the noise bench. The filters are 11.8 Mohm with time
+       constants of 108 and 113 us, and ``benches/noise.sp`` takes
+       ``filter_noise``. The sinks read 3.73 pA/rtHz with the filter's noise
+       and 3.48 without it, the sources 1.82 and 1.51 (tree notes, section
+       7). ngspice gives the kit's resistor next to no thermal noise, so the
+       bench adds it. The startup bench comes with the start-up issue.
    * - R3
      - An uncascoded core moves its current by 4.3 to 4.8% over 1.62 to
        1.98 V, and the sources by 5.7 to 8.7% with the copy devices, against
@@ -68,13 +73,14 @@ blocked. The findings of the lombias design review are listed below.
        part by part to 1.5%.
      - The line bench on the schematic at TT, ``ss_cold`` and ``sf_cold``,
        with the core on its own as a check of its budget line.
-     - Core part built. The core row ``core_line`` (at most 0.5%) holds on
-       the schematic at every corner in ``signoff run
-       signoff/lombias.toml``, worst 0.251% at ``ss_cold``. The core without
+     - Built on the schematic. The core row ``core_line`` (at most 0.5%)
+       holds on the schematic at every corner in ``signoff run
+       signoff/lombias.toml``, worst 0.252% at ``ss_cold``. The core without
        its cascodes moves by 4.5 to 5.8% in ``make core-study``, within 15%
        of a gds/id estimate. The device headroom at ``ss_cold`` and
-       ``sf_cold`` is in the core notes, section 3. The block line bench
-       comes with the tree.
+       ``sf_cold`` is in the core notes, section 3. The block's ``line``
+       row holds on the schematic at every corner, worst 0.333% at
+       ``ff_hot`` (tree notes, section 8).
    * - R4
      - With the 150 um2 rule at W/L 50 and a half-size PMOS reference, the
        sources come to 0.84 to 0.99%. That fails the 1% mismatch row for many
@@ -95,7 +101,11 @@ blocked. The findings of the lombias design review are listed below.
        at. The crossings are studied on the schematic before the layout.
      - The compliance bench at every corner and at both low-resistor
        crossings, on the schematic and after extraction.
-     - Not built yet.
+     - Built on the schematic. The sources move at most 0.598% at the
+       corners (``ss_hot``) and 0.835% at the crossings
+       (``ss_hot_low_res``), 1.086% at trim code 7 there, against 2%
+       (``make crossings``, tree notes, section 9). Not yet after
+       extraction.
    * - R6
      - Shared gate lines turn every branch into a self-cascode under the
        cascode-gate short, and the branches still work. The compliance row
@@ -106,7 +116,11 @@ blocked. The findings of the lombias design review are listed below.
        as a listed miss beside a second entry on the row the short moves
        most, and the cascode is never narrowed.
      - The fault run at every corner, on the schematic and after extraction.
-     - Not built yet.
+     - Studied on the schematic. With the sink line shorted, the sinks move
+       4.03 to 5.26% over the range, 2.0 to 3.3 points over the row, and
+       carry six times their current, 62.3 uA at TT, so the nominal row is
+       the one the short moves most (tree notes, section 11). The fault
+       entries come with the block layout.
    * - R7
      - ``off_na`` and ``supply_na`` are upper bounds only, so a block whose
        branches stay off after ``enable`` passes them. No bench measured the
@@ -133,8 +147,9 @@ blocked. The findings of the lombias design review are listed below.
        from an empty HOME in ``make test`` and checks its ``.subckt`` line
        against its symbol, with failing cases. ``make schematic`` netlists
        ``lombias_core`` and fails unless ``checks/netlist.tcl`` finds
-       ``.subckt lombias_core`` with its symbol's pins. The ``lombias``
-       schematic comes with the tree.
+       ``.subckt lombias_core`` with its symbol's pins, and does the same
+       for ``lombias`` with the pins of section 6.1. The check also fails on
+       two element names of a subcircuit that differ only in case.
    * - R9
      - Under capacitance-only extraction two identical devices show no DC
        offset however they are wired, so ``pair_offset`` would pass any
@@ -161,8 +176,9 @@ blocked. The findings of the lombias design review are listed below.
        of 6.6 to 11.7% reach -24.7 to -26.3% and +31.8 to +35.4% from reset
        code 4 at every corner and crossing in ``make core-study``, against a
        27 C spread of 0.84 to 1.24 times TT. ``core_trim_step`` holds at
-       every corner, smallest step 6.63% at ``ss_hot``. ``trimmed_pct``
-       and ``error_pct`` come with the trim and dc benches.
+       every corner, smallest step 6.63% at ``ss_hot``. The dc bench prints
+       ``error_pct``, 51.1% at worst (``ff_cold`` at 85 C), and
+       ``trimmed_pct`` comes with the trim bench.
 
 3 Cases of the second reading
 =============================
@@ -206,11 +222,12 @@ are listed below with the same columns.
      - Core part built. A canary branch starts the delay and restarts it
        whenever it is starved. The ``core_startup`` rows and their
        ``_ramps`` twins hold on the schematic in ``signoff run
-       signoff/lombias.toml``, hold at least 4.72 us, release at most
-       8.24 us after the later of the 90% point and the ramp's end, and
-       release current at least 99.72%. On the 300 us ramp at ``ss_cold``
-       the delay starts 97 mV of supply after the copy reaches 99%. The
-       block's ramp rows come with the start-up issue.
+       signoff/lombias.toml``, hold at least 4.75 us, release at most
+       8.71 us after the later of the 90% point and the ramp's end, and
+       release current at least 99.72%, with the tree's bias copy in the
+       core. On the 300 us ramp at ``ss_cold`` the delay starts 98 mV of
+       supply after the copy reaches 99%. The block's ramp rows come with
+       the start-up issue.
    * - S3
      - ``trimmed_pct`` takes the best code at each temperature, which hides
        the drift of the trimmed current with temperature.
@@ -269,7 +286,12 @@ are listed below with the same columns.
      - NMOS switches with their gates driven to ``vdd``, or transmission
        gates, on both lines.
      - A tree row of the settling through closed switches at every corner.
-     - Not built yet. The switches come with the tree.
+     - Built on the schematic. The NMOS line takes an NMOS switch and the
+       PMOS line a transmission gate, all 2/0.15, at most 2.63 kohm closed.
+       The project row ``fast_settle`` holds every branch at 90% within
+       1.08 us of ``pd_out`` falling from the rails (``ss_cold``), against
+       4 us, and at most 1.14 us at the crossings (tree notes, sections 6
+       and 9).
    * - F2
      - The copies reach 90% some tens of microseconds before full headroom
        on a slow ramp, so a hold counted from the 90% point cannot stay
@@ -281,7 +303,7 @@ are listed below with the same columns.
      - ``core_fast_late``, ``core_fast_hold`` and ``core_release`` and their
        ``_ramps`` twins.
      - Built. The rows hold on the schematic at every corner and ramp in
-       ``signoff run signoff/lombias.toml``, the late time at most 8.24 us
+       ``signoff run signoff/lombias.toml``, the late time at most 8.71 us
        at ``ss_cold`` on the 1 us ramp.
    * - F3
      - With a lower bound only, and loads stepping up by 7%, an unsettled

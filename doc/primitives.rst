@@ -269,8 +269,8 @@ The tile draws CELL's planned layout again without its ring and body pin, as
 its own copy ``NAME_inner``, places the copy at every position, stepping by
 CELL's size less one ring width, and paints one ring around all positions.
 Neighbours share a ring edge, and every tile keeps the reach of CELL drawn
-alone. On the build at ``8f7be7f``, Magic's ``drc check`` and
-``drc count total`` in style ``drc(full)`` count no error on any of the seven
+alone. On the build of the run in section 9.1, Magic's ``drc check`` and
+``drc count total`` in style ``drc(full)`` count no error on any of the eight
 unflattened tiles of the list. A copy loaded alone has no tap and shows only
 LU.2 or LU.3, and nwell.4 for pfet.
 
@@ -283,7 +283,7 @@ name of a tile's copy while the tile exists.
 8 Signed-off variants
 ---------------------
 
-The signed-off cells are the 38 calls of ``cells/primitives.tcl``, listed with
+The signed-off cells are the 42 calls of ``cells/primitives.tcl``, listed with
 their calls in section 10. The benches hold each measured cell at the design
 current that the table gives for its size.
 
@@ -297,15 +297,24 @@ Cascode, input and bias  2 uA   10 uA   20 uA
 
 The medium pairs are those that the core takes, the 1:4 NMOS beta-multiplier
 pair, whose unit side A runs at 2.5 uA beside B's 10 uA, and the W/L 40 PMOS
-pair. The medium cascode mirrors are the block's branch devices. A mirror
-output carries ``-ratio`` times its input current and a cascode output its
-input current. The fan-out 2 and 8 mirrors run at 10 uA, as the medium mirror
-does, and the sizing study of the multi-output PMOS mirror compares the three.
-``pair_nfet_tiled`` and ``mirror_nfet_tiled`` each tile at the small cell's
-current. ``cascode_pfet_row``, four copies of the source size without its
-reference side, runs from the gate lines of ``cascode_pfet_medium``. No bench
-measures the other tiles and the range cells, which hold the short, wide,
-two-row, many-dummy and odd-length corners of the options.
+pair. The medium cascode mirrors have the size of the block's branches. The
+block takes ``cascode_nfet_reference`` and ``cascode_pfet_reference``, that
+size with one output each, as its NMOS and PMOS reference branches, and both
+run at the medium current. The PMOS reference's output feeds the NMOS cascode
+bias unit, and the NMOS reference's output is tied off. The block's sinks and
+sources are the rows ``cascode_nfet_row`` and ``cascode_pfet_row``.
+
+A mirror output carries ``-ratio`` times its input current and a cascode
+output its input current. The fan-out 2 and 8 mirrors run at 10 uA, as the
+medium mirror does, and the sizing study of the multi-output PMOS mirror
+compares the three. ``pair_nfet_tiled`` and ``mirror_nfet_tiled`` each tile at
+the small cell's current. ``cascode_pfet_row``, four copies of the source size
+without its reference side, runs from the gate lines of
+``cascode_pfet_medium``, and ``cascode_nfet_row``, four copies of the sink
+size, from those of ``cascode_nfet_reference``. No bench measures the two
+output cells outside their rows, the other tiles and the range cells, which
+hold the short, wide, two-row, many-dummy and odd-length corners of the
+options.
 
 9 Results
 ---------
@@ -313,13 +322,17 @@ two-row, many-dummy and odd-length corners of the options.
 9.1 The run
 ~~~~~~~~~~~
 
-The figures of sections 9.2 to 9.4 and 10 come from the run at ``8f7be7f``.
-In a clone at that commit, ``make layout`` built the cells and
-``nice -n 5 taskset -c 2-7 signoff run signoff/primitives.toml`` judged them
-with signoff 1.6c in 85 s, ending in ``SIGNOFF PASS``. DRC (KLayout and
-Magic's full rules), LVS and extraction with wire resistance passed for all 38
-cells, the four rows held at all seven corners, and the ``dummy_spacing``
-fault failed DRC as it must. ngspice ran one thread with seed 1 at each corner.
+The figures of sections 9.2 to 9.4 and 10 come from a run on the tree at
+``0525008`` with the four cells of the reference branches and the sink row
+added to the cell list, its sign-off configuration and the cascode bench.
+There ``make layout`` built the cells and
+``nice -n 5 taskset -c 4,5 signoff run signoff/primitives.toml`` judged them
+with signoff 1.6c in 169 s, ending in ``SIGNOFF PASS``. DRC (KLayout and
+Magic's full rules), LVS and extraction with wire resistance passed for all 42
+cells, the four specification rows held at all seven corners, and the
+``dummy_spacing`` fault failed DRC as it must. ngspice ran one thread with
+seed 1 at each corner. Every tabled figure of a cell that the earlier run at
+``8f7be7f`` measured is as that run gave it.
 
 ``make tables`` prints the tables of sections 9.2 to 9.4 with
 ``study/primitives/tables.tcl`` from the run's ``build/signoff/primitives``,
@@ -385,59 +398,69 @@ The bench ramps each output's headroom from its rail from 0.22 V to 1.4 V and
 reads the currents at 10 mV steps. The table gives the outputs' ratio error at
 vdd / 2, against the limit of 1%, and their compliance, the spread of each
 current over 0.4 to 1.4 V as a share of the design current, against the limit
-of 2%. The row is judged against the input of ``cascode_pfet_medium``, which
-feeds it, so its error includes the matching between two cells.
+of 2%. Each row is judged against the input of the cell that feeds it,
+``cascode_pfet_medium`` for the sources and ``cascode_nfet_reference`` for the
+sinks, so its error includes the matching between two cells.
 
 .. tables.tcl cascode
 
-=======================  =============  ================  ===========  =====================  ===========
-Cell                     Ratio, TT (%)  Ratio, worst (%)  Corner       Compliance, worst (%)  Corner
-=======================  =============  ================  ===========  =====================  ===========
-``cascode_nfet_small``   0.192          0.245             ``ff_cold``  0.424                  ``ff_cold``
-``cascode_nfet_medium``  0.467          0.545             ``ff_cold``  0.382                  ``ff_cold``
-``cascode_nfet_large``   0.241          0.273             ``ff_cold``  0.140                  ``ff_cold``
-``cascode_pfet_small``   0.167          0.184             ``ff_cold``  0.484                  ``ss_hot``
-``cascode_pfet_medium``  0.069          0.077             ``ff_cold``  0.063                  ``sf_cold``
-``cascode_pfet_large``   0.079          0.087             ``ff_cold``  0.059                  ``ff_hot``
-``cascode_pfet_row``     0.281          0.306             ``ff_cold``  0.063                  ``sf_cold``
-=======================  =============  ================  ===========  =====================  ===========
+==========================  =============  ================  ===========  =====================  ===========
+Cell                        Ratio, TT (%)  Ratio, worst (%)  Corner       Compliance, worst (%)  Corner
+==========================  =============  ================  ===========  =====================  ===========
+``cascode_nfet_small``      0.192          0.245             ``ff_cold``  0.424                  ``ff_cold``
+``cascode_nfet_medium``     0.467          0.545             ``ff_cold``  0.382                  ``ff_cold``
+``cascode_nfet_large``      0.241          0.273             ``ff_cold``  0.140                  ``ff_cold``
+``cascode_pfet_small``      0.167          0.184             ``ff_cold``  0.484                  ``ss_hot``
+``cascode_pfet_medium``     0.069          0.077             ``ff_cold``  0.063                  ``sf_cold``
+``cascode_pfet_large``      0.079          0.087             ``ff_cold``  0.059                  ``ff_hot``
+``cascode_nfet_reference``  0.132          0.185             ``ff_cold``  0.380                  ``ff_cold``
+``cascode_pfet_reference``  0.034          0.040             ``ff_cold``  0.063                  ``sf_cold``
+``cascode_pfet_row``        0.281          0.306             ``ff_cold``  0.063                  ``sf_cold``
+``cascode_nfet_row``        0.231          0.291             ``ff_cold``  0.380                  ``ff_cold``
+==========================  =============  ================  ===========  =====================  ===========
 
 The bench also prints the reference's mirror drain-source voltage, first
-finger, at both ends of the range. The table gives each size's bias gate and
+finger, at both ends of the range. The table gives each cell's bias gate and
 W/L ratio, read from its subcircuit, and that voltage.
 
 .. tables.tcl cascode_bias
 
-=======================  ==============  =========  ======================  ===============================
-Cell                     Bias gate (um)  W/L ratio  Reference VDS, TT (mV)  Reference VDS, all corners (mV)
-=======================  ==============  =========  ======================  ===============================
-``cascode_nfet_small``   7.000           30.0       173                     159 to 202
-``cascode_nfet_medium``  2.500           36.0       140                     130 to 160
-``cascode_nfet_large``   4.000           72.0       220                     204 to 253
-``cascode_pfet_small``   7.000           30.0       393                     362 to 435
-``cascode_pfet_medium``  2.400           30.0       227                     208 to 256
-``cascode_pfet_large``   3.000           48.0       309                     288 to 345
-=======================  ==============  =========  ======================  ===============================
+==========================  ==============  =========  ======================  ===============================
+Cell                        Bias gate (um)  W/L ratio  Reference VDS, TT (mV)  Reference VDS, all corners (mV)
+==========================  ==============  =========  ======================  ===============================
+``cascode_nfet_small``      7.000           30.0       173                     159 to 202
+``cascode_nfet_medium``     2.500           36.0       140                     130 to 160
+``cascode_nfet_large``      4.000           72.0       220                     204 to 253
+``cascode_pfet_small``      7.000           30.0       393                     362 to 435
+``cascode_pfet_medium``     2.400           30.0       227                     208 to 256
+``cascode_pfet_large``      3.000           48.0       309                     288 to 345
+``cascode_nfet_reference``  2.500           36.0       139                     129 to 160
+``cascode_pfet_reference``  2.400           30.0       227                     208 to 256
+==========================  ==============  =========  ======================  ===============================
 
 The bench prints each output's mirror drain-source voltage less the
 reference's, first finger, at 0.4 V and 1.4 V of headroom. The table gives the
-spread over the outputs at TT and over every corner at both ends. The small
+spread over the outputs at TT and over every corner at both ends. The rows are
+not in it, because the flat extraction of a tile names no middle node of its
+copies. The small
 pfet size's reference sits 362 to 435 mV from its rail, close to or beyond
 the 0.4 V where the range starts, so its outputs' mirror drains fall below
 the reference's at that end, and its current still changes by at most 0.484%.
 
 .. tables.tcl cascode_drain
 
-=======================  =================  =================  ================
-Cell                     At 0.4 V, TT (mV)  At 1.4 V, TT (mV)  All corners (mV)
-=======================  =================  =================  ================
-``cascode_nfet_small``   -2.52 to -2.49     5.44 to 5.48       -2.84 to 6.47
-``cascode_nfet_medium``  -2.28 to -2.15     4.79 to 4.92       -2.58 to 6.23
-``cascode_nfet_large``   -2.64 to -2.62     5.08 to 5.10       -2.94 to 6.42
-``cascode_pfet_small``   -40.7 to -40.6     1.78 to 1.87       -73.8 to 3.16
-``cascode_pfet_medium``  -4.70 to -4.66     1.54 to 1.59       -4.97 to 2.42
-``cascode_pfet_large``   -7.22 to -7.19     1.53 to 1.56       -13.3 to 2.44
-=======================  =================  =================  ================
+==========================  =================  =================  ================
+Cell                        At 0.4 V, TT (mV)  At 1.4 V, TT (mV)  All corners (mV)
+==========================  =================  =================  ================
+``cascode_nfet_small``      -2.52 to -2.49     5.44 to 5.48       -2.84 to 6.47
+``cascode_nfet_medium``     -2.28 to -2.15     4.79 to 4.92       -2.58 to 6.23
+``cascode_nfet_large``      -2.64 to -2.62     5.08 to 5.10       -2.94 to 6.42
+``cascode_pfet_small``      -40.7 to -40.6     1.78 to 1.87       -73.8 to 3.16
+``cascode_pfet_medium``     -4.70 to -4.66     1.54 to 1.59       -4.97 to 2.42
+``cascode_pfet_large``      -7.22 to -7.19     1.53 to 1.56       -13.3 to 2.44
+``cascode_nfet_reference``  -1.68 to -1.68     5.39 to 5.39       -1.98 to 6.70
+``cascode_pfet_reference``  -4.61 to -4.61     1.63 to 1.63       -4.88 to 2.46
+==========================  =================  =================  ================
 
 9.5 Pair offset sigma
 ~~~~~~~~~~~~~~~~~~~~~
@@ -531,8 +554,12 @@ Cell                          Call                                              
 ``cascode_pfet_medium``       ``cascode -type pfet -w 10 -l 2.4 -lc 0.6 -fingers 12 -outputs 4``                 2996.5      62.1
 ``cascode_pfet_large``        ``cascode -type pfet -w 10 -l 3 -lc 0.6 -fingers 16 -outputs 2``                   2847.7      63.2
 ``cascode_pfet_output``       ``cascode -type pfet -w 10 -l 2.4 -lc 0.6 -fingers 12 -outputs 1 -reference 0``    683.3       52.7
+``cascode_nfet_reference``    ``cascode -type nfet -w 5 -l 2.5 -lc 0.5 -fingers 12 -outputs 1``                  809.6       48.2
+``cascode_pfet_reference``    ``cascode -type pfet -w 10 -l 2.4 -lc 0.6 -fingers 12 -outputs 1``                 1340.7      58.2
+``cascode_nfet_output``       ``cascode -type nfet -w 5 -l 2.5 -lc 0.5 -fingers 12 -outputs 1 -reference 0``     412.2       43.7
 ``cascode_nfet_tiled``        ``tile -cell cascode_nfet_small -columns 3 -rows 3``                               3478.9      8.5
 ``cascode_pfet_row``          ``tile -cell cascode_pfet_output -columns 4``                                      2703.5      53.3
+``cascode_nfet_row``          ``tile -cell cascode_nfet_output -columns 4``                                      1633.4      44.1
 ``cascode_nfet_range_short``  ``cascode -type nfet -w 1 -l 0.15 -lc 0.15 -fingers 4 -outputs 3 -dummies 2``      248.7       3.7
 ``cascode_pfet_range_odd``    ``cascode -type pfet -w 1 -l 0.165 -lc 0.175 -fingers 4 -outputs 1 -reference 0``  33.1        4.1
 ============================  =================================================================================  ==========  ===========
@@ -593,9 +620,9 @@ the match of their routes or the place of the dummies.
 11.3 Result on the primitives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``nice -n 5 taskset -c 2-7 make layout-check`` on the cells of the run at
-``8f7be7f`` passed all 38 cells, 63 primitive instances with the tiles'
-copies, in 2.8 s of wall time. Every compared side lies on its reference
-centroid to the printed 0.01 nm. ``cascode_pfet_output``,
-``cascode_pfet_range_odd`` and the four copies in ``cascode_pfet_row`` have no
+``nice -n 5 taskset -c 4,5 make layout-check`` on the cells of the run in
+section 9.1 passed all 42 cells, 70 primitive instances with the tiles'
+copies, in 2.2 s of wall time. Every compared side lies on its reference
+centroid to the printed 0.01 nm. The two output cells,
+``cascode_pfet_range_odd`` and the four copies in each of the two rows have no
 side to compare, because each is one output without its reference side.

@@ -11,8 +11,9 @@ Vtrim0  trim[0] 0 0
 Vpd     pd_core 0 0
 Vsink   sink    0 0.9
 Vsource source  0 0.9
+Vbias   sink_bias 0 0.9
 
-X1 vdd 0 trim[2] trim[1] trim[0] pd_core fast sink source lombias_core_uncascoded
+X1 vdd 0 trim[2] trim[1] trim[0] pd_core fast sink source sink_bias lombias_core_uncascoded
 
 .option reltol=1e-4 method=gear
 

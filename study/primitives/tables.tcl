@@ -86,7 +86,8 @@ proc tables::positions {} {
 
     set cascodes [concat [outputs cascode_nfet_small 2] [outputs cascode_pfet_small 2] \
                          [outputs cascode_nfet_medium 4] [outputs cascode_pfet_medium 4] \
-                         [outputs cascode_pfet_row 4] \
+                         [outputs cascode_pfet_row 4] [outputs cascode_nfet_reference 1] \
+                         [outputs cascode_pfet_reference 1] [outputs cascode_nfet_row 4] \
                          [outputs cascode_nfet_large 2] [outputs cascode_pfet_large 2]]
     set references {}
     set drains {}
@@ -95,11 +96,13 @@ proc tables::positions {} {
                       cascode_pfet_small cascode_pfet_medium cascode_pfet_large} {
             lappend references [list $cell 0 $end]
         }
+        lappend references [list cascode_nfet_reference 0 $end] [list cascode_pfet_reference 0 $end]
         set drains [concat $drains [outputs cascode_nfet_small 2 $end] [outputs cascode_nfet_large 2 $end] \
                                    [outputs cascode_nfet_medium 4 $end] [outputs cascode_pfet_small 2 $end] \
-                                   [outputs cascode_pfet_large 2 $end] [outputs cascode_pfet_medium 4 $end]]
+                                   [outputs cascode_pfet_large 2 $end] [outputs cascode_pfet_medium 4 $end] \
+                                   [outputs cascode_nfet_reference 1 $end] [outputs cascode_pfet_reference 1 $end]]
     }
-    set sources [concat [outputs cascode_pfet_medium 4] [outputs cascode_pfet_row 4]]
+    set sources [concat [outputs cascode_pfet_medium 4] [outputs cascode_pfet_row 4] [outputs cascode_pfet_reference 1]]
 
     return [dict create \
         pair    [dict create offset_uv $offsets] \

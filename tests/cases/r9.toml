@@ -42,8 +42,12 @@ cells = [
     "cascode_pfet_medium",
     "cascode_pfet_large",
     "cascode_pfet_output",
+    "cascode_nfet_reference",
+    "cascode_pfet_reference",
+    "cascode_nfet_output",
     "cascode_nfet_tiled",
     "cascode_pfet_row",
+    "cascode_nfet_row",
     "cascode_nfet_range_short",
     "cascode_pfet_range_odd",
 ]

@@ -114,6 +114,10 @@ test netlist-short-passes "a short netlist of the block passes" -body {
     failure {netlist::check [file join $cases short.spice] $symbol 0 $primitives}
 } -result {passed: netlist: short.spice holds .subckt unit_block with the 6 pins of unit_block.sym}
 
+test netlist-names-scopes "an element name repeated in another subcircuit passes" -body {
+    failure {netlist::check [file join $cases names_scopes.spice] $symbol 0 $primitives}
+} -result {passed: netlist: names_scopes.spice holds .subckt unit_block with the 6 pins of unit_block.sym}
+
 foreach {case pattern} {
     pins_missing  {netlist: pins_missing.spice: .subckt unit_block lacks pin out_b of unit_block.sym}
     pins_extra    {netlist: pins_extra.spice: .subckt unit_block has pin vdd, which unit_block.sym does not declare}
@@ -127,6 +131,7 @@ foreach {case pattern} {
     nodes         {netlist: nodes.spice line 3: X1 has 6 nodes, and pair_nfet_medium 7 pins}
     undefined     {netlist: undefined.spice instantiates unit_missing, which neither the netlist nor the kit defines}
     unappended    {netlist: unappended.spice: primitive pair_nfet_medium has no subcircuit appended}
+    names_case    {netlist: names_case.spice line 4: XCp repeats the element name of line 3 in .subckt unit_block}
 } {
     test netlist-fails-$case "the netlist case $case fails" -body {
         failure {netlist::check [file join $cases $case.spice] $symbol 0 $primitives}

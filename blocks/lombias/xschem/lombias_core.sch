@@ -9,8 +9,8 @@ V {}
 S {}
 E {}
 T {Core} -160 -260 0 0 0.8 0.8 {}
-T {Transistors leave out the kit's junction areas and contact} -160 -190 0 0 0.4 0.4 {}
-T {resistance, as the primitive subcircuits from layout do.} -160 -160 0 0 0.4 0.4 {}
+T {Transistors carry the junction areas of one finger, so that} -160 -190 0 0 0.4 0.4 {}
+T {every diffusion clamps its node to the substrate.} -160 -160 0 0 0.4 0.4 {}
 T {Trim chain and switches} 2840 -260 0 0 0.8 0.8 {}
 T {Each unit is four parallel segments drawn one by one,} 2840 -190 0 0 0.4 0.4 {}
 T {because ngspice ignores m on the kit resistor.} 2840 -160 0 0 0.4 0.4 {}
@@ -192,6 +192,10 @@ N 2020 180 2020 210 {lab=sink}
 N 2020 270 2020 300 {lab=sink_mirror}
 N 1960 240 1980 240 {lab=cascode_n}
 N 2020 240 2140 240 {lab=vss}
+N 2020 700 2020 730 {lab=sink_bias}
+N 2020 790 2020 820 {lab=vss}
+N 1960 760 1980 760 {lab=gate_n}
+N 2020 760 2140 760 {lab=vss}
 N 2420 -60 2420 -30 {lab=vdd}
 N 2420 30 2420 60 {lab=source_mirror}
 N 2360 0 2380 0 {lab=gate_p}
@@ -299,7 +303,11 @@ nf=1
 mult=4
 model=pfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/pfet_01v8.sym} 400 280 0 0 {name=Mpc
 W=10
 L=0.5
@@ -307,7 +315,11 @@ nf=1
 mult=4
 model=pfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {pair_nfet_medium.sym} 200 800 0 1 {name=XN}
 C {sky130_fd_pr/nfet_01v8.sym} 400 520 0 0 {name=M1c
 W=10
@@ -316,7 +328,11 @@ nf=1
 mult=4
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=Mnc
 W=10
 L=0.5
@@ -324,7 +340,11 @@ nf=1
 mult=4
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/res_xhigh_po_2p85.sym} 3000 0 2 1 {name=R0
 L=7.2
 model=res_xhigh_po_2p85
@@ -477,7 +497,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=6.525
+as=6.525
+pd=45.58
+ps=45.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 660 0 0 {name=S1
 W=45
 L=0.15
@@ -485,7 +509,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=13.05
+as=13.05
+pd=90.58
+ps=90.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 880 0 0 {name=S0
 W=90
 L=0.15
@@ -493,7 +521,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=26.1
+as=26.1
+pd=180.58
+ps=180.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=Mbp1
 W=5
 L=1
@@ -501,7 +533,11 @@ nf=1
 mult=2
 model=pfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=1.45
+as=1.45
+pd=10.58
+ps=10.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 240 0 0 {name=Mbnt
 W=10
 L=0.5
@@ -509,7 +545,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 480 0 0 {name=Mbnb
 W=1
 L=6
@@ -517,7 +557,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 480 0 0 {name=Mbn1
 W=2.5
 L=2
@@ -525,7 +569,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.725
+as=0.725
+pd=5.58
+ps=5.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 240 0 0 {name=Mbpt
 W=10
 L=0.5
@@ -533,7 +581,11 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=Mbpb
 W=4
 L=2
@@ -541,7 +593,11 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 480 0 0 {name=Ms
 W=2.5
 L=2
@@ -549,7 +605,11 @@ nf=1
 mult=4
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.725
+as=0.725
+pd=5.58
+ps=5.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 240 0 0 {name=Msc
 W=10
 L=0.5
@@ -557,7 +617,11 @@ nf=1
 mult=4
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=Mo
 W=5
 L=1
@@ -565,7 +629,11 @@ nf=1
 mult=8
 model=pfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=1.45
+as=1.45
+pd=10.58
+ps=10.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 240 0 0 {name=Moc
 W=10
 L=0.5
@@ -573,7 +641,11 @@ nf=1
 mult=4
 model=pfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=Ip
 W=1
 L=0.15
@@ -581,7 +653,11 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=In
 W=0.42
 L=0.15
@@ -589,7 +665,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=Pu
 W=1
 L=0.15
@@ -597,7 +677,11 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1540 0 0 {name=Pd
 W=1
 L=0.15
@@ -605,7 +689,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=Su
 W=0.42
 L=10
@@ -613,7 +701,11 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1540 0 0 {name=Sn
 W=2
 L=1
@@ -621,7 +713,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1540 0 0 {name=Sp
 W=0.42
 L=0.15
@@ -629,7 +725,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1540 0 0 {name=Si
 W=1
 L=1
@@ -637,7 +737,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1540 0 0 {name=Sv
 W=1
 L=1
@@ -645,7 +749,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1950 0 0 {name=Mcp
 W=5
 L=1
@@ -653,7 +761,11 @@ nf=1
 mult=2
 model=pfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=1.45
+as=1.45
+pd=10.58
+ps=10.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 2190 2 1 {name=Rx
 L=26
 model=res_xhigh_po_0p35
@@ -666,7 +778,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.725
+as=0.725
+pd=5.58
+ps=5.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1950 0 0 {name=Mq
 W=5
 L=1
@@ -674,7 +790,11 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=1.45
+as=1.45
+pd=10.58
+ps=10.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2190 0 0 {name=Mr
 W=1
 L=2
@@ -682,7 +802,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2190 0 0 {name=Mh
 W=0.42
 L=0.15
@@ -690,7 +814,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 2190 0 0 {name=Ct
 W=5
 L=9
@@ -698,7 +826,11 @@ nf=1
 mult=2
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=1.45
+as=1.45
+pd=10.58
+ps=10.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 2190 0 0 {name=Mx
 W=0.42
 L=0.15
@@ -706,7 +838,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1950 0 0 {name=Tr
 W=1
 L=0.15
@@ -714,7 +850,11 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2190 0 0 {name=Td
 W=0.42
 L=9.2
@@ -722,7 +862,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 1950 0 0 {name=Ap
 W=0.42
 L=4
@@ -730,7 +874,11 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 2190 0 0 {name=An
 W=2
 L=0.5
@@ -738,7 +886,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 1950 0 0 {name=Fp
 W=1
 L=0.15
@@ -746,7 +898,11 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 2190 0 0 {name=Fn
 W=0.42
 L=0.15
@@ -754,7 +910,11 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {iopin.sym} -700 -120 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -60 0 0 {name=p2 lab=vss}
 C {ipin.sym} -700 0 0 0 {name=p3 lab=trim[2:0]}
@@ -762,6 +922,7 @@ C {ipin.sym} -700 60 0 0 {name=p4 lab=pd_core}
 C {opin.sym} -700 120 0 0 {name=p5 lab=fast}
 C {opin.sym} -700 180 0 0 {name=p6 lab=sink}
 C {opin.sym} -700 240 0 0 {name=p7 lab=source}
+C {opin.sym} -700 300 0 0 {name=p8 lab=sink_bias}
 C {lab_pin.sym} 3000 -60 0 0 {name=l1 lab=resistor}
 C {lab_pin.sym} 3000 60 0 0 {name=l2 lab=tap2}
 C {lab_pin.sym} 3000 180 0 0 {name=l3 lab=chain1}
@@ -981,8 +1142,28 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"}
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {lab_pin.sym} 1020 1120 0 1 {name=l300 lab=vdd}
 C {lab_pin.sym} 1020 1180 0 1 {name=l301 lab=kick_pull}
 C {lab_pin.sym} 980 1150 0 0 {name=l302 lab=pd_core}
 C {lab_pin.sym} 1140 1150 0 1 {name=l303 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 760 0 0 {name=Mb
+W=2.5
+L=2
+nf=1
+mult=4
+model=nfet_01v8
+spiceprefix=X
+ad=0.725
+as=0.725
+pd=5.58
+ps=5.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
+C {lab_pin.sym} 2020 700 0 1 {name=l310 lab=sink_bias}
+C {lab_pin.sym} 2020 820 0 1 {name=l311 lab=vss}
+C {lab_pin.sym} 1960 760 0 0 {name=l312 lab=gate_n}
+C {lab_pin.sym} 2140 760 0 1 {name=l313 lab=vss}
