@@ -328,8 +328,12 @@ are listed below with the same columns.
      - The ramps between the tested ones are held at the three cold corners
        only, and every closing note gives the CI wall time on two cores.
      - The wall time of ``.ci/run`` under ``taskset -c 0,1``.
-     - Built for the core. The core adds 37 ngspice runs, as the budget
-       counts them. All of them are transients, because ``core_dc`` and
-       ``core_line`` reach their operating points by supply ramps (core
-       notes, sections 4 and 8).
+     - Built for the core and the tree. The core adds 37 ngspice runs, as
+       the budget counts them. All of them are transients, because
+       ``core_dc`` and ``core_line`` reach their operating points by supply
+       ramps (core notes, sections 4 and 8). The tree adds 74 runs, 73 of
+       them transients: dc 52 (seven corners, 30 mismatch samples and 15 at
+       the temperatures of ``untrimmed``), compliance, line and settle 7
+       each, and noise 1. ``.ci/run`` took 727 s on two cores at a9420af,
+       with 492 s for ``signoff/lombias.toml``.
 

@@ -23,10 +23,10 @@ the bias unit of the NMOS reference, which sets the NMOS cascode gate line.
 So the PMOS side runs from the core alone and the NMOS side from the core
 and the PMOS side, and no bias current depends on itself. A loop in which
 each side biased the other's cascode would hold a zero-current state whose
-only way out is leakage, with a growth time of tens of microseconds or more
-from a nanoampere. The NMOS reference's own output is tied to ``vss`` and
-carries no current. It stands in the cell as a matched output, because the
-primitive has at least one.
+only way out is leakage, with a growth time, by a hand estimate, of tens of
+microseconds or more from a nanoampere. The NMOS reference's own output is
+tied to ``vss`` and carries no current. It stands in the cell as a matched
+output, because the primitive has at least one.
 
 The four sinks are ``cascode_nfet_row`` and the four sources
 ``cascode_pfet_row``, each a row of four outputs without reference side,
@@ -47,11 +47,12 @@ change of ``vdd`` reaches both ends of the filter alike.
 A fast-settle switch shorts each filter while ``close`` is high, which a NOR
 gate and an inverter make from the core's ``fast`` output and the ``settle``
 pin. The NMOS line takes one NMOS switch, whose gate goes to ``vdd`` when it
-closes, because that line never rises above 0.9 V. The PMOS line takes a
-transmission gate. Its NMOS half conducts at the line's operating voltage,
-0.47 V above ground at ``sf_cold``, where a PMOS switch with its gate at
-ground stays open, and its PMOS half conducts near ``vdd``, where the line
-starts after power-up or ``pd_out``. Every switch is 2/0.15.
+closes, because that line starts at ground and runs at 0.55 to 0.63 V. The
+PMOS line takes a transmission gate. Its NMOS half conducts at the line's
+operating voltage, 0.47 V above ground at ``sf_cold``, where a PMOS switch
+with its gate at ground stays open, and its PMOS half conducts near ``vdd``,
+where the line starts after power-up or ``pd_out``. Every switch is
+2/0.15.
 
 ``pd_out`` pulls the two reference gate nodes and the two cascode gate lines
 to their rails through 1/0.15 devices, which turns every branch off. The
@@ -160,7 +161,11 @@ misses the sinks by 6% at ``ff_hot``. The noise bench alone uses an
 ``.op``, at TT, where it matches the transient, and it prints nothing unless
 every branch carries 5 to 20 uA and each filter reads 5 to 25 Mohm. The
 dc, compliance, line and settle benches refuse in the same way a run whose
-branches leave 5 to 25 uA.
+branches leave 5 to 25 uA. For the same reason the settle bench does not let
+``pd_out`` fall at 1 us from an operating point. It holds ``settle`` high
+from the start, ramps the supply over 1 us with ``pd_out`` high, and lets
+``pd_out`` fall 40 us later, once the core runs. The compliance and line
+benches sweep slowly in time instead of by ``.dc`` (section 10).
 
 5 Headroom at each corner's current
 -----------------------------------
@@ -262,11 +267,12 @@ the corner's, so the source at 1.4 V has 0.22 V across its two devices at
      - 7.98
 
 Every mirror device stays in saturation at both ends of the range, with at
-least 45 mV over its saturation voltage (sink at ``ss_cold``) and 72 mV
-(source at ``ss_cold``). At 1.62 V the source cascode leaves saturation at
-1.4 V, with 18 to 37 mV across it, and the source mirror's drain falls from
-the reference's 202 to 279 mV to 183 to 202 mV. The mirror then still sets
-the current, which moves by at most 0.84% over the range (section 8). The
+least 59 mV over its saturation voltage on the sinks (``ss_cold`` and
+``ff_cold_high_res``) and 90 mV on the sources (``ss_hot_low_res``). At
+1.62 V the source cascode leaves saturation at 1.4 V, with 18 to 37 mV
+across it, and the source mirror's drain falls from the reference's 202 to
+279 mV to 183 to 202 mV. The mirror then still sets the current, which
+moves by at most 0.84% over the range (section 9). The
 reference's mirror drain-source voltage follows from the primitive's bias
 unit at equal bias and input currents. It is about twice the 0.10 V of the
 architecture's headroom table, which the table gives as a bound and not as a
@@ -467,11 +473,12 @@ thermal and 2.09 of flicker noise, and the sink's total stays 0.47 under
 the budget and 1.27 under the row. Most of the sink's core and reference
 line comes through the unfiltered cascode gate line. With 1 uF on both
 cascode lines, in a scratch run, the sinks read 3.45 pA/rtHz. The row holds
-without that gain, so the cascode lines are left unfiltered. The filter time constants are 108 us
-(NMOS line, 9.16 pF) and 113 us (PMOS line, 9.59 pF), against the 50 us
-minimum of finding R2. The filter line agrees with gm sqrt(4kTR)/|1 + jwRC|
-from the run's gm, R and C within 1.6% on the sinks (1.373 against 1.350)
-and 0.4% on the sources (1.013 against 1.009).
+without that gain, so the cascode lines are left unfiltered. The filter
+time constants are 108 us (NMOS line, 9.16 pF) and 113 us (PMOS line,
+9.59 pF), against the 50 us minimum of finding R2. The filter line agrees
+with gm sqrt(4kTR)/abs(1 + jwRC) from the run's gm, R and C within 1.6% on
+the sinks (1.373 against 1.350) and 0.4% on the sources (1.013 against
+1.009).
 
 At 1 kHz the filters' corner, near 1.4 kHz, leaves their own noise almost
 unfiltered. It gives 75.9 of the sinks' 86.9 pA/rtHz and 58.5 of the
