@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := signoff/primitives.toml signoff/lombias.toml
 
-.PHONY: all layout netlist schematic signoff density density-check sigma tables sizing layout-check layout-cases core-study crossings noise-budget test unit clean
+.PHONY: all layout netlist schematic signoff density density-check sigma tables sizing layout-check layout-cases core-study crossings noise-budget mc500 test unit clean
 
 all: signoff
 
@@ -137,6 +137,10 @@ crossings: schematic
 	$(STUDY) compliance --corner ss_hot,ff_hot,$(LOW_RESISTORS) --at code=7 --schematic --out build/signoff/study.compliance7
 	$(STUDY) dc --corner $(CORNERS),$(CROSSINGS) --schematic --out build/signoff/study.dc
 	$(STUDY) settle --corner $(CROSSINGS) --schematic --out build/signoff/study.settle
+	$(STUDY) startup --corner $(CROSSINGS) --at ramp=1u,300u,1m --schematic --out build/signoff/study.startup
+	# Trim code 0 runs the core at its lowest current, as after a supply dip
+	# that keeps a loaded code
+	$(STUDY) startup --corner ss_cold,sf_cold,fs_cold --at ramp=1u,300u,1m --at code=0 --schematic --out build/signoff/study.startup0
 	$(STUDY) tree_headroom --corner $(CORNERS),$(CROSSINGS) --schematic --out build/signoff/study.headroom
 	$(STUDY) switches --corner $(CORNERS),$(CROSSINGS) --schematic --out build/signoff/study.switches
 	$(STUDY) spread_shorted currents_shorted --corner $(CORNERS) --schematic --out build/signoff/study.shorted
@@ -154,6 +158,16 @@ noise-budget: schematic
 	        tclsh study/tree/budget.tcl $(BUDGET)/spec/noise_budget/tt_filter_noise_$$noise/noise_$$branch.raw $$branch || exit 1; \
 	    done; \
 	done
+
+# The 500-sample Monte Carlo of the dc bench at TT, split into the parts
+# per output and common to a row. Never run by CI. The table is committed
+# with the mismatch notes.
+MC500 := build/signoff/mc500
+
+mc500: schematic
+	rm -rf $(MC500)
+	signoff sim signoff/lombias.toml dc --corner tt --samples 500 --schematic --out $(MC500)
+	tclsh study/mismatch/split.tcl $(MC500) doc/mismatch_table.rst
 
 # ---------------------------------------------------------------------------
 # Layout check

@@ -26,15 +26,16 @@ Vsource4 source4 0 0.9
 X1 vdd 0 trim[2] trim[1] trim[0] pd_core pd_out settle sink1 sink2 sink3 sink4
 + source1 source2 source3 source4 lombias
 
-* A tighter truncation error than the default trtol of 7 keeps the time
-* step short across the start-up and the release of the fast-settle hold. A
-* 2 to 5 us step there once carried the core's resistor chain to hundreds of
-* volts, where the kit's resistor model turns negative, and the run settled
-* in that state.
+* A tighter truncation error than the default trtol of 7 and a maximum step
+* of 1 us keep the time step short across the start-up and the release of
+* the fast-settle hold. A 2 to 5 us step there once carried the core's
+* resistor chain to hundreds of volts, where the kit's resistor model turns
+* negative, and the run settled in that state. With trtol=1 a 0.4 us step
+* still did so in one sample of 500.
 .option reltol=1e-4 method=gear trtol=1
 
 .control
-tran 1u 1m 0 5u uic
+tran 1u 1m 0 1u uic
 let end = length(time) - 1
 
 * Branch currents, sinks into the block and sources out of it

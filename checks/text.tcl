@@ -31,7 +31,7 @@ proc read_figures {script log names} {
     set number 0
     foreach line [split [read_whole $script $log] \n] {
         incr number
-        if {![regexp {^([a-z_]+)\M(.*)$} $line - name rest] || $name ni $names} continue
+        if {![regexp {^([a-z][a-z0-9_]*)\M(.*)$} $line - name rest] || $name ni $names} continue
         if {![regexp {^\s*=\s*(\S+)\s*$} $rest - value] || ![is_number $value]} {
             error "$script: $log line $number is not read: $line"
         }

@@ -44,7 +44,15 @@ blocked. The findings of the lombias design review are listed below.
        as in R2.
      - The startup bench on the schematic with the 1 us ramp at every corner,
        and an ideal-step deck that checks the filter's settling on its own.
-     - Not built yet.
+     - Built on the schematic. The ``startup`` rows hold at every corner in
+       ``signoff run signoff/lombias.toml``, at most 1.48 us after the 1 us
+       ramp (``ss_cold``) and 0 us after the 1 ms ramp, with at least
+       7.96 uA at the end. In ``filter_step.test`` the open NMOS line of the
+       tree reaches 90% of the current in 3.95 time constants on an ideal
+       step at TT, 0.84 of tau ln(Vfinal (gm/I) / ln(1/0.9)), and its gate
+       stands 5.17 mV short at that moment against the 5.14 mV of
+       ln(1/0.9)/(gm/I). The plan's 4 to 5.5 time constants assume a linear
+       capacitor, and the test lists the MOS capacitor's 3.95 as a miss.
    * - R2
      - The filter resistor adds 4.0 pA/rtHz at 100 kHz for 430 kohm and
        4.8 us, above the 3.0 pA/rtHz given to the whole gate line. At 2.9 us,
@@ -57,12 +65,13 @@ blocked. The findings of the lombias design review are listed below.
        filter-resistor line.
      - The noise bench at TT, run once with noiseless and once with noisy
        filter resistors, and the startup bench with the switches.
-     - Built for the noise bench. The filters are 11.8 Mohm with time
+     - Built on the schematic. The filters are 11.8 Mohm with time
        constants of 108 and 113 us, and ``benches/noise.sp`` takes
-       ``filter_noise``. The sinks read 3.73 pA/rtHz with the filter's noise
-       and 3.48 without it, the sources 1.82 and 1.51 (tree notes, section
+       ``filter_noise``. The sinks read 3.58 pA/rtHz with the filter's noise
+       and 3.31 without it, the sources 1.82 and 1.51 (tree notes, section
        7). ngspice gives the kit's resistor next to no thermal noise, so the
-       bench adds it. The startup bench comes with the start-up issue.
+       bench adds it. The startup bench holds every branch within 1.48 us of
+       the ramp's end through the closed switches (R1).
    * - R3
      - An uncascoded core moves its current by 4.3 to 4.8% over 1.62 to
        1.98 V, and the sources by 5.7 to 8.7% with the copy devices, against
@@ -91,7 +100,16 @@ blocked. The findings of the lombias design review are listed below.
        common errors are separate budget lines against a target of 0.75%.
      - The 30-sample dc bench on the schematic and after extraction, and
        ``make mc500``, each set against the budget's breakdown.
-     - Not built yet.
+     - Built on the schematic. With a core copy for each reference the
+       30-sample rows missed at 1.40 to 1.75%, an error of 1.53% common to
+       each row. The NMOS reference now takes its current from an output of
+       the PMOS reference, so the core's copy error drops out of the rows.
+       The rows then hold at 0.56 to 0.84% in ``signoff run
+       signoff/lombias.toml``, and ``make mc500`` gives 0.64 to 0.68% over
+       500 samples, with per-output parts of 0.49% and a common part of
+       0.45%, under the 0.75% target. A hand estimate from the per-output
+       parts gives the common part as 0.446% (mismatch notes, sections 4
+       and 5). Not yet after extraction.
    * - R5
      - The untrimmed current reaches 1.4 to 1.6 times nominal at the 85 C,
        1.62 V crossings with low resistors. A source branch sized for 10 uA
@@ -219,15 +237,18 @@ are listed below with the same columns.
        are added for ramps of 30, 100 and 300 us.
      - The startup bench at every corner on the 30, 100 and 300 us ramps, as
        project rows.
-     - Core part built. A canary branch starts the delay and restarts it
-       whenever it is starved. The ``core_startup`` rows and their
-       ``_ramps`` twins hold on the schematic in ``signoff run
+     - Built on the schematic. A canary branch starts the delay and
+       restarts it whenever it is starved. The ``core_startup`` rows and
+       their ``_ramps`` twins hold on the schematic in ``signoff run
        signoff/lombias.toml``, hold at least 4.75 us, release at most
        8.71 us after the later of the 90% point and the ramp's end, and
-       release current at least 99.72%, with the tree's bias copy in the
-       core. On the 300 us ramp at ``ss_cold`` the delay starts 98 mV of
-       supply after the copy reaches 99%. The block's ramp rows come with
-       the start-up issue.
+       release current at least 99.72%. On the 300 us ramp at ``ss_cold``
+       the delay starts 98 mV of supply after the copy reaches 99%. The
+       block's ``startup_ramps`` rows hold at ``ss_cold``, ``sf_cold`` and
+       ``fs_cold``, where every branch is at 90% before the 30, 100 and
+       300 us ramps end (0 us), with at least 7.96 uA. At the four
+       crossings the block settles at most 1.31 us after the 1 us ramp and
+       before the end of the 300 us and 1 ms ramps (tree notes, section 12).
    * - S3
      - ``trimmed_pct`` takes the best code at each temperature, which hides
        the drift of the trimmed current with temperature.
@@ -289,8 +310,8 @@ are listed below with the same columns.
      - Built on the schematic. The NMOS line takes an NMOS switch and the
        PMOS line a transmission gate, all 2/0.15, at most 2.63 kohm closed.
        The project row ``fast_settle`` holds every branch at 90% within
-       1.08 us of ``pd_out`` falling from the rails (``ss_cold``), against
-       4 us, and at most 1.14 us at the crossings (tree notes, sections 6
+       1.54 us of ``pd_out`` falling from the rails (``ss_cold``), against
+       4 us, and at most 1.57 us at the crossings (tree notes, sections 6
        and 9).
    * - F2
      - The copies reach 90% some tens of microseconds before full headroom

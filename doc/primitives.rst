@@ -300,8 +300,8 @@ pair, whose unit side A runs at 2.5 uA beside B's 10 uA, and the W/L 40 PMOS
 pair. The medium cascode mirrors have the size of the block's branches. The
 block takes ``cascode_nfet_reference`` and ``cascode_pfet_reference``, that
 size with one output each, as its NMOS and PMOS reference branches, and both
-run at the medium current. The PMOS reference's output feeds the NMOS cascode
-bias unit, and the NMOS reference's output is tied off. The block's sinks and
+run at the medium current. The PMOS reference's output feeds the NMOS
+reference, and the NMOS reference's output is tied off. The block's sinks and
 sources are the rows ``cascode_nfet_row`` and ``cascode_pfet_row``.
 
 A mirror output carries ``-ratio`` times its input current and a cascode

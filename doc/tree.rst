@@ -10,23 +10,29 @@ lombias distribution tree
 
 ``lombias`` is the whole bias generator, drawn in xschem in
 ``blocks/lombias/xschem/lombias.sch`` around the core of the core notes. The
-core hands the tree three copies of its current. Its sourcing copy feeds the
-NMOS reference branch and its sinking copy the PMOS reference branch. A third
-copy, an uncascoded 2.5/2 NMOS device with four fingers on the core's NMOS
-gate line (pin ``sink_bias``), draws the bias current of the PMOS cascode
-gate line.
+core hands the tree three copies of its current. Its sinking copy feeds the
+PMOS reference branch, its sourcing copy the bias unit of the NMOS
+reference, which sets the NMOS cascode gate line, and a third copy, an
+uncascoded 2.5/2 NMOS device with four fingers on the core's NMOS gate line
+(pin ``sink_bias``), draws the bias current of the PMOS cascode gate line.
 
 Each reference branch is a wide-swing cascode mirror primitive at the full
 size of a branch, ``cascode_nfet_reference`` and ``cascode_pfet_reference``,
-each with its bias unit and one output. The PMOS reference's output drives
-the bias unit of the NMOS reference, which sets the NMOS cascode gate line.
-So the PMOS side runs from the core alone and the NMOS side from the core
-and the PMOS side, and no bias current depends on itself. A loop in which
-each side biased the other's cascode would hold a zero-current state whose
-only way out is leakage, with a growth time, by a hand estimate, of tens of
-microseconds or more from a nanoampere. The NMOS reference's own output is
-tied to ``vss`` and carries no current. It stands in the cell as a matched
-output, because the primitive has at least one.
+each with its bias unit and one output. The PMOS reference's output feeds
+the NMOS reference, so the sinks copy the sources' reference through one
+output of a source's size, and no core copy sets the sinks' current. This
+departs from the lombias architecture, section 6.5, which copies the core
+current once into each reference. The core's copies are small devices (20
+and 40 um2), and with one for each reference the 30-sample run missed every
+mismatch row (section 8).
+
+No bias current depends on itself. The PMOS side runs from the core alone
+and the NMOS side from the core and the PMOS side. A loop in which each side
+biased the other's cascode would hold a zero-current state whose only way
+out is leakage, with a growth time, by a hand estimate, of tens of
+microseconds or more from a nanoampere. The NMOS reference's own output is tied to ``vss`` and
+carries no current. It stands in the cell as a matched output, because the
+primitive has at least one.
 
 The four sinks are ``cascode_nfet_row`` and the four sources
 ``cascode_pfet_row``, each a row of four outputs without reference side,
@@ -146,7 +152,10 @@ bias units and layouts.
 ------
 
 The figures below come from three runs on the schematic netlist that
-``make schematic`` writes, at the commit that adds the tree. The first is
+``make schematic`` writes, on the tree committed with the start-up bench and
+the mismatch notes, in which the PMOS reference feeds the NMOS reference.
+Figures of the earlier tree, in which a core copy fed each reference, are
+named as such and come from the same runs at commit 92269fc. The first is
 ``signoff run signoff/lombias.toml``, which holds the block's rows at the
 seven corners of the specification, the noise row at TT. The second is
 ``make crossings``, which runs the study configuration
@@ -161,7 +170,8 @@ misses the sinks by 6% at ``ff_hot``. The noise bench alone uses an
 ``.op``, at TT, where it matches the transient, and it prints nothing unless
 every branch carries 5 to 20 uA and each filter reads 5 to 25 Mohm. The
 dc, compliance, line and settle benches refuse in the same way a run whose
-branches leave 5 to 25 uA. For the same reason the settle bench does not let
+branches leave 5 to 25 uA. The startup bench refuses a run only over 25 uA,
+so that a branch that never starts prints its figures and fails its rows. For the same reason the settle bench does not let
 ``pd_out`` fall at 1 us from an operating point. It holds ``settle`` high
 from the start, ramps the supply over 1 us with ``pd_out`` high, and lets
 ``pd_out`` fall 40 us later, once the core runs. The compliance and line
@@ -208,28 +218,28 @@ the corner's, so the source at 1.4 V has 0.22 V across its two devices at
      - 197/96
      - 23/90
      - 253/96
-     - 10.16
+     - 10.15
    * - ff_cold
      - 134/69
      - 266/46
      - 223/84
      - 357/59
      - 226/84
-     - 11.78
+     - 11.79
    * - ff_hot
      - 178/95
      - 222/63
      - 279/109
      - 301/77
      - 283/109
-     - 15.09
+     - 15.08
    * - sf_cold
      - 127/64
      - 273/45
      - 185/79
      - 35/62
      - 206/79
-     - 9.49
+     - 9.48
    * - fs_cold
      - 125/64
      - 275/45
@@ -243,7 +253,7 @@ the corner's, so the source at 1.4 V has 0.22 V across its two devices at
      - 201/111
      - 19/115
      - 277/111
-     - 15.40
+     - 15.39
    * - ff_cold_high_res
      - 120/61
      - 280/44
@@ -257,7 +267,7 @@ the corner's, so the source at 1.4 V has 0.22 V across its two devices at
      - 202/109
      - 18/113
      - 279/109
-     - 15.05
+     - 15.04
    * - ss_cold_high_supply
      - 121/61
      - 279/44
@@ -424,10 +434,10 @@ read the same.
      - 1 kHz
      - 1 kHz, filters noiseless
    * - Sinks
-     - 3.734
-     - 3.481
-     - 86.91
-     - 42.43
+     - 3.577
+     - 3.312
+     - 100.14
+     - 65.39
    * - Sources
      - 1.816
      - 1.510
@@ -461,19 +471,23 @@ fails unless the groups add up to ngspice's total within 0.1%.
      - 1.009
    * - Core, copies and reference after the filter
      - 2.5
-     - 1.431
+     - 0.948
      - 0.359
    * - Total, root sum of squares
      - 4.2
-     - 3.734
+     - 3.576
      - 1.816
 
 The sink's mirror device exceeds its line by 0.17 pA/rtHz, with 2.38 of
-thermal and 2.09 of flicker noise, and the sink's total stays 0.47 under
-the budget and 1.27 under the row. Most of the sink's core and reference
-line comes through the unfiltered cascode gate line. With 1 uF on both
-cascode lines, in a scratch run, the sinks read 3.45 pA/rtHz. The row holds
-without that gain, so the cascode lines are left unfiltered. The filter
+thermal and 2.09 of flicker noise, and the sink's total stays 0.62 under
+the budget and 1.42 under the row. The sink's core and reference line
+comes mostly through the unfiltered cascode gate line. It read 1.431 on
+the earlier tree, where the core's sourcing copy fed the NMOS reference and
+a PMOS reference output biased the cascode line, and 0.948 with the two
+swapped (section 1). In a
+scratch run of this tree, 1 uF on both cascode lines brought the sinks to
+3.46 pA/rtHz and the sources to 1.79. The row holds without it, so the
+cascode lines are left unfiltered. The filter
 time constants are 108 us (NMOS line, 9.16 pF) and 113 us (PMOS line,
 9.59 pF), against the 50 us minimum of finding R2. The filter line agrees
 with gm sqrt(4kTR)/abs(1 + jwRC) from the run's gm, R and C within 1.6% on
@@ -481,8 +495,10 @@ the sinks (1.373 against 1.350) and 0.4% on the sources (1.013 against
 1.009).
 
 At 1 kHz the filters' corner, near 1.4 kHz, leaves their own noise almost
-unfiltered. It gives 75.9 of the sinks' 86.9 pA/rtHz and 58.5 of the
-sources' 84.9, and the core and reference give 39.7 and 61.3. The stretch
+unfiltered. It gives 75.9 of the sinks' 100.1 pA/rtHz and 58.5 of the
+sources' 84.9, and the core and reference give 63.7 and 61.3. The sinks'
+core and reference line rose from 39.7 with the tree of section 1, because
+the PMOS reference's flicker noise now reaches the NMOS reference. The stretch
 row ``flicker`` (20 pA/rtHz) is out of reach with this filter, and a longer
 time constant would lengthen every settling after the switches open.
 
@@ -512,23 +528,39 @@ extracted.
      - ss_hot, the sources (sinks at most 0.366%, fs_cold)
    * - ``line``
      - at most 3%
-     - 0.333%
-     - ff_hot
+     - 0.378%
+     - ff_hot, the sinks (sources at most 0.332%, ss_cold)
    * - ``noise``
      - at most 5 pA/rtHz
-     - 3.73 pA/rtHz
+     - 3.58 pA/rtHz
      - tt, the sinks (sources 1.82 pA/rtHz)
    * - ``fast_settle``
      - at most 4 us
-     - 1.08 us
-     - ss_cold, the sources (sinks 0.89 us)
+     - 1.54 us
+     - ss_cold, the sinks (sources 1.08 us)
+   * - ``startup``
+     - at most 20 us
+     - 1.48 us
+     - ss_cold, 1 us ramp, 0 us at every corner on the 1 ms ramp
+   * - ``startup_final``
+     - at least 5 uA
+     - 7.96 uA
+     - ss_cold, 1 ms ramp
+   * - ``startup_ramps``
+     - at most 20 us
+     - 0 us
+     - ss_cold, sf_cold and fs_cold, 30, 100 and 300 us ramps
+   * - ``startup_ramps_final``
+     - at least 5 uA
+     - 7.96 uA
+     - ss_cold, 300 us ramp
    * - ``mismatch_*``
      - sigma at most 1%
-     - 1.75%
-     - tt, 30 samples, missed at every branch (1.40 to 1.75%)
+     - 0.84%
+     - tt, 30 samples, sink 2 (0.56 to 0.84%, 0.64 to 0.68% over 500)
    * - ``flicker`` (stretch)
      - at most 20 pA/rtHz
-     - 86.9 pA/rtHz
+     - 100.1 pA/rtHz
      - tt, missed
    * - ``overhead`` (stretch)
      - at most 30 uA
@@ -540,11 +572,16 @@ extracted.
      - ff_cold at 85 C, missed there and at 0 C (18.1%) and 27 C (28.1%)
 
 The four branches of a row print the same figure on the schematic, which
-has no mismatch. The mismatch rows are the Monte Carlo issue's. In the 30
-samples of the sign-off run the deviation common to the four branches of a
-row has an rms of 1.53%, and the part of each output 0.51% (sinks) and
-0.44% (sources), so the error that the rows share, set upstream of them, is
-the one to reduce (finding R4). The ``overhead`` row counts the
+has no mismatch. With a core copy for each reference, the tree of the
+previous issue missed every mismatch row at 1.40 to 1.75%, with an error
+common to each row of 1.53% rms. Feeding the NMOS reference from the PMOS
+reference brought the common part to 0.46% on the same 30 samples, and the
+mismatch notes give the 500-sample run and its split. The sinks now settle
+after the sources, because the NMOS reference waits for the PMOS
+reference, and ``fast_settle`` rose from 1.08 to 1.54 us. The ``line`` row
+rose from 0.333 to 0.378%, the sink noise fell from 3.73 to 3.58 pA/rtHz,
+and ``flicker`` rose from 86.9 to 100.1 pA/rtHz (section 7). The
+``overhead`` row counts the
 core with its bias branches, start-up and timer, three copies and two
 reference branches with their bias units, about 55 to 105 uA beside the 30 uA
 of the stretch row. The architecture's budgets, section 6.7, expected about
@@ -581,7 +618,7 @@ block at 1.5 times nominal.
      - 0.598
      - 10.17
    * - ff_cold
-     - 0.354
+     - 0.355
      - 0.065
      - 11.81
    * - ff_hot
@@ -589,9 +626,9 @@ block at 1.5 times nominal.
      - 0.048
      - 15.11
    * - sf_cold
-     - 0.349
+     - 0.348
      - 0.278
-     - 9.51
+     - 9.50
    * - fs_cold
      - 0.366
      - 0.306
@@ -599,11 +636,11 @@ block at 1.5 times nominal.
    * - ss_hot_low_res
      - 0.214
      - 0.835
-     - 15.42
+     - 15.41
    * - ff_hot_low_supply
      - 0.253
      - 0.810
-     - 15.08
+     - 15.07
 
 The same runs at trim code 7, a third more current, gave 0.732% on the
 sources at ``ss_hot``, 0.221% at ``ff_hot``, 1.086% at ``ss_hot_low_res``
@@ -612,15 +649,15 @@ stand in for the resistor's temperature coefficient, which ngspice leaves
 out (section 10) and which would raise the current at 85 C by about 17%.
 Every figure is under the 2% row, and the largest is 0.92 points below it.
 The four crossings also ran the dc and settle benches, the block's shortest,
-with branch currents of 7.86 to 15.42 uA and settling times of 0.40 to
-1.14 us.
+with branch currents of 7.86 to 15.41 uA and settling times of 0.60 to
+1.57 us, and the startup bench (section 12).
 
 10 Simulation notes
 -------------------
 
 The kit's ``res_xhigh_po`` is a subcircuit whose body is an expression of
 the voltage across it, and ngspice 45 handles it in ways the benches must
-allow for. Each case below was found in a run of this issue.
+allow for. Each case below was found in a run of the tree.
 
 * **No thermal noise.** A 2.58 Mohm segment showed 1.93 nV/rtHz at 100 kHz
   against the 206 nV/rtHz of 4kTR. The noise bench therefore adds each
@@ -641,11 +678,14 @@ allow for. Each case below was found in a run of this issue.
   where the model's resistance turns negative, and the run settled there
   with 100 to 900 uA in the branches. It struck the compliance bench at
   ``ss_cold``, the dc bench at ``ff_cold`` and 27 C and the headroom study
-  at ``ss_cold`` in earlier runs of this issue. Junction areas on
+  at ``ss_cold`` in earlier runs of the tree. Junction areas on
   the schematic's MOSFETs clamp the taps below ground but not above the
-  supply. Every block bench and study now sets ``trtol=1``, and with it no
-  run of this issue ended in that state. The benches' 5 to 25 uA guard voids
-  a run that does.
+  supply. Every block bench and study now sets ``trtol=1``. With it one
+  sample of 500 in the first ``make mc500`` run still ended in that state,
+  after a 0.4 us step at the release, and the dc bench now also limits its
+  step to 1 us, with which the sample settles normally (mismatch notes,
+  section 7). The startup bench limits its step to 1 us or less. The
+  benches' guards void a run that ends in the state.
 * **Filters and slow sweeps.** The open filters lag a moving output or
   supply, an error in proportion to the sweep rate. In scratch runs at
   ``ss_cold``, on the schematic before its junction areas were added, the
@@ -725,20 +765,106 @@ and there the benches' 5 to 25 uA guard voids the shorted runs instead of
 printing a failing figure. Whether signoff counts a voided run as a catch
 is for that issue to settle.
 
-12 Open items
+12 Start-up
+-----------
+
+The startup bench ramps the supply from 0 V over ``{ramp}`` with
+``pd_core``, ``pd_out`` and ``settle`` low and the reset code on the trim
+pins, which follow the supply as the trim register's outputs do. It runs to
+200 us after the ramp's end, with a maximum time step of a thousandth of the
+ramp, between 0.1 and 1 us. Each branch prints ``final_ua``, its current at
+the end, and ``settle_us``, the time from the ramp's end to the last moment
+under 90% of that current, 0 if the branch is there before the ramp ends. A
+branch that ends under 5 uA prints 200 us. ``startup.test`` runs the bench
+on a stand-in cell of known currents and checks both figures, the 5 uA edge
+from either side and the 25 uA guard.
+
+The bench at the seven corners and at every ramp is listed below, from one
+``signoff sim signoff/lombias.toml startup`` run at the five ramps, a wider
+set than the 23 runs that CI makes, and from ``make crossings`` at the four
+crossings. Each cell gives the largest ``settle_us`` and the smallest
+``final_ua`` of the eight branches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - 1 us ramp (us)
+     - Slower ramps (us)
+     - Final current (uA)
+   * - tt
+     - 1.02
+     - 0
+     - 10.32
+   * - ss_cold
+     - 1.48
+     - 0
+     - 7.96
+   * - ss_hot
+     - 1.08
+     - 0
+     - 10.16
+   * - ff_cold
+     - 0.84
+     - 0
+     - 11.80
+   * - ff_hot
+     - 0.56
+     - 0
+     - 15.10
+   * - sf_cold
+     - 1.25
+     - 0
+     - 9.49
+   * - fs_cold
+     - 1.26
+     - 0
+     - 9.51
+   * - ss_hot_low_res
+     - 0.74
+     - 0
+     - 15.41
+   * - ff_cold_high_res
+     - 1.31
+     - 0
+     - 7.86
+   * - ff_hot_low_supply
+     - 0.71
+     - 0
+     - 15.05
+   * - ss_cold_high_supply
+     - 1.29
+     - 0
+     - 7.99
+
+The slower ramps are 30 us, 100 us, 300 us and 1 ms at the seven corners
+and 300 us and 1 ms at the crossings. On them every branch reaches 90%
+before the ramp ends, at 231 to 244 us of the 300 us ramp at ``ss_cold``,
+because the fast-settle hold keeps the lines on their references until the
+core has its full headroom (core notes). After the 1 us ramp the lines
+settle through the closed switches within 1.48 us, inside the hold's
+minimum of 4.75 us, and the worst branch is a sink, whose reference waits
+for the PMOS reference. No failure was found, so no row was added.
+
+``make crossings`` also starts the block at trim code 0, the lowest current
+the register can hold, as after a supply dip that keeps a loaded code, at
+``ss_cold``, ``sf_cold`` and ``fs_cold`` on the 1 us, 300 us and 1 ms
+ramps. The branches settle within 1.90 us of the 1 us ramp and before the
+slower ramps end, at 5.99 uA (``ss_cold``), 7.09 and 7.10 uA.
+
+13 Open items
 -------------
 
-The items below remain open after this issue, each also in
+The items below remain open, each also in
 ``signoff/pending`` or in the closing note.
 
 * Every row holds on the schematic only. The block has no layout.
-* The mismatch rows miss at 1.40 to 1.75% (section 8).
 * The stretch rows ``flicker``, ``overhead`` and ``untrimmed`` miss.
 * The temperature figures lack the resistor's temperature coefficient
   (section 10).
-* The sink cascode line is not filtered and carries 1.4 pA/rtHz of core and
-  reference noise into each sink (section 7). The sinks meet the noise row
-  with 1.27 pA/rtHz to spare.
-* The start-up bench of the block, with its ramps, comes with the start-up
-  issue. The core's start-up rows hold, and the fast-settle hold's minimum
-  of 4.75 us stands above the 1.08 us the lines need here.
+* The sink cascode line is not filtered and carries most of the sinks'
+  0.95 pA/rtHz of core and reference noise (section 7). The sinks meet the
+  noise row with 1.42 pA/rtHz to spare.
+* The NMOS reference is fed from the PMOS reference, not from a core copy
+  as the lombias architecture, section 6.5, draws it (section 1).

@@ -17,6 +17,12 @@ test text-read-missing "a missing file fails, naming the calling script" -body {
     list [catch {read_whole unit [file join $density nokit.txt]} message] [string match {unit: cannot read *nokit.txt} $message]
 } -result {1 1}
 
+# A name with a digit is read whole, and a longer name that starts with it
+# is another name
+test text-figures-digits "names that hold a digit are read" -body {
+    read_figures unit [file join $::root tests cases text digits.log] {sink1_dev_pct sink12_dev_pct}
+} -result {sink1_dev_pct 1.5091394733e+00 sink12_dev_pct -2.5e-01}
+
 test text-number "digits only, with a sign, a point and an exponent" -body {
     lmap value {1.5 -40.64 +2 .5 2e-3 1.E5 nan inf 0.97e 0x10 { 1} {}} {is_number $value}
 } -result {1 1 1 1 1 1 0 0 0 0 0 0}

@@ -12,6 +12,8 @@ T {Ports} -900 -260 0 0 0.8 0.8 {}
 T {Core} -160 -260 0 0 0.8 0.8 {}
 T {Reference branches} 440 -260 0 0 0.8 0.8 {}
 T {The NMOS reference output is tied off, a matched dummy.} 440 -190 0 0 0.4 0.4 {}
+T {The PMOS reference output feeds the NMOS reference,} 440 -160 0 0 0.4 0.4 {}
+T {and the core's sourcing copy biases the NMOS cascode line.} 440 -130 0 0 0.4 0.4 {}
 T {Gate-line filters} 1040 -260 0 0 0.8 0.8 {}
 T {ngspice gives the kit resistor next to no thermal noise,} 1040 -190 0 0 0.4 0.4 {}
 T {so the noise bench adds it across each filter.} 1040 -160 0 0 0.4 0.4 {}
@@ -29,11 +31,11 @@ N -40 -20 -60 -20 {lab=trim[2:0]}
 N -40 20 -60 20 {lab=pd_core}
 N 240 -40 260 -40 {lab=fast}
 N 240 0 260 0 {lab=reference_p}
-N 240 40 260 40 {lab=reference_n}
+N 240 40 260 40 {lab=cascode_n}
 N 240 80 260 80 {lab=cascode_p}
 N 520 -40 500 -40 {lab=reference_p}
 N 680 -40 700 -40 {lab=cascode_p}
-N 680 0 700 0 {lab=cascode_n}
+N 680 0 700 0 {lab=reference_n}
 N 520 40 500 40 {lab=vdd}
 N 600 80 600 100 {lab=vdd}
 N 520 260 500 260 {lab=reference_n}
@@ -628,11 +630,11 @@ C {lab_pin.sym} -60 -20 0 0 {name=l3 lab=trim[2:0]}
 C {lab_pin.sym} -60 20 0 0 {name=l4 lab=pd_core}
 C {lab_pin.sym} 260 -40 0 1 {name=l5 lab=fast}
 C {lab_pin.sym} 260 0 0 1 {name=l6 lab=reference_p}
-C {lab_pin.sym} 260 40 0 1 {name=l7 lab=reference_n}
+C {lab_pin.sym} 260 40 0 1 {name=l7 lab=cascode_n}
 C {lab_pin.sym} 260 80 0 1 {name=l8 lab=cascode_p}
 C {lab_pin.sym} 500 -40 0 0 {name=l9 lab=reference_p}
 C {lab_pin.sym} 700 -40 0 1 {name=l10 lab=cascode_p}
-C {lab_pin.sym} 700 0 0 1 {name=l11 lab=cascode_n}
+C {lab_pin.sym} 700 0 0 1 {name=l11 lab=reference_n}
 C {lab_pin.sym} 500 40 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 600 100 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 500 260 0 0 {name=l14 lab=reference_n}

@@ -19,12 +19,11 @@ trim and fast-settle hold (`lombias_core`), the two reference branches, four
 10 uA sinks and four 10 uA sources from the cascode mirror primitive, and the
 filtered gate lines with their fast-settle switches and `pd_out`. Under
 `signoff run signoff/lombias.toml` the core rows and the block's nominal,
-compliance, line, noise and fast-settle rows hold on the schematic at every
-corner they hold at, and the run ends in `SIGNOFF OPEN`. The mismatch rows
-miss on the schematic. The design notes of the core and of the tree give
-their design and every figure with its run. The block's start-up bench, the
-trim register, the power-down sequencer and every layout of the block are
-not built yet.
+mismatch, compliance, line, noise, start-up and fast-settle rows hold on the
+schematic at every corner they hold at, and the run ends in `SIGNOFF OPEN`.
+The design notes of the core and of the tree and the mismatch notes give
+their design and every figure with its run. The trim register, the
+power-down sequencer and every layout of the block are not built yet.
 Every part not yet built or met is listed with its reason in
 `signoff/pending`.
 
@@ -39,8 +38,9 @@ printed. `make sizing` was timed at commit 0e2703f, and the others at commit
 935c086.
 `make schematic` and `make core-study` were timed under `taskset -c 4,5` and
 `taskset -c 2,3` at commit df8530e, with `lombias_core` as the only block.
-`make crossings` and `make noise-budget` were timed under `taskset -c 4-7` and
-`taskset -c 4,5` on the tree of commit a9420af before it was committed.
+`make crossings`, `make noise-budget` and `make mc500` were timed under
+`taskset -c 2-7` on the tree that adds the start-up bench, before it was
+committed.
 
 | Target | What it does | Time |
 |---|---|---|
@@ -55,8 +55,9 @@ printed. `make sizing` was timed at commit 0e2703f, and the others at commit
 | `make tables` | Prints the guide's result tables from the last sign-off run | under 1 s |
 | `make sigma` | Runs 30 mismatch samples of the pair bench and prints the offset sigma table | 21 s |
 | `make core-study` | Runs the core study benches of `signoff/crossings.toml` at the corners and crossings for the core design notes, never run by CI | 117 s |
-| `make crossings` | Runs the block's study benches of `signoff/crossings.toml` at the corners and crossings for the tree notes, with the sink cascode line shorted, never run by CI | 218 s |
-| `make noise-budget` | Splits the noise of sink 1 and source 1 at TT into the lines of the noise budget for the tree notes, never run by CI | 7 s |
+| `make crossings` | Runs the block's study benches of `signoff/crossings.toml` at the corners and crossings for the tree notes, with the sink cascode line shorted and the start-up at trim code 0, never run by CI | 226 s |
+| `make noise-budget` | Splits the noise of sink 1 and source 1 at TT into the lines of the noise budget for the tree notes, never run by CI | 5 s |
+| `make mc500` | Runs 500 mismatch samples of the dc bench at TT and writes the split of each branch's sigma, `doc/mismatch_table.rst`, for the mismatch notes, never run by CI | 1135 s |
 | `make sizing` | Runs the sizing study of the PMOS mirror, writes its report `doc/sizing.rst` and fails on a ratio outside its band | 19 s |
 | `make layout-cases` | Redraws the committed test layouts of the layout check from their scripts | under 1 s |
 | `make test` | Runs `unit`, `schematic`, `layout-check`, `signoff`, `density-check` and `sizing`, as `.ci/run` timed it | 727 s |
@@ -100,7 +101,9 @@ fan-out, the reasons for their differences and the bands of its check. The
 lombias core notes give the core's design, headroom, line error, untrimmed
 current, trim and fast-settle hold, each figure with its run. The lombias
 distribution tree notes give the tree's design, sizes, headroom, switches,
-noise budget and results, with the simulation hazards that its benches
-avoid. The lombias design review table keeps a row for each finding of the design review
+noise budget, start-up and results, with the simulation hazards that its
+benches avoid. The lombias branch mismatch notes give the 500-sample Monte
+Carlo run, its split into the parts of each output and common to a row, and
+a hand check of the common part. The lombias design review table keeps a row for each finding of the design review
 and of the later readings of the architecture, with its fix and the test or
 run that covers it.
