@@ -349,12 +349,15 @@ are listed below with the same columns.
      - The ramps between the tested ones are held at the three cold corners
        only, and every closing note gives the CI wall time on two cores.
      - The wall time of ``.ci/run`` under ``taskset -c 0,1``.
-     - Built for the core and the tree. The core adds 37 ngspice runs, as
-       the budget counts them. All of them are transients, because
+     - Built for the core, the tree and its start-up. The core adds 37
+       ngspice runs, as the budget counts them. All of them are transients,
+       because
        ``core_dc`` and ``core_line`` reach their operating points by supply
        ramps (core notes, sections 4 and 8). The tree adds 74 runs, 73 of
        them transients: dc 52 (seven corners, 30 mismatch samples and 15 at
        the temperatures of ``untrimmed``), compliance, line and settle 7
-       each, and noise 1. ``.ci/run`` took 727 s on two cores at a9420af,
-       with 492 s for ``signoff/lombias.toml``.
+       each, and noise 1. The start-up bench adds 23 transients, 14 at the
+       seven corners on the 1 us and 1 ms ramps and 9 on the three ramps at
+       the cold corners, for 97 block runs. ``.ci/run`` took 1245 s on two
+       cores at dcb800f, with 939 s for ``signoff/lombias.toml``.
 

@@ -32,23 +32,25 @@ Every part not yet built or met is listed with its reason in
 The Makefile takes the kit from `PDK_ROOT`, which defaults to `/opt/pdk`. On
 a fresh machine `make` and `make test` do all set-up. The table gives every
 target and its wall time on two cores, measured in a clean clone under
-`taskset -c 0,1`. `make test` is the wall time of `.ci/run` at commit a9420af,
+`taskset -c 0,1`. `make test` is the wall time of `.ci/run` at commit dcb800f,
 and `make` and `make signoff` the sum of the sign-off wall times that run
 printed. `make sizing` was timed at commit 0e2703f, and the others at commit
 935c086.
 `make schematic` and `make core-study` were timed under `taskset -c 4,5` and
 `taskset -c 2,3` at commit df8530e, with `lombias_core` as the only block.
+`make unit` was timed under `taskset -c 0,1` on the tree that adds the
+start-up bench, before it was committed.
 `make crossings`, `make noise-budget` and `make mc500` were timed under
 `taskset -c 2-7` on the tree that adds the start-up bench, before it was
 committed.
 
 | Target | What it does | Time |
 |---|---|---|
-| `make` | Builds every layout and runs sign-off, as `make signoff` | 648 s |
+| `make` | Builds every layout and runs sign-off, as `make signoff` | 1121 s |
 | `make layout` | Draws every cell of `cells/primitives.tcl` into `build/layout`, with its subcircuit and GDS | 2 s |
 | `make schematic` | Netlists `lombias_core` and `lombias` from `blocks/lombias/xschem` into `build/lombias`, appends the primitive subcircuits and checks each `.subckt` against its symbol | 2 s |
-| `make signoff` | Runs `signoff run` on each configuration and prints its wall time | 648 s |
-| `make unit` | Runs the unit tests of the library, the checks and the scripts inside Magic | 27 s |
+| `make signoff` | Runs `signoff run` on each configuration and prints its wall time | 1121 s |
+| `make unit` | Runs the unit tests of the library, the checks and the scripts inside Magic | 92 s |
 | `make layout-check` | Checks the guard rings and common centroids of every listed cell | 2 s |
 | `make density-check` | Holds the cells to the library's 40% gate-density bar, after a sign-off run | under 1 s |
 | `make density` | Prints the gate-area density table of the primitive guide, after a sign-off run | under 1 s |
@@ -60,7 +62,7 @@ committed.
 | `make mc500` | Runs 500 mismatch samples of the dc bench at TT and writes the split of each branch's sigma, `doc/mismatch_table.rst`, for the mismatch notes, never run by CI | 1135 s |
 | `make sizing` | Runs the sizing study of the PMOS mirror, writes its report `doc/sizing.rst` and fails on a ratio outside its band | 19 s |
 | `make layout-cases` | Redraws the committed test layouts of the layout check from their scripts | under 1 s |
-| `make test` | Runs `unit`, `schematic`, `layout-check`, `signoff`, `density-check` and `sizing`, as `.ci/run` timed it | 727 s |
+| `make test` | Runs `unit`, `schematic`, `layout-check`, `signoff`, `density-check` and `sizing`, as `.ci/run` timed it | 1245 s |
 | `make clean` | Removes `build` | |
 
 CI runs `.ci/run`, which installs what is missing, checks the tools and the
