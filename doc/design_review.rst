@@ -351,9 +351,8 @@ are listed below with the same columns.
      - The wall time of ``.ci/run`` under ``taskset -c 0,1``.
      - Built for the core, the tree and its start-up. The core adds 37
        ngspice runs, as the budget counts them. All of them are transients,
-       because
-       ``core_dc`` and ``core_line`` reach their operating points by supply
-       ramps (core notes, sections 4 and 8). The tree adds 74 runs, 73 of
+       because ``core_dc`` and ``core_line`` reach their operating points by
+       supply ramps (core notes, sections 4 and 8). The tree adds 74 runs, 73 of
        them transients: dc 52 (seven corners, 30 mismatch samples and 15 at
        the temperatures of ``untrimmed``), compliance, line and settle 7
        each, and noise 1. The start-up bench adds 23 transients, 14 at the
