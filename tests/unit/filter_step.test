@@ -6,8 +6,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 source [file join $::root checks text.tcl]
+source [file join $::root tests unit decks.tcl]
 set cases [file join $::root tests cases r1]
-set kit   [file join $::env(PDK_ROOT) sky130A libs.tech combined]
 set names {
     final_voltage
     gm_over_id_open   time_constant_open   settle_time_open   gap_open
@@ -38,43 +38,9 @@ proc agrees {measured predicted tolerance} {
 # Case runs
 # ---------------------------------------------------------------------------
 
-# A case deck behind the kit's TT models at 27 C, in a folder of its own.
-# Returns the one value that it prints under each name.
+# A case deck of the folder behind the kit's TT models
 proc step_figures {name names} {
-    set lines [split [read_whole filter_step [file join $::cases $name]] \n]
-    set deck  [join [list [lindex $lines 0] ".lib [file join $::kit sky130.lib.spice] tt" ".temp 27" {*}[lrange $lines 1 end]] \n]
-    set init  [string trimright [read_whole filter_step [file join $::kit spinit]]]
-    set work  [exec mktemp -d]
-    set here  [pwd]
-    try {
-        foreach {file text} [list .spiceinit "$init\nset num_threads=1\n" deck.sp $deck] {
-            set channel [open [file join $work $file] w]
-            puts -nonewline $channel $text
-            close $channel
-        }
-
-        # Run
-        cd $work
-        set status [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
-        cd $here
-
-        # Errors before figures, because ngspice leaves 0 on some
-        set errors [lsearch -all -inline -regexp [split [read_whole filter_step [file join $work run.log]] \n] {^\s*(Error|Fatal)}]
-        if {$status || [llength $errors] > 0} {
-            error "filter_step: ngspice failed on $name: [lindex [concat $errors [list $message]] 0]"
-        }
-        set figures {}
-        dict for {key values} [read_figures filter_step [file join $work run.log] $names] {
-            if {[llength $values] != 1} {
-                error "filter_step: $name prints $key [llength $values] times, not once"
-            }
-            dict set figures $key [lindex $values 0]
-        }
-        return $figures
-    } finally {
-        cd $here
-        file delete -force $work
-    }
+    return [case_deck_figures filter_step $::cases $name $names]
 }
 
 # The step deck runs once for the tests that read it
