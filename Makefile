@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := signoff/primitives.toml signoff/lombias.toml
 
-.PHONY: all layout netlist schematic signoff density density-check sigma tables sizing layout-check layout-cases core-study crossings noise-budget mc500 test unit clean
+.PHONY: all layout netlist schematic signoff density density-check sigma tables sizing layout-check layout-cases core-study crossings noise-budget mc500 resistor-tc resistor-ci test unit clean
 
 all: signoff
 
@@ -170,6 +170,22 @@ mc500: schematic
 	tclsh study/mismatch/split.tcl $(MC500) doc/mismatch_table.rst
 
 # ---------------------------------------------------------------------------
+# Resistor study
+# ---------------------------------------------------------------------------
+
+# ngspice leaves the kit's temperature coefficients off the res_xhigh_po
+# body. The study runs the block's rows on copies of its netlists whose
+# bodies take them, every corner and crossing with the block's netlists
+# beside, and fails on a binding row missed with the coefficient.
+resistor-tc: schematic
+	tclsh study/resistor/resistor.tcl full build/study/resistor
+
+# The nominal row at TT, and compliance, start-up and settling at the two
+# corners where the coefficient moves the current most, for CI
+resistor-ci: schematic
+	tclsh study/resistor/resistor.tcl ci build/study/resistor_ci
+
+# ---------------------------------------------------------------------------
 # Layout check
 # ---------------------------------------------------------------------------
 
@@ -193,7 +209,7 @@ layout-cases:
 unit: layout
 	$(MAGIC) tests/unit/all.tcl
 
-test: unit schematic layout-check signoff density-check sizing
+test: unit schematic layout-check signoff density-check sizing resistor-ci
 
 clean:
 	rm -rf build

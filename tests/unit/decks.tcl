@@ -2,13 +2,13 @@
 # decks.tcl  case decks run behind the kit's TT models
 # ---------------------------------------------------------------------------
 
-# A case deck of FOLDER behind the kit's TT models at 27 C, in a folder of
-# its own. Returns the one value that it prints under each name, and fails
-# in the name of SCRIPT.
-proc case_deck_figures {script folder name names} {
+# A case deck of FOLDER behind the kit's models of SECTION at TEMPERATURE,
+# TT at 27 C unless given, in a folder of its own. Returns the one value
+# that it prints under each name, and fails in the name of SCRIPT.
+proc case_deck_figures {script folder name names {section tt} {temperature 27}} {
     set kit   [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     set lines [split [read_whole $script [file join $folder $name]] \n]
-    set deck  [join [list [lindex $lines 0] ".lib [file join $kit sky130.lib.spice] tt" ".temp 27" {*}[lrange $lines 1 end]] \n]
+    set deck  [join [list [lindex $lines 0] ".lib [file join $kit sky130.lib.spice] $section" ".temp $temperature" {*}[lrange $lines 1 end]] \n]
     set init  [string trimright [read_whole $script [file join $kit spinit]]]
     set work  [exec mktemp -d]
     set here  [pwd]

@@ -1,0 +1,4 @@
+# corners_garbled.toml  a corner line without its equals sign
+[[corner]]
+name    = "tt"
+temp    27

@@ -1,0 +1,3 @@
+# corners_none.toml  tables, none of them a corner
+[[spec]]
+name = "nominal"

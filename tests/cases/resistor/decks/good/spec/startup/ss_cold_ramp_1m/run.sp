@@ -1,0 +1,2 @@
+* run at ss, 1.62 V, 0 C
+.temp 0.0

@@ -1,0 +1,2 @@
+.temp 0
+.temp 85
