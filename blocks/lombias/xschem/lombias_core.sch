@@ -346,7 +346,7 @@ pd=20.58
 ps=20.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/res_xhigh_po_2p85.sym} 3000 0 2 1 {name=R0
-L=7.2
+L=7.45
 model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
@@ -767,7 +767,7 @@ pd=10.58
 ps=10.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 2190 2 1 {name=Rx
-L=26
+L=18
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -821,7 +821,7 @@ ps=1.42
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 2190 0 0 {name=Ct
 W=5
-L=9
+L=9.4
 nf=1
 mult=2
 model=nfet_01v8
