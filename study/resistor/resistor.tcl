@@ -7,6 +7,7 @@ source [file join $here scale.tcl]
 
 namespace eval resistor {
     variable config   signoff/resistor.toml
+    variable own      signoff/lombias.toml
     variable corners  {signoff/lombias.limits.toml signoff/crossings.corners.toml}
     variable netlists build/lombias
     variable cells    {lombias lombias_core}
@@ -84,8 +85,13 @@ proc resistor::add_corner {corners entry path} {
 # One signoff sim call. A call at a corner's own temperature is judged, and
 # each row it prints is that row's verdict there. A call at another
 # temperature names the stretch rows that it is for, and prints only them.
+# A call without a corner runs each row's own corners of the block's
+# configuration, never the crossings.
 proc resistor::call {name benches corner temperature at {rows {}}} {
-    return [dict create name $name benches $benches corner $corner \
+    variable config
+    variable own
+    set file [expr {$corner eq "" ? $own : $config}]
+    return [dict create name $name config $file benches $benches corner $corner \
         temperature $temperature at $at rows $rows]
 }
 
@@ -151,8 +157,7 @@ proc resistor::copies {calls folder} {
 
 # The arguments of signoff sim for CALL on the netlists of FOLDER
 proc resistor::arguments {call netlists out} {
-    variable config
-    set arguments [list sim $config {*}[dict get $call benches] --schematic --samples 0 \
+    set arguments [list sim [dict get $call config] {*}[dict get $call benches] --schematic --samples 0 \
         --at temp=[dict get $call temperature] -D netlists=$netlists --out $out]
     if {[dict get $call corner] ne ""} {
         lappend arguments --corner [dict get $call corner]

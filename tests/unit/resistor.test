@@ -71,9 +71,9 @@ test resistor-arguments "a call pins its temperature, netlists, corner and ramps
     resistor::arguments [lindex [resistor::plan ci $corners] 2] copies/t85 out
 } -result {sim signoff/resistor.toml startup --schematic --samples 0 --at temp=85 -D netlists=copies/t85 --out out --corner ff_hot --at ramp=1u,1m}
 
-test resistor-arguments-levels "a call at a level runs the rows' own corners" -body {
+test resistor-arguments-levels "a call at a level runs the rows' own corners of the block's configuration" -body {
     resistor::arguments [lindex [resistor::plan full $corners] end] copies/t85 out
-} -result {sim signoff/resistor.toml dc --schematic --samples 0 --at temp=85 -D netlists=copies/t85 --out out}
+} -result {sim signoff/lombias.toml dc --schematic --samples 0 --at temp=85 -D netlists=copies/t85 --out out}
 
 # ---------------------------------------------------------------------------
 # Run decks
