@@ -27,10 +27,13 @@ uncascoded 2.5/2 NMOS device with four fingers on the core's NMOS gate line,
 which draws the bias current of the tree's PMOS cascode gate line.
 
 The resistor is a chain of ``res_xhigh_po`` segments 2.85 um wide. A fixed
-segment of 7.2 um is followed by seven units, each four parallel segments of
+segment of 7.45 um is followed by seven units, each four parallel segments of
 2.2 um (about 400 ohm). NMOS switches of 0.15 um length short four units for
 ``trim[2]`` (22.5 um wide), two for ``trim[1]`` (45 um) and one for
-``trim[0]`` (90 um), so that the current rises with the code.
+``trim[0]`` (90 um), so that the current rises with the code. The fixed
+segment's length centres the reset code's current on 10 uA at TT and 27 C
+with the kit's temperature coefficient of the resistor body applied
+(section 9).
 
 The start-up pulls the PMOS gate line and the PMOS cascode gate low through
 two 1/1 devices while the ``kick`` node is high. A stack of two 0.42/10 PMOS
@@ -43,9 +46,9 @@ The ``fast`` output is high while a timer node is above the threshold of a
 low-threshold inverter (0.42/4 over 2/0.5). A 1/0.15 PMOS device holds the
 timer at the supply while ``headroom`` is low, and a copy of the core current
 (0.42/9.2 on the NMOS gate line, about 1% of the core current) discharges an
-NMOS capacitor of two 5/9 devices once it is high. ``headroom`` compares a
+NMOS capacitor of two 5/9.4 devices once it is high. ``headroom`` compares a
 canary branch with a copy of the core current. The canary is a PMOS diode of
-the core's density in series with a ``res_xhigh_po`` of 0.35/26 and an NMOS
+the core's density in series with a ``res_xhigh_po`` of 0.35/18 and an NMOS
 copy device, so that it runs short of headroom at a higher supply than the
 core does. ``headroom`` is forced low while ``kick`` is high or ``pd_core``
 is high, so the delay starts only once the core and its canary both run, and
@@ -95,14 +98,15 @@ The pins of the core are listed below.
 2 Runs
 ------
 
-The figures below come from two runs on the schematic netlist that
-``make schematic`` writes, after the ``sink_bias`` copy and the junction
-areas of the core's MOSFETs were added. The first is ``signoff run
-signoff/lombias.toml`` of the tree issue, which holds the core rows at the
-seven corners of the specification. The second is ``make core-study``, which
-runs the study configuration ``signoff/crossings.toml`` (the seven corners
-and the four crossings) with ``signoff sim``, and which CI never runs. The
-core benches of both hold ``sink_bias`` at 0.9 V and print nothing for it.
+The figures below come from runs on the schematic netlist that ``make
+schematic`` writes, on the core that the resistor study changed (commit
+b02c7f8, section 9). The first is ``signoff run signoff/lombias.toml`` of
+``.ci/run`` at that commit, which holds the core rows at the seven corners of
+the specification. The second is ``make core-study``, which runs the study
+configuration ``signoff/crossings.toml`` (the seven corners and the four
+crossings) with ``signoff sim``, and which CI never runs. The third is the
+resistor study of section 9. The core benches hold ``sink_bias`` at 0.9 V
+and print nothing for it.
 
 3 Headroom at the low supply
 ----------------------------
@@ -124,88 +128,88 @@ saturation voltage that the model reports, in mV.
      - VDSAT sf_cold
      - Margin sf_cold
    * - PMOS diode
-     - 157
-     - 85
+     - 156
+     - 84
      - 72
-     - 160
-     - 90
+     - 159
+     - 89
      - 70
    * - PMOS diode cascode
-     - 940
+     - 939
      - 68
      - 872
-     - 979
-     - 72
+     - 978
+     - 71
      - 907
    * - PMOS mirror
-     - 156
-     - 85
+     - 155
+     - 84
      - 71
-     - 159
-     - 90
+     - 158
+     - 89
      - 69
    * - PMOS mirror cascode
-     - 760
-     - 69
-     - 692
-     - 794
-     - 72
-     - 722
+     - 764
+     - 68
+     - 696
+     - 798
+     - 71
+     - 727
    * - NMOS unit cascode
-     - 436
-     - 47
-     - 389
-     - 391
-     - 48
-     - 343
-   * - NMOS unit
-     - 268
-     - 105
-     - 162
-     - 276
-     - 112
-     - 164
-   * - NMOS wide cascode
-     - 257
-     - 47
-     - 210
-     - 207
-     - 48
-     - 159
-   * - NMOS wide
-     - 207
-     - 64
-     - 142
-     - 213
-     - 67
-     - 145
-   * - Sink cascode
-     - 631
+     - 438
      - 46
-     - 584
-     - 622
+     - 391
+     - 393
      - 48
-     - 575
-   * - Sink mirror
-     - 269
-     - 105
-     - 164
-     - 278
-     - 112
+     - 346
+   * - NMOS unit
+     - 264
+     - 104
+     - 160
+     - 271
+     - 110
+     - 161
+   * - NMOS wide cascode
+     - 263
+     - 47
+     - 216
+     - 214
+     - 48
      - 166
+   * - NMOS wide
+     - 203
+     - 63
+     - 140
+     - 209
+     - 67
+     - 142
+   * - Sink cascode
+     - 635
+     - 46
+     - 589
+     - 627
+     - 47
+     - 579
+   * - Sink mirror
+     - 265
+     - 104
+     - 161
+     - 273
+     - 110
+     - 163
    * - Source cascode
-     - 565
-     - 69
-     - 496
-     - 562
-     - 72
-     - 490
+     - 566
+     - 68
+     - 498
+     - 564
+     - 71
+     - 492
    * - Source mirror
-     - 155
-     - 85
+     - 154
+     - 84
      - 70
-     - 158
-     - 90
+     - 156
+     - 89
      - 67
 
 The resistor drop is 59 mV at ``ss_cold`` and 61 mV at ``sf_cold``. The
@@ -232,25 +236,25 @@ The ``signoff run`` figures of the cascoded core are the same.
      - Uncascoded sink (%)
      - Uncascoded source (%)
    * - tt
-     - 0.174
-     - 0.183
-     - 5.10
-     - 5.32
+     - 0.175
+     - 0.184
+     - 5.11
+     - 5.33
    * - ss_cold
-     - 0.252
-     - 0.243
-     - 5.56
-     - 5.77
-   * - ss_hot
-     - 0.181
-     - 0.177
-     - 4.47
-     - 4.68
-   * - ff_cold
-     - 0.183
-     - 0.192
+     - 0.254
+     - 0.244
      - 5.57
-     - 5.75
+     - 5.78
+   * - ss_hot
+     - 0.182
+     - 0.178
+     - 4.47
+     - 4.69
+   * - ff_cold
+     - 0.184
+     - 0.193
+     - 5.57
+     - 5.76
    * - ff_hot
      - 0.136
      - 0.145
@@ -260,14 +264,14 @@ The ``signoff run`` figures of the cascoded core are the same.
      - 0.217
      - 0.229
      - 5.54
-     - 5.77
+     - 5.78
    * - fs_cold
      - 0.180
      - 0.187
-     - 5.48
-     - 5.68
+     - 5.49
+     - 5.69
 
-The worst line error of the cascoded core is 0.252% at ``ss_cold``, against
+The worst line error of the cascoded core is 0.254% at ``ss_cold``, against
 the core row of 0.5%. The cascodes cut the line error by a factor of 22 to
 34.
 
@@ -293,29 +297,29 @@ their sum times 0.36 V. The estimate and the simulation are compared below.
    * - tt
      - 0.110
      - 0.025
-     - 4.84
-     - 5.10
+     - 4.87
+     - 5.11
      - 1.05
    * - ss_cold
-     - 0.125
+     - 0.126
      - 0.026
-     - 5.44
-     - 5.56
+     - 5.48
+     - 5.57
      - 1.02
    * - sf_cold
-     - 0.123
+     - 0.124
      - 0.025
-     - 5.34
+     - 5.38
      - 5.54
-     - 1.04
+     - 1.03
    * - ff_hot
-     - 0.087
+     - 0.088
      - 0.024
-     - 3.97
+     - 4.00
      - 4.57
-     - 1.15
+     - 1.14
 
-The simulated error lies 2 to 15% above the strong-inversion estimate and
+The simulated error lies 2 to 14% above the strong-inversion estimate and
 inside its weak-inversion bound, which would catch a factor of 2.
 
 The core line bench sweeps the supply by a transient, not by a DC sweep.
@@ -343,40 +347,40 @@ tree is sized for these currents.
      - Sink (uA)
      - Against TT
    * - tt
-     - 10.32
+     - 9.95
      - 1.00
    * - ss_cold
-     - 7.96
+     - 7.68
      - 0.77
    * - ss_hot
-     - 10.17
-     - 0.98
+     - 9.80
+     - 0.99
    * - ff_cold
-     - 11.80
+     - 11.35
      - 1.14
    * - ff_hot
-     - 15.10
+     - 14.52
      - 1.46
    * - sf_cold
-     - 9.50
+     - 9.15
      - 0.92
    * - fs_cold
-     - 9.51
+     - 9.17
      - 0.92
    * - ss, 85 C, 1.62 V, low resistors
-     - 15.41
+     - 14.81
      - 1.49
    * - ff, 0 C, 1.98 V, high resistors
-     - 7.86
+     - 7.59
      - 0.76
    * - ff, 85 C, 1.62 V, low resistors
-     - 15.06
+     - 14.49
      - 1.46
    * - ss, 0 C, 1.98 V, high resistors
-     - 7.99
-     - 0.77
+     - 7.71
+     - 0.78
 
-The untrimmed current spans 7.86 to 15.41 uA, 0.76 to 1.49 times its TT
+The untrimmed current spans 7.59 to 14.81 uA, 0.76 to 1.49 times its TT
 value, and the largest is at the slow, hot crossing with low resistors.
 
 6 Trim
@@ -396,54 +400,54 @@ The range is the current at codes 0 and 7 against the reset code 4.
      - Code 0 (%)
      - Code 7 (%)
    * - tt
-     - 6.81
-     - 10.97
-     - -25.3
-     - 33.2
+     - 6.62
+     - 10.50
+     - -24.7
+     - 31.7
    * - ss_cold
-     - 6.64
-     - 10.55
-     - -24.7
-     - 31.9
+     - 6.46
+     - 10.11
+     - -24.1
+     - 30.5
    * - ss_hot
-     - 6.63
-     - 10.61
-     - -24.7
-     - 32.0
+     - 6.44
+     - 10.15
+     - -24.1
+     - 30.6
    * - ff_cold
-     - 7.04
-     - 11.42
-     - -26.1
-     - 34.6
+     - 6.84
+     - 10.92
+     - -25.4
+     - 33.1
    * - ff_hot
-     - 7.05
-     - 11.58
-     - -26.1
-     - 35.0
+     - 6.84
+     - 11.05
+     - -25.4
+     - 33.4
    * - sf_cold
-     - 6.80
-     - 10.89
-     - -25.3
-     - 33.0
+     - 6.61
+     - 10.43
+     - -24.6
+     - 31.5
    * - fs_cold
-     - 6.80
-     - 10.89
-     - -25.3
-     - 33.0
+     - 6.61
+     - 10.43
+     - -24.6
+     - 31.5
    * - the four crossings
-     - 6.62 to 7.10
-     - 10.51 to 11.69
-     - -24.7 to -26.3
-     - 31.8 to 35.4
+     - 6.44 to 6.89
+     - 10.07 to 11.15
+     - -24.0 to -25.6
+     - 30.4 to 33.7
 
-The reset code 4 gives 10.32 uA at TT. At 27 C the slow corner with high
-resistors at 1.62 V runs at 8.63 uA (0.84 times TT) and the fast corner with
-low resistors at 1.98 V at 12.80 uA (1.24 times), from the 27 C runs of
+The reset code 4 gives 9.95 uA at TT. At 27 C the slow corner with high
+resistors at 1.62 V runs at 8.32 uA (0.84 times TT) and the fast corner with
+low resistors at 1.98 V at 12.31 uA (1.24 times), from the 27 C runs of
 ``core_dc`` in ``make core-study``. The fast side is the wider. It needs
--19.3%, and code 0 reaches -26.1% there. The slow side needs +19.6%, and code
-7 reaches +32.0%. The steps grow with the code, because each shorts a
+-19.2%, and code 0 reaches -25.4% there. The slow side needs +19.5%, and code
+7 reaches +30.6%. The steps grow with the code, because each shorts a
 larger share of a shrinking resistor, so the trimmed error is at most half
-the largest step, about 5.8%.
+the largest step, about 5.6%.
 
 7 Start-up and fast hold
 ------------------------
@@ -462,11 +466,11 @@ corner and ramp that it names.
      - Where
    * - ``core_line``
      - at most 0.5%
-     - 0.252%
+     - 0.254%
      - ss_cold
    * - ``core_trim_step``
      - at least 1%
-     - 6.63%
+     - 6.44%
      - ss_hot
    * - ``core_startup``
      - at most 5 us
@@ -474,39 +478,39 @@ corner and ramp that it names.
      - every corner, 1 us and 1 ms
    * - ``core_final``
      - at least 5 uA
-     - 7.96 uA
+     - 7.68 uA
      - ss_cold, 1 ms
    * - ``core_fast_hold``
      - at least 4 us
-     - 4.75 us
+     - 4.63 us
      - ff_cold, 1 us
    * - ``core_fast_late``
      - at most 10 us
-     - 8.71 us
+     - 9.07 us
      - ss_cold, 1 us
    * - ``core_release``
      - at least 90%
-     - 99.72%
-     - tt, 1 ms
+     - 99.00%
+     - ss_cold, 1 ms
    * - ``core_startup_ramps``
      - at most 5 us
      - 0 us
      - every cold corner and ramp
    * - ``core_final_ramps``
      - at least 5 uA
-     - 7.96 uA
-     - ss_cold, 30 us
+     - 7.68 uA
+     - ss_cold, 300 us
    * - ``core_fast_hold_ramps``
      - at least 4 us
-     - 10.55 us
+     - 8.03 us
      - fs_cold, 30 us
    * - ``core_fast_late_ramps``
      - at most 10 us
-     - 4.77 us
+     - 2.02 us
      - sf_cold, 30 us
    * - ``core_release_ramps``
      - at least 90%
-     - 99.79%
+     - 99.36%
      - fs_cold, 300 us
 
 The copies reach 90% before the end of every ramp, so the start-up time is
@@ -525,28 +529,29 @@ listed below, from the bench ``core_hold`` of ``make core-study``.
      - Time (us)
      - Supply (V)
    * - Sink copy at 90% of its final current
-     - 226.0
-     - 1.220
+     - 225.3
+     - 1.217
    * - Sink copy at 99% of its final current
-     - 249.4
-     - 1.347
+     - 248.4
+     - 1.342
    * - ``headroom`` rises for the last time
-     - 267.5
-     - 1.445
+     - 247.9
+     - 1.339
    * - ``fast`` falls
-     - 274.9
-     - 1.484
+     - 254.3
+     - 1.373
 
-The canary reports full headroom 98 mV of supply after the copy reached 99%,
-the delay starts there, and ``fast`` opens with the copy at 99.82% of its
-final current, 25 us before the ramp ends.
+The canary reports full headroom 0.5 us and 3 mV of supply before the copy
+reaches 99%, so at this corner it does not trail the core. The delay
+starts there, and ``fast`` opens with the copy at 99.42% of its final
+current, 46 us before the ramp ends.
 
 8 Simulation hazards
 --------------------
 
 The model of ``res_xhigh_po`` scales its body resistance by a factor that
 falls with the voltage across a segment and turns negative at a few volts
-for a 0.5 um segment, and at about 50 V for the 7.2 um segment. Newton steps
+for a 0.5 um segment, and at about 50 V for the 7.45 um segment. Newton steps
 that overshoot, from guesses at 0 V or from gmin stepping, can settle in such
 a state. The first trim chain used units of one 0.5 um segment and moved
 there in DC sweeps. The units are now four parallel segments of 2.2 um, the
@@ -565,11 +570,262 @@ bin but held ``kick`` at 0.59 V against the 1/1 turn-off device at
 ``ff_cold``, with the current 5% high and ``fast`` held. The pull-up is now
 two 0.42/10 devices in series and the turn-off device 2/1.
 
-9 Not done
-----------
+9 Resistor temperature coefficient
+----------------------------------
+
+ngspice 45 gives the body of the kit's ``res_xhigh_po`` none of its
+temperature coefficients, because the body's value is an expression of its
+voltage, and a segment reads the same at 0, 27 and 85 C (tree notes,
+section 10). The heads are plain resistors, and ngspice applies their own
+coefficients. The resistor study, ``make resistor-tc``, writes copies of
+the core and block netlists in which each segment's effective length is
+scaled by the kit's factor R(T)/R(25) at the run's temperature, with tc1 an
+expression of the corner's sheet resistance, and runs the binding rows on
+them with ``signoff sim`` at every corner and crossing, each at its own
+temperature, beside the same runs on the plain netlists. Its figures below
+come from one run of ``make resistor-tc`` at commit fe53a45, which took
+39 min under ``taskset -c 0-5``.
+
+The core changed in three places for the study, each listed below with the
+reason that the study gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Device
+     - Change
+     - Reason
+   * - Fixed segment ``XR0``
+     - 7.2 to 7.45 um
+     - With the coefficient the reset code gave 10.40 uA at TT and 27 C,
+       0.1 uA under the ``nominal`` row's limit. The longer segment gives
+       10.02 uA with the coefficient and 9.94 uA without it.
+   * - Canary resistor ``XRx``
+     - 0.35/26 to 0.35/18
+     - With the coefficient the canary never held full headroom at 85 C
+       and 1.62 V with low resistors, where the core runs at 1.8 times its
+       TT current. ``fast`` stayed high to the end of the 1 us and 1 ms
+       runs at ``ss_hot_low_res``, where ``core_fast_late`` read the run's
+       40 us, and of the 300 us run at ``ff_hot_low_supply``. At
+       ``sf_cold`` the old canary needed 1.56 V of the 1.62 V supply on the
+       300 us ramp.
+   * - Timer capacitor ``XCt``
+     - two 5/9 to two 5/9.4
+     - The coefficient spreads the core current from 6.99 to 18.05 uA over
+       the corners and crossings, and the hold with it. The shorter canary
+       resistor also starts the delay earlier on the 1 us ramp, and in a
+       trial with that resistor alone the hold fell to 3.95 us at
+       ``ff_hot_low_supply``. The larger capacitor centres the hold
+       between the 4 us and 10 us rows.
+
+The figures of the old core come from the study's calls on the netlists of
+commit 4f4235b, before the change. The copy current at the reset code and
+the reach of codes 0 and 7 are listed below for every corner and crossing,
+from the ``core_dc`` runs of the study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 15 15
+
+   * - Corner
+     - Without (uA)
+     - With (uA)
+     - With, against TT
+     - Code 0, with (%)
+     - Code 7, with (%)
+   * - ``tt``
+     - 9.94
+     - 10.01
+     - 1.00
+     - -24.7
+     - 31.8
+   * - ``ss_cold``
+     - 7.68
+     - 7.07
+     - 0.71
+     - -23.9
+     - 30.0
+   * - ``ss_hot``
+     - 9.80
+     - 12.08
+     - 1.21
+     - -24.9
+     - 32.3
+   * - ``ff_cold``
+     - 11.35
+     - 10.49
+     - 1.05
+     - -25.1
+     - 32.4
+   * - ``ff_hot``
+     - 14.52
+     - 17.65
+     - 1.76
+     - -26.3
+     - 35.4
+   * - ``sf_cold``
+     - 9.15
+     - 8.44
+     - 0.84
+     - -24.4
+     - 31.0
+   * - ``fs_cold``
+     - 9.16
+     - 8.46
+     - 0.85
+     - -24.3
+     - 31.0
+   * - ``ss_hot_low_res``
+     - 14.81
+     - 18.05
+     - 1.80
+     - -26.5
+     - 35.7
+   * - ``ff_cold_high_res``
+     - 7.58
+     - 6.99
+     - 0.70
+     - -23.8
+     - 29.9
+   * - ``ff_hot_low_supply``
+     - 14.48
+     - 17.60
+     - 1.76
+     - -26.2
+     - 35.2
+   * - ``ss_cold_high_supply``
+     - 7.70
+     - 7.09
+     - 0.71
+     - -23.9
+     - 30.1
+
+With the coefficient the untrimmed current spans 6.99 to 18.05 uA, 0.70 to
+1.80 times its TT value, against 7.58 to 14.81 uA without it. The branches
+are sized for 0.7 to 1.9 times nominal (finding R5 of the design review),
+and the block's rows hold at these currents (tree notes, section 10). At the
+hot corners the coefficient raises the current by 21 to 23%, and at the
+cold ones it lowers it by 7.6 to 7.9%. Codes 0 and 7 move the current by -23.8 to
+-26.5% and +29.9 to +35.7%. A code is chosen at 27 C, where the coefficient
+changes the resistor by 0.5%, so the reach against the 27 C spread of
+section 6 stands.
+
+The branch current at TT against temperature is listed below, from the dc
+bench of the study at 0, 27 and 85 C, in uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Temperature
+     - Without
+     - With
+     - With against without
+   * - 0 C
+     - 9.17
+     - 8.47
+     - 0.923
+   * - 27 C
+     - 9.94
+     - 10.01
+     - 1.007
+   * - 85 C
+     - 11.72
+     - 14.34
+     - 1.223
+
+By I = 1/(2 un Cox (W/L) R^2), the hand check, the core current would
+move by the square of the resistor's factor, 12% down at 0 C and 35% up at
+85 C. The study finds 7.7% down and 22.3% up, the current going as R to the
+power -1.35 (ln 1.223 / ln(1/0.862)), between the -1 of weak inversion and
+the -2 of strong inversion, which puts the core's pair between the two. At
+27 C the factor is 0.995, and the current rises by 0.7%, as the hand check
+gives.
+
+The hold and the late release are the two rows that the coefficient moves
+most. They are listed below at every corner and crossing on the 1 us ramp,
+in us, with the coefficient and without it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Hold, without
+     - Hold, with
+     - Late, without
+     - Late, with
+   * - ``tt``
+     - 6.20
+     - 6.17
+     - 6.05
+     - 6.02
+   * - ``ss_cold``
+     - 9.11
+     - 9.75
+     - 9.07
+     - 9.71
+   * - ``ss_hot``
+     - 7.89
+     - 6.55
+     - 7.82
+     - 6.48
+   * - ``ff_cold``
+     - 4.63
+     - 4.92
+     - 4.41
+     - 4.70
+   * - ``ff_hot``
+     - 5.07
+     - 4.21
+     - 4.82
+     - 3.96
+   * - ``sf_cold``
+     - 6.20
+     - 6.60
+     - 6.17
+     - 6.56
+   * - ``fs_cold``
+     - 7.04
+     - 7.54
+     - 6.95
+     - 7.46
+   * - ``ss_hot_low_res``
+     - 5.46
+     - 4.57
+     - 5.39
+     - 4.50
+   * - ``ff_cold_high_res``
+     - 6.39
+     - 6.84
+     - 6.17
+     - 6.60
+   * - ``ff_hot_low_supply``
+     - 4.76
+     - 4.11
+     - 4.64
+     - 4.00
+   * - ``ss_cold_high_supply``
+     - 8.90
+     - 9.53
+     - 8.71
+     - 9.34
+
+With the coefficient the hold is at least 4.11 us (``ff_hot_low_supply``)
+against 4 us, and the late release at most 9.71 us (``ss_cold``) against
+10 us. The delay follows the core current, which the coefficient spreads by
+2.5 times, and the window of the two rows allows 2.5 times. Each row keeps
+under 3% of margin, so any later change of the core current or of the
+timer devices must be run through the study.
+
+10 Not done
+-----------
 
 The on-resistance of the trim switches against their segments was not
-measured. The steps hold within 6.6 to 7.1% at the smallest over every
-corner and crossing, which bounds its effect. The start-up bench was not run
-at the crossings, and the core has no layout yet, so every core row stands
-on the schematic and is listed as "no layout yet".
+measured. The steps hold within 6.44 to 6.89% at the smallest over every
+corner and crossing, which bounds its effect. The core has no layout yet,
+so every core row stands on the schematic and is listed as "no layout
+yet". The hold has not been run under mismatch, and its timer copy is a
+0.42/9.2 device, so its margin of under 3% is not yet shown to hold across
+parts.

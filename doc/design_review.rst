@@ -12,7 +12,8 @@ lombias design review table
 This table keeps one row for each finding, R1 to R10, of the lombias design
 review, one row for each case, S1 to S5, of a second reading of the
 lombias architecture, and one row for each fault, F1 to F5, of the review of
-the changed parts. Each row gives the failing case, its severity, the fix
+the changed parts, and one row for each fault of the review of the layout
+plan that is built so far. Each row gives the failing case, its severity, the fix
 or the reason there is none, and the test or run that covers it with its
 state. A row claims no more than its state says.
 
@@ -45,9 +46,9 @@ blocked. The findings of the lombias design review are listed below.
      - The startup bench on the schematic with the 1 us ramp at every corner,
        and an ideal-step deck that checks the filter's settling on its own.
      - Built on the schematic. The ``startup`` rows hold at every corner in
-       ``signoff run signoff/lombias.toml``, at most 1.48 us after the 1 us
+       ``signoff run signoff/lombias.toml``, at most 1.53 us after the 1 us
        ramp (``ss_cold``) and 0 us after the 1 ms ramp, with at least
-       7.96 uA at the end. In ``filter_step.test`` the open NMOS line of the
+       7.67 uA at the end. In ``filter_step.test`` the open NMOS line of the
        tree reaches 90% of the current in 3.95 time constants on an ideal
        step at TT, 0.84 of tau ln(Vfinal (gm/I) / ln(1/0.9)), and its gate
        stands 5.17 mV short at that moment against the 5.14 mV of
@@ -67,10 +68,10 @@ blocked. The findings of the lombias design review are listed below.
        filter resistors, and the startup bench with the switches.
      - Built on the schematic. The filters are 11.8 Mohm with time
        constants of 108 and 113 us, and ``benches/noise.sp`` takes
-       ``filter_noise``. The sinks read 3.58 pA/rtHz with the filter's noise
-       and 3.31 without it, the sources 1.82 and 1.51 (tree notes, section
+       ``filter_noise``. The sinks read 3.49 pA/rtHz with the filter's noise
+       and 3.23 without it, the sources 1.77 and 1.48 (tree notes, section
        7). ngspice gives the kit's resistor next to no thermal noise, so the
-       bench adds it. The startup bench holds every branch within 1.48 us of
+       bench adds it. The startup bench holds every branch within 1.53 us of
        the ramp's end through the closed switches (R1).
    * - R3
      - An uncascoded core moves its current by 4.3 to 4.8% over 1.62 to
@@ -84,12 +85,12 @@ blocked. The findings of the lombias design review are listed below.
        with the core on its own as a check of its budget line.
      - Built on the schematic. The core row ``core_line`` (at most 0.5%)
        holds on the schematic at every corner in ``signoff run
-       signoff/lombias.toml``, worst 0.252% at ``ss_cold``. The core without
+       signoff/lombias.toml``, worst 0.254% at ``ss_cold``. The core without
        its cascodes moves by 4.5 to 5.8% in ``make core-study``, within 15%
        of a gds/id estimate. The device headroom at ``ss_cold`` and
        ``sf_cold`` is in the core notes, section 3. The block's ``line``
-       row holds on the schematic at every corner, worst 0.333% at
-       ``ff_hot`` (tree notes, section 8).
+       row holds on the schematic at every corner, worst 0.335% at
+       ``ss_cold`` (tree notes, section 8).
    * - R4
      - With the 150 um2 rule at W/L 50 and a half-size PMOS reference, the
        sources come to 0.84 to 0.99%. That fails the 1% mismatch row for many
@@ -104,12 +105,13 @@ blocked. The findings of the lombias design review are listed below.
        30-sample rows missed at 1.40 to 1.75%, an error of 1.53% common to
        each row. The NMOS reference now takes its current from an output of
        the PMOS reference, so the core's copy error drops out of the rows.
-       The rows then hold at 0.56 to 0.84% in ``signoff run
-       signoff/lombias.toml``, and ``make mc500`` gives 0.64 to 0.68% over
-       500 samples, with per-output parts of 0.49% and a common part of
-       0.45%, under the 0.75% target. A hand estimate from the per-output
-       parts gives the common part as 0.446% (mismatch notes, sections 4
-       and 5). Not yet after extraction.
+       The rows then hold at 0.57 to 0.84% at TT and 0.63 to 0.93% at
+       ``ss_cold`` in ``signoff run signoff/lombias.toml``. At commit
+       4f4235b ``make mc500`` gave 0.64 to 0.68% over 500 samples at TT,
+       with per-output parts of 0.49% and a common part of 0.45%, under the
+       0.75% target. A hand estimate from the per-output parts gives the
+       common part as 0.446% (mismatch notes, sections 4 and 5). Not yet
+       after extraction.
    * - R5
      - The untrimmed current reaches 1.4 to 1.6 times nominal at the 85 C,
        1.62 V crossings with low resistors. A source branch sized for 10 uA
@@ -119,9 +121,9 @@ blocked. The findings of the lombias design review are listed below.
        at. The crossings are studied on the schematic before the layout.
      - The compliance bench at every corner and at both low-resistor
        crossings, on the schematic and after extraction.
-     - Built on the schematic. The sources move at most 0.598% at the
-       corners (``ss_hot``) and 0.835% at the crossings
-       (``ss_hot_low_res``), 1.086% at trim code 7 there, against 2%
+     - Built on the schematic. The sources move at most 0.582% at the
+       corners (``ss_hot``) and 0.807% at the crossings
+       (``ss_hot_low_res``), 1.047% at trim code 7 there, against 2%
        (``make crossings``, tree notes, section 9). Not yet after
        extraction.
    * - R6
@@ -135,8 +137,8 @@ blocked. The findings of the lombias design review are listed below.
        most, and the cascode is never narrowed.
      - The fault run at every corner, on the schematic and after extraction.
      - Studied on the schematic. With the sink line shorted, the sinks move
-       4.03 to 5.26% over the range, 2.0 to 3.3 points over the row, and
-       carry six times their current, 62.3 uA at TT, so the nominal row is
+       4.07 to 5.32% over the range, 2.1 to 3.3 points over the row, and
+       carry six times their current, 60.1 uA at TT, so the nominal row is
        the one the short moves most (tree notes, section 11). The fault
        entries come with the block layout.
    * - R7
@@ -191,11 +193,11 @@ blocked. The findings of the lombias design review are listed below.
      - ``trimmed_pct`` and ``error_pct`` from the trim and dc benches at
        ``ss_cold`` and ``ff_hot``.
      - Core part built. ``core_dc`` loops the eight codes in one run. Steps
-       of 6.6 to 11.7% reach -24.7 to -26.3% and +31.8 to +35.4% from reset
+       of 6.4 to 11.2% reach -24.0 to -25.6% and +30.4 to +33.7% from reset
        code 4 at every corner and crossing in ``make core-study``, against a
        27 C spread of 0.84 to 1.24 times TT. ``core_trim_step`` holds at
-       every corner, smallest step 6.63% at ``ss_hot``. The dc bench prints
-       ``error_pct``, 51.1% at worst (``ff_cold`` at 85 C), and
+       every corner, smallest step 6.44% at ``ss_hot``. The dc bench prints
+       ``error_pct``, 45.3% at worst (``ff_cold`` at 85 C), and
        ``trimmed_pct`` comes with the trim bench.
 
 3 Cases of the second reading
@@ -240,14 +242,14 @@ are listed below with the same columns.
      - Built on the schematic. A canary branch starts the delay and
        restarts it whenever it is starved. The ``core_startup`` rows and
        their ``_ramps`` twins hold on the schematic in ``signoff run
-       signoff/lombias.toml``, hold at least 4.75 us, release at most
-       8.71 us after the later of the 90% point and the ramp's end, and
-       release current at least 99.72%. On the 300 us ramp at ``ss_cold``
-       the delay starts 98 mV of supply after the copy reaches 99%. The
+       signoff/lombias.toml``, hold at least 4.63 us, release at most
+       9.07 us after the later of the 90% point and the ramp's end, and
+       release current at least 99.00%. On the 300 us ramp at ``ss_cold``
+       the delay starts 3 mV of supply before the copy reaches 99%. The
        block's ``startup_ramps`` rows hold at ``ss_cold``, ``sf_cold`` and
        ``fs_cold``, where every branch is at 90% before the 30, 100 and
-       300 us ramps end (0 us), with at least 7.96 uA. At the four
-       crossings the block settles at most 1.31 us after the 1 us ramp and
+       300 us ramps end (0 us), with at least 7.67 uA. At the four
+       crossings the block settles at most 1.36 us after the 1 us ramp and
        before the end of the 300 us and 1 ms ramps (tree notes, section 12).
    * - S3
      - ``trimmed_pct`` takes the best code at each temperature, which hides
@@ -308,10 +310,10 @@ are listed below with the same columns.
        gates, on both lines.
      - A tree row of the settling through closed switches at every corner.
      - Built on the schematic. The NMOS line takes an NMOS switch and the
-       PMOS line a transmission gate, all 2/0.15, at most 2.63 kohm closed.
+       PMOS line a transmission gate, all 2/0.15, at most 2.59 kohm closed.
        The project row ``fast_settle`` holds every branch at 90% within
-       1.54 us of ``pd_out`` falling from the rails (``ss_cold``), against
-       4 us, and at most 1.57 us at the crossings (tree notes, sections 6
+       1.59 us of ``pd_out`` falling from the rails (``ss_cold``), against
+       4 us, and at most 1.62 us at the crossings (tree notes, sections 6
        and 9).
    * - F2
      - The copies reach 90% some tens of microseconds before full headroom
@@ -324,7 +326,7 @@ are listed below with the same columns.
      - ``core_fast_late``, ``core_fast_hold`` and ``core_release`` and their
        ``_ramps`` twins.
      - Built. The rows hold on the schematic at every corner and ramp in
-       ``signoff run signoff/lombias.toml``, the late time at most 8.71 us
+       ``signoff run signoff/lombias.toml``, the late time at most 9.07 us
        at ``ss_cold`` on the 1 us ramp.
    * - F3
      - With a lower bound only, and loads stepping up by 7%, an unsettled
@@ -342,7 +344,7 @@ are listed below with the same columns.
        ``reset``, which keep a sample's mismatch.
      - ``core_trim_step``, and ``trim_monotonic`` later.
      - Built for the core. ``benches/core_dc.sp`` loops the codes and
-       prints the smallest signed step, 6.63% at ``ss_hot``.
+       prints the smallest signed step, 6.44% at ``ss_hot``.
    * - F5
      - Ramps at every corner took CI past its budget.
      - build blocked
@@ -352,11 +354,51 @@ are listed below with the same columns.
      - Built for the core, the tree and its start-up. The core adds 37
        ngspice runs, as the budget counts them. All of them are transients,
        because ``core_dc`` and ``core_line`` reach their operating points by
-       supply ramps (core notes, sections 4 and 8). The tree adds 74 runs, 73 of
-       them transients: dc 52 (seven corners, 30 mismatch samples and 15 at
-       the temperatures of ``untrimmed``), compliance, line and settle 7
-       each, and noise 1. The start-up bench adds 23 transients, 14 at the
-       seven corners on the 1 us and 1 ms ramps and 9 on the three ramps at
-       the cold corners, for 97 block runs. ``.ci/run`` took 1245 s on two
-       cores at dcb800f, with 939 s for ``signoff/lombias.toml``.
+       supply ramps (core notes, sections 4 and 8). The tree adds 104 runs,
+       103 of them transients: dc 82 (seven corners, 30 mismatch samples at
+       each of TT and ``ss_cold`` and 15 at the temperatures of
+       ``untrimmed``), compliance, line and settle 7 each, and noise 1. The
+       start-up bench adds 23 transients, 14 at the seven corners on the
+       1 us and 1 ms ramps and 9 on the three ramps at the cold corners, for
+       127 block runs. ``.ci/run`` took 1245 s on two cores at dcb800f,
+       with 939 s for ``signoff/lombias.toml``.
 
+5 Faults of the review of the layout plan
+==========================================
+
+The review of the layout plan found five faults, L1 to L5. Each gets its
+row with the issue that builds its fix, and the row built so far is listed
+below with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 24 22 12
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - L4
+     - The flat body that ngspice shows is R(25), not R(27). A study scaled
+       against 27 C is 0.5% off everywhere, a test band of 0.5% passes
+       that, and a study at 0 and 85 C alone never shows that at TT and
+       27 C the current is 0.7% higher than the benches show, about
+       10.4 uA against the 10.5 uA of the ``nominal`` row.
+     - binding row at risk
+     - The resistor study scales each body by the kit's R(T)/R(25), with tc1
+       at the corner's sheet resistance, and runs TT at 27 C. Its test holds
+       0.1% with a 27 C case. The reset code's current is centred on 10 uA
+       with the coefficient applied.
+     - ``scale.test`` (segments of 0.35/100 and 2.85/2.2 at 0, 27 and 85 C
+       and three sheet resistances against a plain resistor with the kit's
+       coefficients, and copies with a swapped sign, no tc2 or a 27 C
+       reference, each of which must leave the 0.1% band), ``make
+       resistor-tc``, and ``make resistor-ci`` in CI.
+     - Built on the schematic. Every case of ``scale.test`` holds. With the
+       coefficient the reset code gave 10.40 uA at TT and 27 C on the old
+       core. The fixed segment of 7.45 um now gives 10.02 uA with the
+       coefficient and 9.94 uA without it in ``make resistor-tc``
+       at commit fe53a45, and every binding row holds with the coefficient at every
+       corner and crossing (core notes, section 9).

@@ -10,7 +10,8 @@ lombias branch mismatch
 
 Each mismatch row takes one branch's deviation from the mean of all eight
 branches in the same sample, ``sinkK_dev_pct`` or ``sourceK_dev_pct`` of the
-dc bench, and holds its sigma over 30 samples at TT to at most 1%. The lombias
+dc bench, and holds its sigma over 30 samples at TT and at ``ss_cold``,
+the corner of the lowest branch current, to at most 1%. The lombias
 architecture, section 6.7, sets a design target of 0.75% for every branch,
 because 30 samples estimate a sigma only to about 13%, and keeps the error
 of each output and the error common to a row as two budget lines. It gives
@@ -39,7 +40,10 @@ mean of the four sinks against the NMOS reference device.
 ------
 
 The figures below come from two runs on the schematic netlist of the tree
-committed with these notes. ``make mc500`` runs ``signoff sim
+committed with these notes (commit 4f4235b), before the resistor study
+lowered the core current by 3.8% at TT (core notes, section 9). They have
+not been run again since, and the locked rows now also hold at
+``ss_cold``, which these notes do not cover yet. ``make mc500`` runs ``signoff sim
 signoff/lombias.toml dc --corner tt --samples 500 --schematic`` and then
 ``study/mismatch/split.tcl`` on its run folder, which writes the table of
 section 4 into ``doc/mismatch_table.rst``. It took 18 min 55 s under

@@ -151,17 +151,17 @@ bias units and layouts.
 4 Runs
 ------
 
-The figures below come from three runs on the schematic netlist that
-``make schematic`` writes, on the tree committed with the start-up bench and
-the mismatch notes, in which the PMOS reference feeds the NMOS reference.
-Figures of the earlier tree, in which a core copy fed each reference, are
-named as such and come from the same runs at commit 92269fc. The first is
-``signoff run signoff/lombias.toml``, which holds the block's rows at the
-seven corners of the specification, the noise row at TT. The second is
-``make crossings``, which runs the study configuration
+The figures below come from four runs on the schematic netlist that
+``make schematic`` writes, on the tree whose core the resistor study
+changed (commit b02c7f8), in which the PMOS reference feeds the NMOS
+reference. Figures of earlier trees are named as such with their commit.
+The first is ``signoff run signoff/lombias.toml``, which holds the block's
+rows at the seven corners of the specification, the noise row at TT. The
+second is ``make crossings``, which runs the study configuration
 ``signoff/crossings.toml`` with ``signoff sim`` at the seven corners and the
 four crossings of the core notes, and which CI never runs. The third is
 ``make noise-budget``, which splits the noise at TT into the budget's lines.
+The fourth is ``make resistor-tc``, the resistor study of section 10.
 
 Every bench reaches its operating point by a supply ramp from 0 V, as the
 core's benches do. An ``.op`` of the block lands in a false state at
@@ -199,90 +199,90 @@ the corner's, so the source at 1.4 V has 0.22 V across its two devices at
      - Reference P mirror
      - Current (uA)
    * - tt
-     - 139/72
-     - 261/50
-     - 226/86
-     - 174/62
-     - 230/86
-     - 10.31
+     - 137/71
+     - 263/50
+     - 224/85
+     - 176/62
+     - 229/85
+     - 9.94
    * - ss_cold
-     - 120/61
-     - 280/44
-     - 183/74
-     - 37/59
-     - 202/74
-     - 7.95
+     - 119/61
+     - 281/44
+     - 182/73
+     - 38/58
+     - 201/73
+     - 7.67
    * - ss_hot
-     - 159/85
-     - 241/60
-     - 197/96
-     - 23/90
-     - 253/96
-     - 10.15
+     - 157/84
+     - 243/59
+     - 197/95
+     - 23/89
+     - 251/95
+     - 9.79
    * - ff_cold
-     - 134/69
-     - 266/46
-     - 223/84
-     - 357/59
-     - 226/84
-     - 11.79
+     - 133/68
+     - 267/46
+     - 221/83
+     - 359/59
+     - 224/83
+     - 11.34
    * - ff_hot
-     - 178/95
-     - 222/63
-     - 279/109
-     - 301/77
-     - 283/109
-     - 15.08
+     - 175/94
+     - 225/63
+     - 277/107
+     - 303/76
+     - 280/107
+     - 14.51
    * - sf_cold
-     - 127/64
-     - 273/45
-     - 185/79
-     - 35/62
-     - 206/79
-     - 9.48
+     - 126/64
+     - 274/45
+     - 184/78
+     - 36/61
+     - 205/78
+     - 9.14
    * - fs_cold
-     - 125/64
-     - 275/45
-     - 190/78
-     - 30/64
-     - 217/78
-     - 9.50
+     - 124/64
+     - 276/45
+     - 189/77
+     - 31/63
+     - 215/77
+     - 9.15
    * - ss_hot_low_res
-     - 179/97
-     - 221/64
-     - 201/111
-     - 19/115
-     - 277/111
-     - 15.39
-   * - ff_cold_high_res
-     - 120/61
-     - 280/44
-     - 206/73
-     - 374/54
-     - 209/73
-     - 7.85
-   * - ff_hot_low_supply
      - 177/95
-     - 223/63
-     - 202/109
-     - 18/113
-     - 279/109
-     - 15.04
+     - 223/64
+     - 200/109
+     - 20/112
+     - 274/109
+     - 14.80
+   * - ff_cold_high_res
+     - 119/60
+     - 281/43
+     - 205/72
+     - 375/54
+     - 208/72
+     - 7.58
+   * - ff_hot_low_supply
+     - 175/94
+     - 225/63
+     - 201/107
+     - 19/111
+     - 277/107
+     - 14.46
    * - ss_cold_high_supply
-     - 121/61
-     - 279/44
-     - 202/74
-     - 378/55
-     - 205/74
-     - 7.98
+     - 119/61
+     - 281/44
+     - 201/73
+     - 379/54
+     - 204/73
+     - 7.70
 
 Every mirror device stays in saturation at both ends of the range, with at
-least 59 mV over its saturation voltage on the sinks (``ss_cold`` and
-``ff_cold_high_res``) and 90 mV on the sources (``ss_hot_low_res``). At
-1.62 V the source cascode leaves saturation at 1.4 V, with 18 to 37 mV
-across it, and the source mirror's drain falls from the reference's 202 to
-279 mV to 183 to 202 mV. The mirror then still sets the current, which
-moves by at most 0.84% over the range (section 9). The
+least 58 mV over its saturation voltage on the sinks (``ss_cold`` and
+``ss_cold_high_supply``) and 91 mV on the sources (``ss_hot_low_res``). At
+1.62 V the source cascode leaves saturation at 1.4 V, with 19 to 38 mV
+across it, and the source mirror's drain falls from the reference's 201 to
+277 mV to 182 to 201 mV. The mirror then still sets the current, which
+moves by at most 0.81% over the range (section 9). The
 reference's mirror drain-source voltage follows from the primitive's bias
 unit at equal bias and input currents. It is about twice the 0.10 V of the
 architecture's headroom table, which the table gives as a bound and not as a
@@ -312,97 +312,97 @@ transmission gate is its two devices in parallel.
      - Gate (kohm)
      - Filter (Mohm)
    * - tt
-     - 0.586
-     - 0.75
-     - 0.727
-     - 1.23
-     - 557
-     - 1.22
+     - 0.585
+     - 0.74
+     - 0.729
+     - 1.24
+     - 536
+     - 1.24
      - 11.8
    * - ss_cold
-     - 0.610
-     - 2.14
-     - 0.506
-     - 1.14
-     - 338,790
-     - 1.14
+     - 0.609
+     - 2.12
+     - 0.508
+     - 1.15
+     - 322,840
+     - 1.15
      - 13.6
    * - ss_hot
-     - 0.562
-     - 1.64
-     - 0.633
-     - 2.43
-     - 597
-     - 2.42
+     - 0.560
+     - 1.62
+     - 0.636
+     - 2.47
+     - 574
+     - 2.46
      - 13.6
    * - ff_cold
-     - 0.595
+     - 0.594
      - 0.41
-     - 0.866
+     - 0.868
+     - 0.81
+     - 63.0
      - 0.80
-     - 65.3
-     - 0.79
      - 10.0
    * - ff_hot
-     - 0.552
+     - 0.550
      - 0.50
-     - 0.987
-     - 1.56
-     - 6.05
-     - 1.24
+     - 0.990
+     - 1.59
+     - 5.97
+     - 1.25
      - 10.0
    * - sf_cold
-     - 0.574
-     - 0.99
-     - 0.468
+     - 0.572
+     - 0.98
+     - 0.470
      - 0.68
-     - 1,490,800
+     - 1,408,000
      - 0.68
      - 11.8
    * - fs_cold
-     - 0.630
-     - 2.63
-     - 0.546
-     - 1.37
-     - 8,320
-     - 1.37
+     - 0.628
+     - 2.59
+     - 0.548
+     - 1.39
+     - 7,996
+     - 1.39
      - 11.8
    * - ss_hot_low_res
-     - 0.586
-     - 1.84
-     - 0.602
-     - 2.01
-     - 953
-     - 2.00
+     - 0.584
+     - 1.82
+     - 0.605
+     - 2.04
+     - 909
+     - 2.04
      - 10.0
    * - ff_cold_high_res
-     - 0.577
+     - 0.576
      - 0.40
-     - 0.889
-     - 0.88
-     - 45.8
+     - 0.891
+     - 0.89
+     - 44.5
      - 0.87
      - 13.6
    * - ff_hot_low_supply
-     - 0.552
-     - 1.00
-     - 0.627
+     - 0.550
+     - 0.99
+     - 0.630
+     - 1.37
+     - 101
      - 1.35
-     - 105
-     - 1.34
      - 10.0
    * - ss_cold_high_supply
-     - 0.610
+     - 0.609
      - 0.60
-     - 0.866
-     - 1.39
-     - 513
-     - 1.39
+     - 0.868
+     - 1.41
+     - 494
+     - 1.40
      - 13.6
 
-Every closed switch is at most 2.63 kohm (``XSwitchN`` at ``fs_cold``),
+Every closed switch is at most 2.59 kohm (``XSwitchN`` at ``fs_cold``),
 0.022% of its filter. The PMOS half of the gate is open at the cold corners
-at 1.62 V, 339 Mohm at ``ss_cold`` and 1.49 Gohm at ``sf_cold``, as finding
+at 1.62 V, 323 Mohm at ``ss_cold`` and 1.41 Gohm at ``sf_cold``, as finding
 F1 of the design review foresaw, and the NMOS half carries the gate there.
 The PMOS half carries the line near ``vdd``, where the line starts after
 ``pd_out``. A closed switch and the reference's 1/gm, about 4.5 kohm at
@@ -434,15 +434,15 @@ read the same.
      - 1 kHz
      - 1 kHz, filters noiseless
    * - Sinks
-     - 3.577
-     - 3.312
-     - 100.14
-     - 65.39
+     - 3.486
+     - 3.232
+     - 97.00
+     - 63.36
    * - Sources
-     - 1.816
-     - 1.510
-     - 84.85
-     - 61.48
+     - 1.773
+     - 1.478
+     - 82.25
+     - 59.59
 
 The budget of architecture section 6.7 is listed below against each of its
 lines measured, from ``make noise-budget``. It reads ngspice's noise
@@ -459,44 +459,45 @@ fails unless the groups add up to ngspice's total within 0.1%.
      - Source 1
    * - Output mirror device, thermal and flicker
      - 3.0
-     - 3.170
-     - 1.466
+     - 3.094
+     - 1.437
    * - Cascode device
      - 0.5
-     - 0.149
+     - 0.147
      - 0.010
    * - Filter resistor
      - 1.5
-     - 1.350
-     - 1.009
+     - 1.308
+     - 0.979
    * - Core, copies and reference after the filter
      - 2.5
-     - 0.948
-     - 0.359
+     - 0.922
+     - 0.347
    * - Total, root sum of squares
      - 4.2
-     - 3.576
-     - 1.816
+     - 3.486
+     - 1.773
 
-The sink's mirror device exceeds its line by 0.17 pA/rtHz, with 2.38 of
-thermal and 2.09 of flicker noise, and the sink's total stays 0.62 under
-the budget and 1.42 under the row. The sink's core and reference line
+The sink's mirror device exceeds its line by 0.09 pA/rtHz, with 2.33 of
+thermal and 2.03 of flicker noise, and the sink's total stays 0.71 under
+the budget and 1.51 under the row. The sink's core and reference line
 comes mostly through the unfiltered cascode gate line. It read 1.431 on
 the earlier tree, where the core's sourcing copy fed the NMOS reference and
-a PMOS reference output biased the cascode line, and 0.948 with the two
+a PMOS reference output biased the cascode line, and 0.922 with the two
 swapped (section 1). In a
-scratch run of this tree, 1 uF on both cascode lines brought the sinks to
-3.46 pA/rtHz and the sources to 1.79. The row holds without it, so the
+scratch run of the tree at commit 4f4235b, where the sign-off read 3.58 and
+1.82 pA/rtHz, 1 uF on both cascode lines brought the sinks to 3.46 pA/rtHz
+and the sources to 1.79. The row holds without it, so the
 cascode lines are left unfiltered. The filter
-time constants are 108 us (NMOS line, 9.16 pF) and 113 us (PMOS line,
-9.59 pF), against the 50 us minimum of finding R2. The filter line agrees
-with gm sqrt(4kTR)/abs(1 + jwRC) from the run's gm, R and C within 1.6% on
-the sinks (1.373 against 1.350) and 0.4% on the sources (1.013 against
-1.009).
+time constants are 108 us (NMOS line, 9.15 pF) and 113 us (PMOS line,
+9.57 pF), against the 50 us minimum of finding R2. The filter line agrees
+with gm sqrt(4kTR)/abs(1 + jwRC) from the run's gm, R and C within 1.7% on
+the sinks (1.330 against 1.308) and 0.5% on the sources (0.984 against
+0.979).
 
 At 1 kHz the filters' corner, near 1.4 kHz, leaves their own noise almost
-unfiltered. It gives 75.9 of the sinks' 100.1 pA/rtHz and 58.5 of the
-sources' 84.9, and the core and reference give 63.7 and 61.3. The sinks'
+unfiltered. It gives 73.5 of the sinks' 97.0 pA/rtHz and 56.7 of the
+sources' 82.3, and the core and reference give 61.7 and 59.4. The sinks'
 core and reference line rose from 39.7 with the tree of section 1, because
 the PMOS reference's flicker noise now reaches the NMOS reference. The stretch
 row ``flicker`` (20 pA/rtHz) is out of reach with this filter, and a longer
@@ -520,31 +521,31 @@ extracted.
      - Where
    * - ``nominal``
      - 9.5 to 10.5 uA
-     - 10.33 uA
-     - tt, the sinks (sources 10.32 uA)
+     - 9.94 uA
+     - tt, the sources (sinks 9.95 uA)
    * - ``compliance``
      - at most 2%
-     - 0.598%
-     - ss_hot, the sources (sinks at most 0.366%, fs_cold)
+     - 0.582%
+     - ss_hot, the sources (sinks at most 0.372%, fs_cold)
    * - ``line``
      - at most 3%
-     - 0.378%
-     - ff_hot, the sinks (sources at most 0.332%, ss_cold)
+     - 0.335%
+     - ss_cold, the sources (sinks at most 0.324%, also ss_cold)
    * - ``noise``
      - at most 5 pA/rtHz
-     - 3.58 pA/rtHz
-     - tt, the sinks (sources 1.82 pA/rtHz)
+     - 3.49 pA/rtHz
+     - tt, the sinks (sources 1.77 pA/rtHz)
    * - ``fast_settle``
      - at most 4 us
-     - 1.54 us
-     - ss_cold, the sinks (sources 1.08 us)
+     - 1.59 us
+     - ss_cold, the sinks (sources 1.12 us)
    * - ``startup``
      - at most 20 us
-     - 1.48 us
+     - 1.53 us
      - ss_cold, 1 us ramp, 0 us at every corner on the 1 ms ramp
    * - ``startup_final``
      - at least 5 uA
-     - 7.96 uA
+     - 7.67 uA
      - ss_cold, 1 ms ramp
    * - ``startup_ramps``
      - at most 20 us
@@ -552,41 +553,57 @@ extracted.
      - ss_cold, sf_cold and fs_cold, 30, 100 and 300 us ramps
    * - ``startup_ramps_final``
      - at least 5 uA
-     - 7.96 uA
+     - 7.67 uA
      - ss_cold, 300 us ramp
    * - ``mismatch_*``
      - sigma at most 1%
      - 0.84%
-     - tt, 30 samples, sink 2 (0.56 to 0.84%, 0.64 to 0.68% over 500)
+     - tt, 30 samples, sink 2 (rows 0.57 to 0.84%)
+   * - ``mismatch_*``
+     - sigma at most 1%
+     - 0.93%
+     - ss_cold, 30 samples, sink 2 (rows 0.63 to 0.93%)
    * - ``flicker`` (stretch)
      - at most 20 pA/rtHz
-     - 100.1 pA/rtHz
+     - 97.0 pA/rtHz
      - tt, missed
    * - ``overhead`` (stretch)
      - at most 30 uA
-     - 105.4 uA
-     - ff_hot, missed at every corner (54.9 uA at ss_cold)
+     - 101.5 uA
+     - ff_hot, missed at every corner (53.1 uA at ss_cold)
    * - ``untrimmed`` (stretch)
      - at most 25%
-     - 51.1%
-     - ff_cold at 85 C, missed there and at 0 C (18.1%) and 27 C (28.1%)
+     - 45.3%
+     - ff_cold at 85 C, missed there only (at most 23.3% at 0 C and 27 C)
 
 The four branches of a row print the same figure on the schematic, which
-has no mismatch. With a core copy for each reference, the tree of the
-previous issue missed every mismatch row at 1.40 to 1.75%, with an error
-common to each row of 1.53% rms. Feeding the NMOS reference from the PMOS
-reference brought the common part to 0.46% on the same 30 samples, and the
-mismatch notes give the 500-sample run and its split. The sinks now settle
-after the sources, because the NMOS reference waits for the PMOS
-reference, and ``fast_settle`` rose from 1.08 to 1.54 us. The ``line`` row
-rose from 0.333 to 0.378%, the sink noise fell from 3.73 to 3.58 pA/rtHz,
-and ``flicker`` rose from 86.9 to 100.1 pA/rtHz (section 7). The
-``overhead`` row counts the
-core with its bias branches, start-up and timer, three copies and two
-reference branches with their bias units, about 55 to 105 uA beside the 30 uA
-of the stretch row. The architecture's budgets, section 6.7, expected about
-50 uA. ``untrimmed`` at ``ff_cold`` is high at 27 C already, because the
-fast corner with low resistors runs at 1.28 times nominal.
+has no mismatch. With a core copy for each reference, the tree at commit
+92269fc missed every mismatch row at 1.40 to 1.75%, with an error common to
+each row of 1.53% rms. Feeding the NMOS reference from the PMOS reference
+brought the common part to 0.46% on the same 30 samples at commit 4f4235b.
+The mismatch notes give the 500-sample run of that commit, 0.64 to 0.68%,
+and its split. On the present tree each mismatch row reads about 11% higher
+at ``ss_cold``, the corner of the lowest current, than at TT.
+
+The sinks settle after the sources, because the NMOS reference waits for
+the PMOS reference. From the tree at commit 92269fc to that at commit
+4f4235b, which differ only in that feed, ``fast_settle`` rose from 1.08 to
+1.54 us, ``line`` from 0.333 to 0.378% and ``flicker`` from 86.9 to
+100.1 pA/rtHz, and the sink noise fell from 3.73 to 3.58 pA/rtHz
+(section 7). The ``line`` row's worst moved from the sinks at ``ff_hot``,
+0.378% at commit 4f4235b, to the sources at ``ss_cold``, because the sinks
+at ``ff_hot`` fell to 0.187%. The line bench steps the supply from 1.98 to
+1.62 V before its sweep, and the old canary of 0.35/26 lost its headroom
+there. A copy of the bench that reads the ``fast`` line, run at ``ff_hot``
+on the netlists before and after the core change, found ``fast`` rising to
+1.68 V during the sweep with the old canary and staying at 0 V with the
+new one, so the old figure carried the fast-settle hold closing and opening
+again. The ``overhead`` row counts the core with its bias branches,
+start-up and timer, three copies and two reference branches with their bias
+units, about 53 to 101 uA beside the 30 uA of the stretch row. The
+architecture's budgets, section 6.7, expected about 50 uA. ``untrimmed`` at
+``ff_cold`` is high at 27 C already, because the fast corner with low
+resistors runs at 1.23 times nominal there.
 
 9 Compliance at the crossings
 -----------------------------
@@ -606,51 +623,50 @@ block at 1.5 times nominal.
      - Sources (%)
      - Current (uA)
    * - tt
-     - 0.315
+     - 0.320
      - 0.055
-     - 10.33
+     - 9.95
    * - ss_cold
-     - 0.359
-     - 0.245
-     - 7.97
+     - 0.364
+     - 0.238
+     - 7.68
    * - ss_hot
-     - 0.254
-     - 0.598
-     - 10.17
+     - 0.257
+     - 0.582
+     - 9.81
    * - ff_cold
-     - 0.355
+     - 0.361
      - 0.065
-     - 11.81
+     - 11.37
    * - ff_hot
-     - 0.252
+     - 0.256
      - 0.048
-     - 15.11
+     - 14.53
    * - sf_cold
-     - 0.348
-     - 0.278
-     - 9.50
+     - 0.354
+     - 0.268
+     - 9.16
    * - fs_cold
-     - 0.366
-     - 0.306
-     - 9.52
+     - 0.372
+     - 0.297
+     - 9.17
    * - ss_hot_low_res
-     - 0.214
-     - 0.835
-     - 15.41
+     - 0.217
+     - 0.807
+     - 14.82
    * - ff_hot_low_supply
-     - 0.253
-     - 0.810
-     - 15.07
+     - 0.257
+     - 0.796
+     - 14.49
 
-The same runs at trim code 7, a third more current, gave 0.732% on the
-sources at ``ss_hot``, 0.221% at ``ff_hot``, 1.086% at ``ss_hot_low_res``
-and 1.052% at ``ff_hot_low_supply``, with the sinks at most 0.253%. They
-stand in for the resistor's temperature coefficient, which ngspice leaves
-out (section 10) and which would raise the current at 85 C by about 17%.
-Every figure is under the 2% row, and the largest is 0.92 points below it.
-The four crossings also ran the dc and settle benches, the block's shortest,
-with branch currents of 7.86 to 15.41 uA and settling times of 0.60 to
-1.57 us, and the startup bench (section 12).
+The same runs at trim code 7, a third more current, gave 0.718% on the
+sources at ``ss_hot``, 0.045% at ``ff_hot``, 1.047% at ``ss_hot_low_res``
+and 1.004% at ``ff_hot_low_supply``, with the sinks at most 0.232%. The
+resistor study of section 10 runs the compliance bench with the kit's
+coefficient applied. Every figure is under the 2% row, and the largest is
+0.95 points below it. The four crossings also ran the dc and settle
+benches, the block's shortest, with branch currents of 7.59 to 14.82 uA and
+settling times of 0.62 to 1.62 us, and the startup bench (section 12).
 
 10 Simulation notes
 -------------------
@@ -666,12 +682,137 @@ allow for. Each case below was found in a run of the tree.
   resistor gains the noise, so that the bench would not count it twice.
   The core's resistor is noiseless in the same way and is not added. In a
   scratch run its noise raised the sinks from 3.734 to 3.741 pA/rtHz.
-* **No temperature coefficient.** A 0.35/100 segment reads 737.38 kohm at
-  0, 27 and 85 C, while the kit gives it tc1 = -1.47e-3 and tc2 = 2.7e-6,
-  4.2% more at 0 C and 7.6% less at 85 C than at 27 C. Every figure at 0 and
-  85 C, of the core and of the tree, lacks that change. By I = 1/(2 un Cox
-  (W/L) R^2) the core's current would be about 8% lower at 0 C and 17%
-  higher at 85 C. Section 9 covers the hot compliance with trim code 7.
+* **No temperature coefficient of the body.** A 0.35/100 segment reads
+  737.38 kohm at 0, 27 and 85 C at TT, 737.16 kohm of it the body. The
+  kit's body model gives tc1 = -1.47e-3 - 5e-7 rs, with the sheet resistance
+  rs in ohms (-2.47e-3 at 2000 ohm/sq, -2.62e-3 at 2300 and -2.32e-3 at
+  1700), tc2 = 2.7e-6 and tnom = 25 C. ngspice applies none of it, because
+  the body is an expression of its voltage, so the flat body is the body at
+  25 C. With the kit's coefficients R(0), R(27) and R(85) are 1.063, 0.995
+  and 0.862 times R(25) at 2000 ohm/sq, and R(0)/R(27) and R(85)/R(27) are
+  1.069 and 0.866. An earlier version of this note took tc1 as -1.47e-3
+  and referred it to 27 C, which gave 1.042 and 0.924 and a core current
+  8% lower at 0 C and 17% higher at 85 C. The heads are plain resistors,
+  and ngspice applies their own coefficients. The resistor study, ``make
+  resistor-tc``, scales each segment's effective length by R(T)/R(25) in a
+  copy of the netlists and runs the binding rows on it at every corner and
+  crossing (core notes, section 9). The coefficient moves the core current
+  by -7.6 to -7.9% at the cold corners, +21 to +23% at the hot ones and
+  +0.7% at TT and 27 C. The worst of each row over the study's runs is
+  listed below, with the coefficient and without it, from ``make
+  resistor-tc`` at commit fe53a45. The study holds the ramp rows at every
+  corner and crossing, where the sign-off holds them at the three cold
+  corners.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 24 20 28 28
+
+     * - Row
+       - Limit
+       - With the coefficient
+       - Without it
+     * - ``nominal``
+       - at least 9.5, at most 10.5
+       - 10.02 uA, tt
+       - 9.943 uA, tt
+     * - ``overhead``
+       - at most 30
+       - 122.9 uA, ff_cold
+       - 101.5 uA, ff_cold
+     * - ``untrimmed``
+       - at most 25
+       - 76.62 %, ff_cold
+       - 45.29 %, ff_cold
+     * - ``compliance``
+       - at most 2
+       - 0.9601 %, ss_hot_low_res
+       - 0.8073 %, ss_hot_low_res
+     * - ``line``
+       - at most 3
+       - 0.3419 %, ss_cold
+       - 0.335 %, ss_cold
+     * - ``core_line``
+       - at most 0.5
+       - 0.2588 %, ss_cold
+       - 0.2539 %, ss_cold
+     * - ``core_trim_step``
+       - at least 1
+       - 6.358 %, ff_cold_high_res
+       - 6.437 %, ff_cold_high_res
+     * - ``fast_settle``
+       - at most 4
+       - 1.744 us, ff_cold_high_res
+       - 1.618 us, ff_cold_high_res
+     * - ``startup``
+       - at most 20
+       - 1.644 us, ss_cold ramp=1u
+       - 1.526 us, ss_cold ramp=1u
+     * - ``startup_final``
+       - at least 5
+       - 6.99 uA, ff_cold_high_res ramp=1m
+       - 7.585 uA, ff_cold_high_res ramp=1m
+     * - ``core_startup``
+       - at most 5
+       - 0 us, tt ramp=1u
+       - 0 us, tt ramp=1u
+     * - ``core_final``
+       - at least 5
+       - 6.985 uA, ff_cold_high_res ramp=1u
+       - 7.58 uA, ff_cold_high_res ramp=1m
+     * - ``core_fast_hold``
+       - at least 4
+       - 4.113 us, ff_hot_low_supply ramp=1u
+       - 4.629 us, ff_cold ramp=1u
+     * - ``core_fast_late``
+       - at most 10
+       - 9.708 us, ss_cold ramp=1u
+       - 9.066 us, ss_cold ramp=1u
+     * - ``core_release``
+       - at least 90
+       - 98.77 %, ss_cold_high_supply ramp=1m
+       - 98.71 %, ss_cold_high_supply ramp=1m
+     * - ``core_startup_ramps``
+       - at most 5
+       - 0 us, tt ramp=30u
+       - 0 us, tt ramp=30u
+     * - ``core_final_ramps``
+       - at least 5
+       - 6.985 uA, ff_cold_high_res ramp=100u
+       - 7.58 uA, ff_cold_high_res ramp=100u
+     * - ``core_fast_hold_ramps``
+       - at least 4
+       - 7.307 us, ff_cold ramp=30u
+       - 7.132 us, ff_cold ramp=30u
+     * - ``core_fast_late_ramps``
+       - at most 10
+       - 2.131 us, sf_cold ramp=30u
+       - 2.021 us, sf_cold ramp=30u
+     * - ``core_release_ramps``
+       - at least 90
+       - 99.2 %, ss_cold_high_supply ramp=300u
+       - 99.15 %, ss_cold_high_supply ramp=300u
+     * - ``startup_ramps``
+       - at most 20
+       - 0 us, tt ramp=30u
+       - 0 us, tt ramp=30u
+     * - ``startup_ramps_final``
+       - at least 5
+       - 6.99 uA, ff_cold_high_res ramp=300u
+       - 7.586 uA, ff_cold_high_res ramp=300u
+
+  Every binding row holds with the coefficient. The rows that it moves
+  most are the core's hold and late release, whose margins the core notes
+  give, and ``compliance``, which rises to 0.960% at ``ss_hot_low_res``
+  with 18 uA in the sources. ``scale.test`` checks the copies against a
+  plain resistor with the kit's coefficients within 0.1%, and fails if
+  ngspice starts to apply the coefficient itself, where the study would
+  count it twice. In the first full run of the study the dc bench without
+  the coefficient fell into the false state below at ``ss``, 1.62 V, 0 C
+  and low resistors, a condition outside the corners and crossings that
+  the study's temperature levels had reached through the crossings'
+  configuration. The study now runs its levels on the block's own
+  configuration, and the case is named in section 13.
 * **A false state of the resistor chain.** With the default truncation
   error (trtol 7), a time step of 2 to 5 us across the release of the
   fast-settle hold carried the core's resistor chain to hundreds of volts,
@@ -720,46 +861,46 @@ listed below against the unshorted block.
      - Sink current (uA)
      - Times unshorted
    * - tt
-     - 4.73
-     - 2.73
-     - 62.3
+     - 4.79
+     - 2.79
+     - 60.1
      - 6.0
    * - ss_cold
-     - 5.05
-     - 3.05
-     - 48.1
+     - 5.11
+     - 3.11
+     - 46.4
      - 6.0
    * - ss_hot
-     - 4.03
-     - 2.03
-     - 61.3
+     - 4.07
+     - 2.07
+     - 59.1
      - 6.0
    * - ff_cold
-     - 5.26
-     - 3.26
-     - 71.3
+     - 5.32
+     - 3.32
+     - 68.6
      - 6.0
    * - ff_hot
-     - 4.24
-     - 2.24
-     - 91.1
+     - 4.29
+     - 2.29
+     - 87.6
      - 6.0
    * - sf_cold
-     - 5.04
-     - 3.04
-     - 57.4
+     - 5.10
+     - 3.10
+     - 55.4
      - 6.0
    * - fs_cold
-     - 5.24
-     - 3.24
-     - 57.4
+     - 5.31
+     - 3.31
+     - 55.3
      - 6.0
 
 The short ties the sinks' mirror gates to the cascode line, which the bias
 unit holds about 0.15 V above the reference's gate, so every sink carries
 six times its current. The sources do not move. The short fails the
 compliance row by at least 2.0 points at every corner, and it moves the
-nominal row most, from 10.33 to 62.3 uA at TT against 10.5 uA. Both catch
+nominal row most, from 9.95 to 60.1 uA at TT against 10.5 uA. Both catch
 the short on the schematic. The fault entries come with the block layout,
 and there the benches' 5 to 25 uA guard voids the shorted runs instead of
 printing a failing figure. Whether signoff counts a voided run as a catch
@@ -794,64 +935,79 @@ crossings. Each cell gives the largest ``settle_us`` and the smallest
      - Slower ramps (us)
      - Final current (uA)
    * - tt
-     - 1.02
+     - 1.06
      - 0
-     - 10.32
+     - 9.94
    * - ss_cold
-     - 1.48
+     - 1.53
      - 0
-     - 7.96
+     - 7.67
    * - ss_hot
-     - 1.08
+     - 1.11
      - 0
-     - 10.16
+     - 9.79
    * - ff_cold
-     - 0.84
+     - 0.88
      - 0
-     - 11.80
+     - 11.35
    * - ff_hot
-     - 0.56
+     - 0.59
      - 0
-     - 15.10
+     - 14.52
    * - sf_cold
-     - 1.25
-     - 0
-     - 9.49
-   * - fs_cold
-     - 1.26
-     - 0
-     - 9.51
-   * - ss_hot_low_res
-     - 0.74
-     - 0
-     - 15.41
-   * - ff_cold_high_res
-     - 1.31
-     - 0
-     - 7.86
-   * - ff_hot_low_supply
-     - 0.71
-     - 0
-     - 15.05
-   * - ss_cold_high_supply
      - 1.29
      - 0
-     - 7.99
+     - 9.14
+   * - fs_cold
+     - 1.30
+     - 0
+     - 9.03
+   * - ss_hot_low_res
+     - 0.77
+     - 0
+     - 14.80
+   * - ff_cold_high_res
+     - 1.36
+     - 0
+     - 7.59
+   * - ff_hot_low_supply
+     - 0.73
+     - 0
+     - 14.47
+   * - ss_cold_high_supply
+     - 1.34
+     - 0
+     - 7.70
 
 The slower ramps are 30 us, 100 us, 300 us and 1 ms at the seven corners
 and 300 us and 1 ms at the crossings. On them every branch reaches 90%
-before the ramp ends, at 231 to 244 us of the 300 us ramp at ``ss_cold``,
+before the ramp ends, at 230 to 244 us of the 300 us ramp at ``ss_cold``,
 because the fast-settle hold keeps the lines on their references until the
 core has its full headroom (core notes). After the 1 us ramp the lines
-settle through the closed switches within 1.48 us, inside the hold's
-minimum of 4.75 us, and the worst branch is a sink, whose reference waits
+settle through the closed switches within 1.53 us, inside the hold's
+minimum of 4.63 us, and the worst branch is a sink, whose reference waits
 for the PMOS reference. No failure was found, so no row was added.
 
 ``make crossings`` also starts the block at trim code 0, the lowest current
 the register can hold, as after a supply dip that keeps a loaded code, at
 ``ss_cold``, ``sf_cold`` and ``fs_cold`` on the 1 us, 300 us and 1 ms
-ramps. The branches settle within 1.90 us of the 1 us ramp and before the
-slower ramps end, at 5.99 uA (``ss_cold``), 7.09 and 7.10 uA.
+ramps. The branches settle within 1.95 us of the 1 us ramp and end at no
+less than 5.79 uA (``ss_cold``) and 6.89 uA (``sf_cold``). On the slower
+ramps they settle before the ramp ends, except the sinks at ``fs_cold`` on
+the 300 us ramp, which last pass 90% of their final current 94.2 us after
+it. Those sinks end at 6.49 uA, against 6.90 uA in the sources of that run
+and 6.86 uA in the sinks on the 1 ms ramp. The canary resistor that the
+resistor study shortened from 0.35/26 to 0.35/18 (core notes, section 9)
+reports full headroom earlier on a slow ramp, and at code 0 the hold opens
+before the NMOS reference, which the PMOS reference feeds, has its
+headroom. The open filter then carries the sink line for the rest of the
+run. In trials of the same run with the canary resistor at 22, 24 and
+26 um the sinks settled 19.5 us, 0 us and 0 us after the ramp, but at 24
+and 26 um the canary never reported full headroom at
+``ff_hot_low_supply`` with the coefficient. No canary resistor meets both,
+because its drop grows with the core current while the headroom the core
+needs falls with temperature. The case is not a row, since the register
+resets to code 4 at power-up, and it is listed in section 13.
 
 13 Open items
 -------------
@@ -861,10 +1017,19 @@ The items below remain open, each also in
 
 * Every row holds on the schematic only. The block has no layout.
 * The stretch rows ``flicker``, ``overhead`` and ``untrimmed`` miss.
-* The temperature figures lack the resistor's temperature coefficient
-  (section 10).
+* ngspice leaves out the resistor body's temperature coefficient, so the
+  sign-off's figures at 0 and 85 C lack it. The resistor study stands in
+  (section 10), and ``signoff/pending`` keeps the row ``study:resistor_tc``.
+* At trim code 0 on the 300 us ramp at ``fs_cold`` the sinks settle 94 us
+  after the ramp (section 12). A canary that tracks the tree's headroom
+  as well as the core's would mend it, and the canary is resized for
+  mismatch in the next issue.
+* In the first full run of the resistor study the dc bench fell into the
+  resistor chain's false state without the coefficient at ``ss``, 1.62 V,
+  0 C and low resistors (section 10). That condition is in no
+  configuration now, and no bench has been run there since.
 * The sink cascode line is not filtered and carries most of the sinks'
-  0.95 pA/rtHz of core and reference noise (section 7). The sinks meet the
-  noise row with 1.42 pA/rtHz to spare.
+  0.92 pA/rtHz of core and reference noise (section 7). The sinks meet the
+  noise row with 1.51 pA/rtHz to spare.
 * The NMOS reference is fed from the PMOS reference, not from a core copy
   as the lombias architecture, section 6.5, draws it (section 1).

@@ -21,7 +21,11 @@ filtered gate lines with their fast-settle switches and `pd_out`. Under
 `signoff run signoff/lombias.toml` the core rows and the block's nominal,
 mismatch, compliance, line, noise, start-up and fast-settle rows hold on the
 schematic at every corner they hold at, and the run ends in `SIGNOFF OPEN`.
-The design notes of the core and of the tree and the mismatch notes give
+ngspice gives the resistor body none of the kit's temperature
+coefficients, so the resistor study `make resistor-tc` runs the binding rows
+on copies of the netlists whose bodies take them, at every corner and
+crossing. Every binding row holds there, and CI runs its shortest part. The
+design notes of the core and of the tree and the mismatch notes give
 their design and every figure with its run. The trim register, the
 power-down sequencer and every layout of the block are not built yet.
 Every part not yet built or met is listed with its reason in
@@ -42,7 +46,10 @@ printed. `make sizing` was timed at commit 0e2703f, and the others at commit
 start-up bench, before it was committed.
 `make crossings`, `make noise-budget` and `make mc500` were timed under
 `taskset -c 2-7` on the tree that adds the start-up bench, before it was
-committed.
+committed. `make resistor-tc` was timed under `taskset -c 0-5` at commit
+fe53a45, beside other runs on the same machine, and `make resistor-ci` under
+`taskset -c 2,3` on the tree that adds the resistor study's notes, before it
+was committed.
 
 | Target | What it does | Time |
 |---|---|---|
@@ -61,8 +68,10 @@ committed.
 | `make noise-budget` | Splits the noise of sink 1 and source 1 at TT into the lines of the noise budget for the tree notes, never run by CI | 5 s |
 | `make mc500` | Runs 500 mismatch samples of the dc bench at TT and writes the split of each branch's sigma, `doc/mismatch_table.rst`, for the mismatch notes, never run by CI | 1135 s |
 | `make sizing` | Runs the sizing study of the PMOS mirror, writes its report `doc/sizing.rst` and fails on a ratio outside its band | 19 s |
+| `make resistor-tc` | Runs the resistor study at every corner and crossing with the kit's resistor coefficient and without it, writes `build/study/resistor/report.txt` and fails on a binding row missed with the coefficient, never run by CI | 39 min |
+| `make resistor-ci` | Runs the resistor study's nominal row at TT and its compliance, start-up and settling rows at `ff_hot` and `ss_cold`, and fails on a binding row missed | 179 s |
 | `make layout-cases` | Redraws the committed test layouts of the layout check from their scripts | under 1 s |
-| `make test` | Runs `unit`, `schematic`, `layout-check`, `signoff`, `density-check` and `sizing`, as `.ci/run` timed it | 1245 s |
+| `make test` | Runs `unit`, `schematic`, `layout-check`, `signoff`, `density-check`, `sizing` and `resistor-ci`, as `.ci/run` timed it | 1245 s |
 | `make clean` | Removes `build` | |
 
 CI runs `.ci/run`, which installs what is missing, checks the tools and the
