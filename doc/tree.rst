@@ -718,12 +718,12 @@ allow for. Each case below was found in a run of the tree.
        - 9.943 uA, tt
      * - ``overhead``
        - at most 30
-       - 122.9 uA, ff_cold
-       - 101.5 uA, ff_cold
+       - 122.9 uA, ff_cold at 85 C
+       - 101.5 uA, ff_cold at 85 C
      * - ``untrimmed``
        - at most 25
-       - 76.62 %, ff_cold
-       - 45.29 %, ff_cold
+       - 76.62 %, ff_cold at 85 C
+       - 45.29 %, ff_cold at 85 C
      * - ``compliance``
        - at most 2
        - 0.9601 %, ss_hot_low_res
