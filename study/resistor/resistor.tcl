@@ -268,11 +268,12 @@ proc resistor::figure {entry} {
 
 # A row a line, with the coefficient beside without it where that ran
 proc resistor::report {with without} {
+    set flat_worst [worst $without]
     set rows {}
     dict for {name entry} [worst $with] {
         set flat "not run"
-        if {[dict exists [worst $without] $name]} {
-            set flat [figure [dict get [worst $without] $name]]
+        if {[dict exists $flat_worst $name]} {
+            set flat [figure [dict get $flat_worst $name]]
         }
         lappend rows [list $name [dict get $entry limits] [figure $entry] $flat]
     }

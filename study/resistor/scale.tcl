@@ -92,8 +92,9 @@ proc scale::is_segment {statement} {
     return [expr {[lsearch -regexp [lrange $words 1 end] "(?i)^${device}(_\[0-9\]+p\[0-9\]+)?$"] >= 0}]
 }
 
-# Only the body's effective length scales, so that the kit's heads,
-# voltage and substrate terms and mismatch stay the model's own
+# Only the body's effective length scales. The heads keep the coefficients
+# that ngspice applies to them, and the rest of the kit's model stays its own
+# with a slightly shorter or longer segment.
 proc scale::segment {statement offset factor where} {
     set lengths [regexp -all -inline -indices {(?i)(?:^|\s)l\s*=\s*(\S+)} $statement]
     if {[llength $lengths] != 2} {
@@ -113,6 +114,7 @@ proc scale::segment {statement offset factor where} {
 # The copy of INPUT at TEMPERATURE, every other line as it was. Returns the
 # number of segments scaled.
 proc scale::write {input output temperature coefficients} {
+    variable device
     set offset [dict get $coefficients offset]
     set factor [factor $coefficients $temperature]
 
@@ -128,7 +130,7 @@ proc scale::write {input output temperature coefficients} {
     }
 
     if {$count == 0} {
-        error "scale: $input holds no [set [namespace current]::device] segment"
+        error "scale: $input holds no $device segment"
     }
     file mkdir [file dirname $output]
     set file [open $output w]
