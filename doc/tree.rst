@@ -695,10 +695,10 @@ allow for. Each case below was found in a run of the tree.
   8% lower at 0 C and 17% higher at 85 C. The heads are plain resistors,
   and ngspice applies their own coefficients. Scaling the length leaves
   three terms of the model slightly off. The segment's mismatch sigma goes
-  as one over the square root of its length, 7.7% higher at 85 C and 3%
+  as one over the square root of its length, 7.5 to 7.7% higher at 85 C and 3%
   lower at 0 C than the real part's, which moves only the core's common
   current and no mismatch row. Its poly capacitance to the substrate
-  follows the length, 14% less at 85 C on about 480 um2 of filter poly
+  follows the length, 13.5% less at 85 C on about 480 um2 of filter poly
   beside the 9.6 pF filter capacitor. Its voltage term moved the body by
   under 1e-6 in ``scale.test``. The resistor study, ``make
   resistor-tc``, scales each segment's effective length by R(T)/R(25) in a
