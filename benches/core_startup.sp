@@ -59,6 +59,10 @@ if v(fast)[end] < threshold
   let opened = opening
 end
 
+* The fast line against the supply at the end of the run
+let fast_pct = 100*v(fast)[end]/supply
+print fast_pct
+
 * Figures per copy
 foreach copy sink source
   let current   = i$copy

@@ -51,6 +51,11 @@ foreach name source1 source2 source3 source4
 end
 let mean = mean(current)
 
+* The fast line against the supply, printed in every state, so that a hold
+* that never opens is judged even where the guard below voids the run
+let fast_pct = 100*v(x1.fast)[end]/v(vdd)[end]
+print fast_pct
+
 * A run that ends in another state prints no figure and voids itself
 set running = 1
 let branch = 0
