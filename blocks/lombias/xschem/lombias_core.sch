@@ -21,6 +21,10 @@ T {Start-up} 840 1040 0 0 0.8 0.8 {}
 T {Headroom comparator} -160 1690 0 0 0.8 0.8 {}
 T {Timer} 1240 1690 0 0 0.8 0.8 {}
 T {Ports} -900 -260 0 0 0.8 0.8 {}
+T {Two inverters take the comparator to the rails, so that Tr is fully off} -160 1760 0 0 0.4 0.4 {}
+T {once the canary reports full headroom.} -160 1790 0 0 0.4 0.4 {}
+T {Three devices of the unit width in series set the timer current,} 1240 1760 0 0 0.4 0.4 {}
+T {so that it tracks the core over the corners.} 1240 1790 0 0 0.4 0.4 {}
 N 3000 -60 3000 -30 {lab=resistor}
 N 3000 30 3000 60 {lab=tap2}
 N 3000 60 3000 90 {lab=tap2}
@@ -252,14 +256,14 @@ N 20 2460 20 2490 {lab=vss}
 N -40 2430 -20 2430 {lab=gate_n}
 N 20 2430 140 2430 {lab=vss}
 N 420 1890 420 1920 {lab=vdd}
-N 420 1980 420 2010 {lab=headroom}
+N 420 1980 420 2010 {lab=compare}
 N 360 1950 380 1950 {lab=canary}
 N 420 1950 540 1950 {lab=vdd}
-N 420 2130 420 2160 {lab=headroom}
+N 420 2130 420 2160 {lab=compare}
 N 420 2220 420 2250 {lab=vss}
 N 360 2190 380 2190 {lab=gate_n}
 N 420 2190 540 2190 {lab=vss}
-N 820 2130 820 2160 {lab=headroom}
+N 820 2130 820 2160 {lab=compare}
 N 820 2220 820 2250 {lab=vss}
 N 760 2190 780 2190 {lab=pd_core}
 N 820 2190 940 2190 {lab=vss}
@@ -267,7 +271,7 @@ N 2220 2130 2220 2160 {lab=vss}
 N 2220 2220 2220 2250 {lab=vss}
 N 2160 2190 2180 2190 {lab=timer}
 N 2220 2190 2340 2190 {lab=vss}
-N 1420 2130 1420 2160 {lab=headroom}
+N 1420 2130 1420 2160 {lab=compare}
 N 1420 2220 1420 2250 {lab=vss}
 N 1360 2190 1380 2190 {lab=kick}
 N 1420 2190 1540 2190 {lab=vss}
@@ -276,7 +280,7 @@ N 1820 1980 1820 2010 {lab=timer}
 N 1760 1950 1780 1950 {lab=headroom}
 N 1820 1950 1940 1950 {lab=vdd}
 N 1820 2130 1820 2160 {lab=timer}
-N 1820 2220 1820 2250 {lab=vss}
+N 1820 2220 1820 2250 {lab=discharge1}
 N 1760 2190 1780 2190 {lab=gate_n}
 N 1820 2190 1940 2190 {lab=vss}
 N 2620 1890 2620 1920 {lab=vdd}
@@ -295,6 +299,30 @@ N 3020 2130 3020 2160 {lab=fast}
 N 3020 2220 3020 2250 {lab=vss}
 N 2960 2190 2980 2190 {lab=timer_b}
 N 3020 2190 3140 2190 {lab=vss}
+N 420 2610 420 2640 {lab=vdd}
+N 420 2700 420 2730 {lab=starved}
+N 360 2670 380 2670 {lab=compare}
+N 420 2670 540 2670 {lab=vdd}
+N 420 2850 420 2880 {lab=starved}
+N 420 2940 420 2970 {lab=vss}
+N 360 2910 380 2910 {lab=compare}
+N 420 2910 540 2910 {lab=vss}
+N 820 2610 820 2640 {lab=vdd}
+N 820 2700 820 2730 {lab=headroom}
+N 760 2670 780 2670 {lab=starved}
+N 820 2670 940 2670 {lab=vdd}
+N 820 2850 820 2880 {lab=headroom}
+N 820 2940 820 2970 {lab=vss}
+N 760 2910 780 2910 {lab=starved}
+N 820 2910 940 2910 {lab=vss}
+N 1820 2370 1820 2400 {lab=discharge1}
+N 1820 2460 1820 2490 {lab=discharge2}
+N 1760 2430 1780 2430 {lab=gate_n}
+N 1820 2430 1940 2430 {lab=vss}
+N 1820 2610 1820 2640 {lab=discharge2}
+N 1820 2700 1820 2730 {lab=vss}
+N 1760 2670 1780 2670 {lab=gate_n}
+N 1820 2670 1940 2670 {lab=vss}
 C {pair_pfet_medium.sym} 200 0 0 0 {name=XP}
 C {sky130_fd_pr/pfet_01v8.sym} 0 280 0 0 {name=P3c
 W=10
@@ -821,7 +849,7 @@ ps=1.42
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 2190 0 0 {name=Ct
 W=5
-L=9.4
+L=8.9
 nf=1
 mult=2
 model=nfet_01v8
@@ -845,7 +873,7 @@ ps=1.42
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1950 0 0 {name=Tr
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 model=pfet_01v8
@@ -855,17 +883,17 @@ as=0.29
 pd=2.58
 ps=2.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2190 0 0 {name=Td
-W=0.42
-L=9.2
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2190 0 0 {name=Td1
+W=2.5
+L=20
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.725
+as=0.725
+pd=5.58
+ps=5.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 1950 0 0 {name=Ap
 W=0.42
@@ -1091,14 +1119,14 @@ C {lab_pin.sym} 20 2490 0 1 {name=l165 lab=vss}
 C {lab_pin.sym} -40 2430 0 0 {name=l166 lab=gate_n}
 C {lab_pin.sym} 140 2430 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 420 1890 0 1 {name=l168 lab=vdd}
-C {lab_pin.sym} 420 2010 0 1 {name=l169 lab=headroom}
+C {lab_pin.sym} 420 2010 0 1 {name=l169 lab=compare}
 C {lab_pin.sym} 360 1950 0 0 {name=l170 lab=canary}
 C {lab_pin.sym} 540 1950 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 420 2130 0 1 {name=l172 lab=headroom}
+C {lab_pin.sym} 420 2130 0 1 {name=l172 lab=compare}
 C {lab_pin.sym} 420 2250 0 1 {name=l173 lab=vss}
 C {lab_pin.sym} 360 2190 0 0 {name=l174 lab=gate_n}
 C {lab_pin.sym} 540 2190 0 1 {name=l175 lab=vss}
-C {lab_pin.sym} 820 2130 0 1 {name=l176 lab=headroom}
+C {lab_pin.sym} 820 2130 0 1 {name=l176 lab=compare}
 C {lab_pin.sym} 820 2250 0 1 {name=l177 lab=vss}
 C {lab_pin.sym} 760 2190 0 0 {name=l178 lab=pd_core}
 C {lab_pin.sym} 940 2190 0 1 {name=l179 lab=vss}
@@ -1106,7 +1134,7 @@ C {lab_pin.sym} 2220 2130 0 1 {name=l180 lab=vss}
 C {lab_pin.sym} 2220 2250 0 1 {name=l181 lab=vss}
 C {lab_pin.sym} 2160 2190 0 0 {name=l182 lab=timer}
 C {lab_pin.sym} 2340 2190 0 1 {name=l183 lab=vss}
-C {lab_pin.sym} 1420 2130 0 1 {name=l184 lab=headroom}
+C {lab_pin.sym} 1420 2130 0 1 {name=l184 lab=compare}
 C {lab_pin.sym} 1420 2250 0 1 {name=l185 lab=vss}
 C {lab_pin.sym} 1360 2190 0 0 {name=l186 lab=kick}
 C {lab_pin.sym} 1540 2190 0 1 {name=l187 lab=vss}
@@ -1115,7 +1143,7 @@ C {lab_pin.sym} 1820 2010 0 1 {name=l189 lab=timer}
 C {lab_pin.sym} 1760 1950 0 0 {name=l190 lab=headroom}
 C {lab_pin.sym} 1940 1950 0 1 {name=l191 lab=vdd}
 C {lab_pin.sym} 1820 2130 0 1 {name=l192 lab=timer}
-C {lab_pin.sym} 1820 2250 0 1 {name=l193 lab=vss}
+C {lab_pin.sym} 1820 2250 0 1 {name=l193 lab=discharge1}
 C {lab_pin.sym} 1760 2190 0 0 {name=l194 lab=gate_n}
 C {lab_pin.sym} 1940 2190 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} 2620 1890 0 1 {name=l196 lab=vdd}
@@ -1167,3 +1195,99 @@ C {lab_pin.sym} 2020 700 0 1 {name=l310 lab=sink_bias}
 C {lab_pin.sym} 2020 820 0 1 {name=l311 lab=vss}
 C {lab_pin.sym} 1960 760 0 0 {name=l312 lab=gate_n}
 C {lab_pin.sym} 2140 760 0 1 {name=l313 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2670 0 0 {name=StarvedP
+W=0.42
+L=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2910 0 0 {name=StarvedN
+W=0.42
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2670 0 0 {name=HeadroomP
+W=1
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2910 0 0 {name=HeadroomN
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2430 0 0 {name=Td2
+W=2.5
+L=20
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+ad=0.725
+as=0.725
+pd=5.58
+ps=5.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2670 0 0 {name=Td3
+W=2.5
+L=20
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+ad=0.725
+as=0.725
+pd=5.58
+ps=5.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
+C {lab_pin.sym} 420 2610 0 1 {name=l314 lab=vdd}
+C {lab_pin.sym} 420 2730 0 1 {name=l315 lab=starved}
+C {lab_pin.sym} 360 2670 0 0 {name=l316 lab=compare}
+C {lab_pin.sym} 540 2670 0 1 {name=l317 lab=vdd}
+C {lab_pin.sym} 420 2850 0 1 {name=l318 lab=starved}
+C {lab_pin.sym} 420 2970 0 1 {name=l319 lab=vss}
+C {lab_pin.sym} 360 2910 0 0 {name=l320 lab=compare}
+C {lab_pin.sym} 540 2910 0 1 {name=l321 lab=vss}
+C {lab_pin.sym} 820 2610 0 1 {name=l322 lab=vdd}
+C {lab_pin.sym} 820 2730 0 1 {name=l323 lab=headroom}
+C {lab_pin.sym} 760 2670 0 0 {name=l324 lab=starved}
+C {lab_pin.sym} 940 2670 0 1 {name=l325 lab=vdd}
+C {lab_pin.sym} 820 2850 0 1 {name=l326 lab=headroom}
+C {lab_pin.sym} 820 2970 0 1 {name=l327 lab=vss}
+C {lab_pin.sym} 760 2910 0 0 {name=l328 lab=starved}
+C {lab_pin.sym} 940 2910 0 1 {name=l329 lab=vss}
+C {lab_pin.sym} 1820 2370 0 1 {name=l330 lab=discharge1}
+C {lab_pin.sym} 1820 2490 0 1 {name=l331 lab=discharge2}
+C {lab_pin.sym} 1760 2430 0 0 {name=l332 lab=gate_n}
+C {lab_pin.sym} 1940 2430 0 1 {name=l333 lab=vss}
+C {lab_pin.sym} 1820 2610 0 1 {name=l334 lab=discharge2}
+C {lab_pin.sym} 1820 2730 0 1 {name=l335 lab=vss}
+C {lab_pin.sym} 1760 2670 0 0 {name=l336 lab=gate_n}
+C {lab_pin.sym} 1940 2670 0 1 {name=l337 lab=vss}
