@@ -117,6 +117,8 @@ core-study: schematic
 	    $(STUDY) core_dc --corner $$corner --at temp=27 --schematic --out build/signoff/study.dc27.$$corner || exit 1; \
 	done
 	$(STUDY) core_hold --corner ss_cold --schematic --out build/signoff/study.hold
+	# The hold's release on 30 mismatch samples at every corner and crossing
+	$(STUDY) core_startup --corner $(CORNERS),$(CROSSINGS) --at ramp=1u --samples 30 --schematic --out build/signoff/study.core_release
 
 # ---------------------------------------------------------------------------
 # Block study
@@ -144,6 +146,8 @@ crossings: schematic
 	$(STUDY) tree_headroom --corner $(CORNERS),$(CROSSINGS) --schematic --out build/signoff/study.headroom
 	$(STUDY) switches --corner $(CORNERS),$(CROSSINGS) --schematic --out build/signoff/study.switches
 	$(STUDY) spread_shorted currents_shorted --corner $(CORNERS) --schematic --out build/signoff/study.shorted
+	# The fast line at the operating point on 30 mismatch samples
+	$(STUDY) dc --corner $(CORNERS),$(CROSSINGS) --samples 30 --schematic --out build/signoff/study.release
 
 # The noise budget lines of sink1 and source1 at TT, with the filters' noise
 # and without it. Never run by CI. signoff names each run's folder after its

@@ -63,8 +63,8 @@ was committed.
 | `make density` | Prints the gate-area density table of the primitive guide, after a sign-off run | under 1 s |
 | `make tables` | Prints the guide's result tables from the last sign-off run | under 1 s |
 | `make sigma` | Runs 30 mismatch samples of the pair bench and prints the offset sigma table | 21 s |
-| `make core-study` | Runs the core study benches of `signoff/crossings.toml` at the corners and crossings for the core design notes, never run by CI | 117 s |
-| `make crossings` | Runs the block's study benches of `signoff/crossings.toml` at the corners and crossings for the tree notes, with the sink cascode line shorted and the start-up at trim code 0, never run by CI | 226 s |
+| `make core-study` | Runs the core study benches of `signoff/crossings.toml` at the corners and crossings for the core design notes, with the core start-up on 30 mismatch samples, never run by CI | 117 s |
+| `make crossings` | Runs the block's study benches of `signoff/crossings.toml` at the corners and crossings for the tree notes, with the sink cascode line shorted, the start-up at trim code 0 and the dc bench on 30 mismatch samples, never run by CI | 226 s |
 | `make noise-budget` | Splits the noise of sink 1 and source 1 at TT into the lines of the noise budget for the tree notes, never run by CI | 5 s |
 | `make mc500` | Runs 500 mismatch samples of the dc bench at TT and writes the split of each branch's sigma, `doc/mismatch_table.rst`, for the mismatch notes, never run by CI | 1135 s |
 | `make sizing` | Runs the sizing study of the PMOS mirror, writes its report `doc/sizing.rst` and fails on a ratio outside its band | 19 s |
