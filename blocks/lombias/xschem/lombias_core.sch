@@ -795,7 +795,7 @@ pd=10.58
 ps=10.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 2190 2 1 {name=Rx
-L=18
+L=20
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
