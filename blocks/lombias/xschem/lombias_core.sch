@@ -23,6 +23,8 @@ T {Timer} 1240 1690 0 0 0.8 0.8 {}
 T {Ports} -900 -260 0 0 0.8 0.8 {}
 T {Two inverters take the comparator to the rails, so that Tr is fully off} -160 1760 0 0 0.4 0.4 {}
 T {once the canary reports full headroom.} -160 1790 0 0 0.4 0.4 {}
+T {A fortieth of the core current keeps compare high once it has tripped,} -160 1820 0 0 0.4 0.4 {}
+T {so that it never lingers between the rails on a slow ramp.} -160 1850 0 0 0.4 0.4 {}
 T {Three devices of the unit width in series set the timer current,} 1240 1760 0 0 0.4 0.4 {}
 T {so that it tracks the core over the corners.} 1240 1790 0 0 0.4 0.4 {}
 N 3000 -60 3000 -30 {lab=resistor}
@@ -299,6 +301,14 @@ N 3020 2130 3020 2160 {lab=fast}
 N 3020 2220 3020 2250 {lab=vss}
 N 2960 2190 2980 2190 {lab=timer_b}
 N 3020 2190 3140 2190 {lab=vss}
+N 20 2610 20 2640 {lab=vdd}
+N 20 2700 20 2730 {lab=keep}
+N -40 2670 -20 2670 {lab=canary}
+N 20 2670 140 2670 {lab=vdd}
+N 20 2850 20 2880 {lab=keep}
+N 20 2940 20 2970 {lab=compare}
+N -40 2910 -20 2910 {lab=starved}
+N 20 2910 140 2910 {lab=vdd}
 N 420 2610 420 2640 {lab=vdd}
 N 420 2700 420 2730 {lab=starved}
 N 360 2670 380 2670 {lab=compare}
@@ -1291,3 +1301,35 @@ C {lab_pin.sym} 1820 2610 0 1 {name=l334 lab=discharge2}
 C {lab_pin.sym} 1820 2730 0 1 {name=l335 lab=vss}
 C {lab_pin.sym} 1760 2670 0 0 {name=l336 lab=gate_n}
 C {lab_pin.sym} 1940 2670 0 1 {name=l337 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2670 0 0 {name=KeepMirror
+W=1
+L=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2910 0 0 {name=KeepSwitch
+W=1
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult"}
+C {lab_pin.sym} 20 2610 0 1 {name=l338 lab=vdd}
+C {lab_pin.sym} 20 2730 0 1 {name=l339 lab=keep}
+C {lab_pin.sym} -40 2670 0 0 {name=l340 lab=canary}
+C {lab_pin.sym} 140 2670 0 1 {name=l341 lab=vdd}
+C {lab_pin.sym} 20 2850 0 1 {name=l342 lab=keep}
+C {lab_pin.sym} 20 2970 0 1 {name=l343 lab=compare}
+C {lab_pin.sym} -40 2910 0 0 {name=l344 lab=starved}
+C {lab_pin.sym} 140 2910 0 1 {name=l345 lab=vdd}
