@@ -23,8 +23,8 @@ T {Timer} 1240 1690 0 0 0.8 0.8 {}
 T {Ports} -900 -260 0 0 0.8 0.8 {}
 T {Two inverters take the comparator to the rails, so that Tr is fully off} -160 1760 0 0 0.4 0.4 {}
 T {once the canary reports full headroom.} -160 1790 0 0 0.4 0.4 {}
-T {A fortieth of the core current keeps compare high once it has tripped,} -160 1820 0 0 0.4 0.4 {}
-T {so that it never lingers between the rails on a slow ramp.} -160 1850 0 0 0.4 0.4 {}
+T {Once the hold has opened, a fortieth of the core current keeps compare high.} -160 1820 0 0 0.4 0.4 {}
+T {It is off during the delay, so that an early report is withdrawn as the canary starves.} -160 1850 0 0 0.4 0.4 {}
 T {Three devices of the unit width in series set the timer current,} 1240 1760 0 0 0.4 0.4 {}
 T {so that it tracks the core over the corners.} 1240 1790 0 0 0.4 0.4 {}
 N 3000 -60 3000 -30 {lab=resistor}
@@ -307,7 +307,7 @@ N -40 2670 -20 2670 {lab=canary}
 N 20 2670 140 2670 {lab=vdd}
 N 20 2850 20 2880 {lab=keep}
 N 20 2940 20 2970 {lab=compare}
-N -40 2910 -20 2910 {lab=starved}
+N -40 2910 -20 2910 {lab=fast}
 N 20 2910 140 2910 {lab=vdd}
 N 420 2610 420 2640 {lab=vdd}
 N 420 2700 420 2730 {lab=starved}
@@ -1331,5 +1331,5 @@ C {lab_pin.sym} -40 2670 0 0 {name=l340 lab=canary}
 C {lab_pin.sym} 140 2670 0 1 {name=l341 lab=vdd}
 C {lab_pin.sym} 20 2850 0 1 {name=l342 lab=keep}
 C {lab_pin.sym} 20 2970 0 1 {name=l343 lab=compare}
-C {lab_pin.sym} -40 2910 0 0 {name=l344 lab=starved}
+C {lab_pin.sym} -40 2910 0 0 {name=l344 lab=fast}
 C {lab_pin.sym} 140 2910 0 1 {name=l345 lab=vdd}
