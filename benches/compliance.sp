@@ -36,7 +36,10 @@ X1 vdd 0 trim[2] trim[1] trim[0] pd_core pd_out settle sink1 sink2 sink3 sink4
 * 2 to 5 us step there once carried the core's resistor chain to hundreds of
 * volts, where the kit's resistor model turns negative, and the run settled
 * in that state.
-.option reltol=1e-4 method=gear trtol=1
+* At trtol=1 the release still carried the chain there in a start-up at
+* ff_hot on the 1 ms ramp and in a mismatch sample of the dc bench at
+* ss_cold, so the truncation error is 0.5.
+.option reltol=1e-4 method=gear trtol=0.5
 
 .control
 tran 2m 202m 0 200u uic

@@ -19,10 +19,10 @@ X1 vdd 0 trim[2] trim[1] trim[0] pd_core fast sink source sink_bias lombias_core
 * a 1 us ramp, never from the ramp under test. An operating point from
 * guesses lands at some corners in a state where the resistor model's voltage
 * coefficient turns negative, and the same guesses at 0 V mislead a transient.
-* A truncation error of 1 in place of the default 7, as in the block's
+* A truncation error of 0.5 in place of the default 7, as in the block's
 * benches, because with the default one mismatch sample at ss_hot stopped
 * 1.3 us into the ramp with its time step too small at a trim switch.
-.option reltol=1e-4 method=gear trtol=1
+.option reltol=1e-4 method=gear trtol=0.5
 
 .control
 * Run length and maximum step
