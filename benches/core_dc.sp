@@ -16,8 +16,10 @@ X1 vdd 0 trim[2] trim[1] trim[0] pd_core fast sink source sink_bias lombias_core
 * Each code's current is taken 30 us after a 1 us supply ramp from 0 V.
 * An operating point from guesses near the running state landed, at fs_cold
 * and code 4, in a state where the resistor model's voltage coefficient
-* turns negative, at 30 times the current.
-.option reltol=1e-4 method=gear
+* turns negative, at 30 times the current. A truncation error of 0.5, as in
+* the block's benches, keeps the time step short across the release of the
+* fast-settle hold, where a long step can carry the resistor chain there.
+.option reltol=1e-4 method=gear trtol=0.5
 
 .control
 let codes_sink   = vector(8)

@@ -15,7 +15,11 @@ Vbias   sink_bias 0 0.9
 
 X1 vdd 0 trim[2] trim[1] trim[0] pd_core fast sink source sink_bias lombias_core
 
-.option reltol=1e-4 method=gear
+* A truncation error of 0.5, as in the block's benches, because with the
+* default the release of the fast-settle hold carried the resistor chain
+* into the model's false state at ss, 85 C, 1.62 V with low resistors, and
+* the copies read 355 and 589 uA.
+.option reltol=1e-4 method=gear trtol=0.5
 
 .control
 tran 0.1u 430u 0 1u uic
