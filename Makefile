@@ -116,7 +116,8 @@ core-study: schematic
 	for corner in ss_cold ff_cold; do \
 	    $(STUDY) core_dc --corner $$corner --at temp=27 --schematic --out build/signoff/study.dc27.$$corner || exit 1; \
 	done
-	$(STUDY) core_hold --corner ss_cold --samples 30 --schematic --out build/signoff/study.hold
+	$(STUDY) core_hold --corner ss_cold --schematic --out build/signoff/study.hold
+	$(STUDY) core_hold --corner ss_cold --samples 30 --schematic --out build/signoff/study.hold_samples
 	# The hold's release on 30 mismatch samples at every corner and crossing
 	$(STUDY) core_startup --corner $(CORNERS),$(CROSSINGS) --at ramp=1u --samples 30 --schematic --out build/signoff/study.core_release
 

@@ -42,20 +42,39 @@ pulls it down once the core runs. The PMOS cascode gate needs its own kick,
 because its bias branch takes its current from the NMOS gate line and holds
 the cascodes off while the core is at zero current.
 
-The ``fast`` output is high while a timer node is above the threshold of a
-low-threshold inverter (0.42/4 over 2/0.5). A 1/0.15 PMOS device holds the
-timer at the supply while ``headroom`` is low, and a copy of the core current
-(0.42/9.2 on the NMOS gate line, about 1% of the core current) discharges an
-NMOS capacitor of two 5/9.4 devices once it is high. ``headroom`` compares a
-canary branch with a copy of the core current. The canary is a PMOS diode of
-the core's density in series with a ``res_xhigh_po`` of 0.35/18 and an NMOS
-copy device, so that it runs short of headroom at a higher supply than the
-core does. ``headroom`` is forced low while ``kick`` is high or ``pd_core``
-is high, so the delay starts only once the core and its canary both run, and
-it starts again whenever the canary is starved.
+The ``fast`` output is high while a timer node is above the threshold of an
+inverter with a weak pull-up (0.42/4 over 2/0.5), which trips near the NMOS
+threshold. A 1/0.5 PMOS device holds the timer at the supply while
+``headroom`` is low. Once ``headroom`` is high, a copy of the core current
+discharges an NMOS capacitor of two 5/8.9 devices. The copy is three 2.5/20
+devices in series on the NMOS gate line, about 1% of the core current. They
+have the width of the core's unit device, so that their share of its current
+moves little over the corners, and on parts without mismatch the hold
+stays inside its 4 to 10 us window while the resistor's coefficient spreads
+the core current by 2.6 times (section 9).
+
+``headroom`` says that a canary branch has full headroom. The canary is a
+PMOS diode of the core's density in series with a ``res_xhigh_po`` of
+0.35/20 and an NMOS copy device, so that it runs short of headroom at a
+higher supply than the core does. A PMOS mirror of the canary at an eighth of
+the core current (5/1) works against an NMOS copy at a tenth (1/2) on the
+node ``compare``, and two inverters (0.42/1 over 0.42/1, then 1/0.15 over
+0.42/0.15) take that node to the rails as ``headroom``. Once the hold has
+opened, a 1/1 mirror of the canary adds a fortieth of the core current to
+``compare`` through a switch that ``fast`` drives, so that the node goes to
+the supply rather than resting near the comparator's balance, and the canary
+must lose more current before the delay starts again. The switch is open
+during the delay, because at low supply the canary's resistor drops little
+and the comparator reports full headroom early, and that report must be
+withdrawn as the canary starves. A hold device of minimum length leaks more
+than the timer current at ff and 85 C with a few hundred millivolts of gate
+drive, so the hold device is 1/0.5 and its gate swings to the rails.
+``compare`` is forced low while ``kick`` is high or ``pd_core`` is high, so
+the delay starts only once the core and its canary both run, and it starts
+again whenever the canary is starved.
 
 ``pd_core`` pulls the PMOS gate line to the supply and the NMOS gate line to
-ground, holds ``kick`` low and forces ``headroom`` low, which turns off the
+ground, holds ``kick`` low and forces ``compare`` low, which turns off the
 core, its bias branches, the copies, the canary and the timer current.
 
 Every MOSFET of the core carries the kit's junction areas for one finger, so
@@ -99,14 +118,15 @@ The pins of the core are listed below.
 ------
 
 The figures below come from runs on the schematic netlist that ``make
-schematic`` writes, on the core that the resistor study changed (commit
-b02c7f8, section 9). The first is ``signoff run signoff/lombias.toml`` of
-``.ci/run`` at that commit, which holds the core rows at the seven corners of
-the specification. The second is ``make core-study``, which runs the study
-configuration ``signoff/crossings.toml`` (the seven corners and the four
-crossings) with ``signoff sim``, and which CI never runs. The third is the
-resistor study of section 9. The core benches hold ``sink_bias`` at 0.9 V
-and print nothing for it.
+schematic`` writes, at commit 8064f13. The first is ``signoff run
+signoff/lombias.toml`` of ``.ci/run`` at that commit, which holds the core
+rows at the seven corners of the specification. The second is ``make
+core-study``, which runs the study configuration ``signoff/crossings.toml``
+(the seven corners and the four crossings) with ``signoff sim``, and which CI
+never runs. The third is the resistor study of section 9. The core benches
+hold ``sink_bias`` at 0.9 V and print nothing for it. The devices that set
+the core's operating point are those of commit b02c7f8, and the figures of
+sections 3 to 6 read the same to their printed digits at both commits.
 
 3 Headroom at the low supply
 ----------------------------
@@ -479,19 +499,19 @@ corner and ramp that it names.
    * - ``core_final``
      - at least 5 uA
      - 7.68 uA
-     - ss_cold, 1 ms
+     - ss_cold, 1 us
    * - ``core_fast_hold``
      - at least 4 us
-     - 4.63 us
-     - ff_cold, 1 us
+     - 5.44 us
+     - ff_hot, 1 us
    * - ``core_fast_late``
      - at most 10 us
-     - 9.07 us
+     - 8.53 us
      - ss_cold, 1 us
    * - ``core_release``
      - at least 90%
-     - 99.00%
-     - ss_cold, 1 ms
+     - 99.17%
+     - fs_cold, 1 ms
    * - ``core_startup_ramps``
      - at most 5 us
      - 0 us
@@ -499,19 +519,23 @@ corner and ramp that it names.
    * - ``core_final_ramps``
      - at least 5 uA
      - 7.68 uA
-     - ss_cold, 300 us
+     - ss_cold, 30 us
    * - ``core_fast_hold_ramps``
      - at least 4 us
-     - 8.03 us
+     - 7.52 us
      - fs_cold, 30 us
    * - ``core_fast_late_ramps``
      - at most 10 us
-     - 2.02 us
+     - 3.30 us
      - sf_cold, 30 us
    * - ``core_release_ramps``
      - at least 90%
-     - 99.36%
+     - 99.41%
      - fs_cold, 300 us
+   * - ``core_fast_release``
+     - at most 10%
+     - 0.0087%
+     - ff_hot, 1 us, sample 17 of 30
 
 The copies reach 90% before the end of every ramp, so the start-up time is
 0 us everywhere. The bench takes each copy's operating-point current from a
@@ -529,22 +553,113 @@ listed below, from the bench ``core_hold`` of ``make core-study``.
      - Time (us)
      - Supply (V)
    * - Sink copy at 90% of its final current
-     - 225.3
+     - 225.34
      - 1.217
    * - Sink copy at 99% of its final current
-     - 248.4
+     - 248.45
      - 1.342
    * - ``headroom`` rises for the last time
-     - 247.9
-     - 1.339
+     - 249.61
+     - 1.348
    * - ``fast`` falls
-     - 254.3
-     - 1.373
+     - 256.11
+     - 1.383
 
-The canary reports full headroom 0.5 us and 3 mV of supply before the copy
-reaches 99%, so at this corner it does not trail the core. The delay
-starts there, and ``fast`` opens with the copy at 99.42% of its final
-current, 46 us before the ramp ends.
+The canary reports full headroom 1.2 us and 6 mV of supply after the copy
+reaches 99%, so at this corner it trails the core a little. The delay
+starts there, and ``fast`` opens with the copy at 99.49% of its final
+current, 44 us before the ramp ends.
+
+Mismatch of the canary and the comparator moves the supply at which the
+delay starts. On 30 mismatch samples of the same bench (``make
+core-study``) ``headroom`` rises for the last time at 1.307 to 1.427 V, a
+sigma of 31 mV about 1.350 V, and ``fast`` opens at 1.342 to 1.460 V with
+the copy at 98.96% of its final current or more.
+
+Mismatch decides whether the hold opens at all. The row
+``core_fast_release`` holds the ``fast`` line under a tenth of the supply at
+the end of the start-up run on 30 mismatch samples at ``ff_hot``, where the
+hold device leaks most, and the block's row ``fast_release`` holds it at the
+operating point (tree notes, section 8). ``make core-study`` runs the same
+start-up on 30 samples at every corner and crossing, and the same call on
+the resistor study's copies at commit 8064f13, run once by hand with
+``signoff sim signoff/resistor.toml core_startup --samples 30 --at
+ramp=1u``, gives them with the coefficient. The shortest hold and the
+latest release over the samples are listed below, in us, without the
+coefficient and with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Hold, without
+     - Late, without
+     - Hold, with
+     - Late, with
+   * - ``tt``
+     - 6.34
+     - 7.75
+     - 6.28
+     - 7.54
+   * - ``ss_cold``
+     - 7.67
+     - 9.59
+     - 8.15
+     - 10.08
+   * - ``ss_hot``
+     - 7.09
+     - 8.53
+     - 5.94
+     - 7.02
+   * - ``ff_cold``
+     - 5.38
+     - 6.63
+     - 5.69
+     - 6.89
+   * - ``ff_hot``
+     - 4.95
+     - 5.91
+     - 4.15
+     - 4.78
+   * - ``sf_cold``
+     - 7.16
+     - 8.96
+     - 7.59
+     - 9.42
+   * - ``fs_cold``
+     - 6.03
+     - 7.47
+     - 6.40
+     - 7.83
+   * - ``ss_hot_low_res``
+     - 5.02
+     - 6.03
+     - 4.24
+     - 4.99
+   * - ``ff_cold_high_res``
+     - 7.46
+     - 9.46
+     - 7.91
+     - 9.82
+   * - ``ff_hot_low_supply``
+     - 5.05
+     - 6.14
+     - 4.23
+     - 5.14
+   * - ``ss_cold_high_supply``
+     - 7.51
+     - 9.30
+     - 7.98
+     - 9.78
+
+Every sample opens its hold, and the ``fast`` line ends at most 0.0087% of
+the supply without the coefficient and 0.0075% with it, both at ``ff_hot``.
+Without the coefficient the hold is at least 4.95 us and the late release
+at most 9.59 us over the samples. With it the hold is at least 4.15 us, and
+one sample of 30 at ``ss_cold`` releases 10.08 us after its 90% point,
+past the 10 us of ``core_fast_late``, which holds on parts without mismatch
+only.
 
 8 Simulation hazards
 --------------------
@@ -559,6 +674,11 @@ core benches start every transient from 0 V with ``uic``, which is exact at
 0 V, and no core bench relies on an operating point from guesses. An
 operating point at ``fs_cold`` and code 4 from guesses still landed at 30
 times the current, which the first version of ``core_dc`` printed.
+The start-up bench takes a truncation error of 0.5 in place of the
+default 7, as the block's benches do. With the default one mismatch sample
+at ``ss_hot`` stopped early in its run with its time step too small at a
+trim switch, and at 1 the release of the hold still carried the resistor
+chain of the block into a false state on some decks (tree notes, section 10).
 
 ngspice ignores ``m=`` on the kit's ``res_xhigh_po`` subcircuits, so every
 parallel segment is its own instance. ``m=`` on the kit's MOSFETs works.
@@ -583,10 +703,10 @@ scaled by the kit's factor R(T)/R(25) at the run's temperature, with tc1 an
 expression of the corner's sheet resistance, and runs the binding rows on
 them with ``signoff sim`` at every corner and crossing, each at its own
 temperature, beside the same runs on the plain netlists. Its figures below
-come from one run of ``make resistor-tc`` at commit fe53a45, which took
-39 min under ``taskset -c 0-5``.
+come from one run of ``make resistor-tc`` at commit 8064f13, which took
+21 min under ``taskset -c 2-7``.
 
-The core changed in three places for the study, each listed below with the
+The coefficient sets three sizes of the core, each listed below with the
 reason that the study gave.
 
 .. list-table::
@@ -594,34 +714,30 @@ reason that the study gave.
    :widths: 22 18 60
 
    * - Device
-     - Change
+     - Size
      - Reason
    * - Fixed segment ``XR0``
-     - 7.2 to 7.45 um
-     - With the coefficient the reset code gave 10.40 uA at TT and 27 C,
-       0.1 uA under the ``nominal`` row's limit. The longer segment gives
-       10.02 uA with the coefficient and 9.94 uA without it.
+     - 2.85/7.45
+     - With the coefficient the reset code gives 10.02 uA at TT and 27 C,
+       and 9.94 uA without it, inside the ``nominal`` row either way.
    * - Canary resistor ``XRx``
-     - 0.35/26 to 0.35/18
-     - With the coefficient the canary never held full headroom at 85 C
-       and 1.62 V with low resistors, where the core runs at 1.8 times its
-       TT current. ``fast`` stayed high to the end of the 1 us and 1 ms
-       runs at ``ss_hot_low_res``, where ``core_fast_late`` read the run's
-       40 us, and of the 300 us run at ``ff_hot_low_supply``. At
-       ``sf_cold`` the old canary needed 1.56 V of the 1.62 V supply on the
-       300 us ramp.
-   * - Timer capacitor ``XCt``
-     - two 5/9 to two 5/9.4
+     - 0.35/20
+     - The canary must report full headroom at 85 C and 1.62 V with low
+       resistors, where the core runs at 1.8 times its TT current, on every
+       mismatch sample (section 7). It must also hold the delay on the
+       300 us ramp at ``fs_cold`` until the sink reference of the tree has
+       its headroom (tree notes, section 12).
+   * - Timer ``XTd1`` to ``XTd3`` and ``XCt``
+     - three 2.5/20 in series, two 5/8.9
      - The coefficient spreads the core current from 6.99 to 18.05 uA over
-       the corners and crossings, and the hold with it. The shorter canary
-       resistor also starts the delay earlier on the 1 us ramp, and in a
-       trial with that resistor alone the hold fell to 3.95 us at
-       ``ff_hot_low_supply``. The larger capacitor centres the hold
-       between the 4 us and 10 us rows.
+       the corners and crossings, 2.6 times, against the 2.5 times between
+       the hold's 4 us and 10 us rows. Devices of the unit's width carry a
+       larger share of the core current at the cold, slow corners than at
+       the hot ones, which narrows the spread of the hold, and the
+       capacitor centres it.
 
-The figures of the old core come from the study's calls on the netlists of
-commit 4f4235b, before the change. The copy current at the reset code and
-the reach of codes 0 and 7 are listed below for every corner and crossing,
+The copy current at the reset code and the reach of codes 0 and 7 are listed
+below for every corner and crossing,
 from the ``core_dc`` runs of the study.
 
 .. list-table::
@@ -706,7 +822,7 @@ With the coefficient the untrimmed current spans 6.99 to 18.05 uA, 0.70 to
 are sized for 0.7 to 1.9 times nominal (finding R5 of the design review),
 and the block's rows hold at these currents (tree notes, section 10). At the
 hot corners the coefficient raises the current by 21 to 23%, and at the
-cold ones it lowers it by 7.6 to 7.9%. Codes 0 and 7 move the current by -23.8 to
+cold ones it lowers it by 7.5 to 7.9%. Codes 0 and 7 move the current by -23.8 to
 -26.5% and +29.9 to +35.7%. A code is chosen at 27 C, where the coefficient
 changes the resistor by 0.5%, so the reach against the 27 C spread of
 section 6 stands.
@@ -757,66 +873,68 @@ in us, with the coefficient and without it.
      - Late, without
      - Late, with
    * - ``tt``
-     - 6.20
-     - 6.17
-     - 6.05
-     - 6.02
+     - 7.07
+     - 7.03
+     - 6.90
+     - 6.86
    * - ``ss_cold``
-     - 9.11
-     - 9.75
-     - 9.07
-     - 9.71
+     - 8.60
+     - 9.19
+     - 8.53
+     - 9.12
    * - ``ss_hot``
-     - 7.89
-     - 6.55
-     - 7.82
-     - 6.48
-   * - ``ff_cold``
-     - 4.63
-     - 4.92
-     - 4.41
-     - 4.70
-   * - ``ff_hot``
-     - 5.07
-     - 4.21
-     - 4.82
-     - 3.96
-   * - ``sf_cold``
-     - 6.20
-     - 6.60
-     - 6.17
+     - 7.81
      - 6.56
+     - 7.73
+     - 6.50
+   * - ``ff_cold``
+     - 6.03
+     - 6.43
+     - 5.80
+     - 6.19
+   * - ``ff_hot``
+     - 5.44
+     - 4.62
+     - 5.20
+     - 4.39
+   * - ``sf_cold``
+     - 8.01
+     - 8.55
+     - 7.96
+     - 8.50
    * - ``fs_cold``
-     - 7.04
-     - 7.54
-     - 6.95
-     - 7.46
+     - 6.75
+     - 7.20
+     - 6.65
+     - 7.09
    * - ``ss_hot_low_res``
-     - 5.46
-     - 4.57
-     - 5.39
-     - 4.50
-   * - ``ff_cold_high_res``
-     - 6.39
-     - 6.84
-     - 6.17
-     - 6.60
-   * - ``ff_hot_low_supply``
-     - 4.76
-     - 4.11
+     - 5.54
+     - 4.68
+     - 5.48
      - 4.64
-     - 4.00
+   * - ``ff_cold_high_res``
+     - 8.39
+     - 8.97
+     - 8.15
+     - 8.73
+   * - ``ff_hot_low_supply``
+     - 5.50
+     - 4.75
+     - 5.40
+     - 4.66
    * - ``ss_cold_high_supply``
-     - 8.90
-     - 9.53
-     - 8.71
-     - 9.34
+     - 8.44
+     - 9.03
+     - 8.23
+     - 8.82
 
-With the coefficient the hold is at least 4.11 us (``ff_hot_low_supply``)
-against 4 us, and the late release at most 9.71 us (``ss_cold``) against
-10 us. The delay follows the core current, which the coefficient spreads by
-2.5 times, and the window of the two rows allows 2.5 times. Each row keeps
-under 3% of margin, so any later change of the core current or of the
+With the coefficient the hold is at least 4.62 us (``ff_hot``) against
+4 us, and the late release at most 9.12 us (``ss_cold``) against 10 us. The
+coefficient spreads the core current by 2.6 times, and the window of the two
+rows allows 2.5 times. The timer's share of the core current is larger at
+the cold, slow corners, so the hold spreads by 2.0 times, with 15% of margin
+at the short end and 9% at the long end on parts without mismatch (section 7
+gives it under mismatch). Any later change of the core current or of the
 timer devices must be run through the study.
 
 10 Not done
@@ -826,6 +944,14 @@ The on-resistance of the trim switches against their segments was not
 measured. The steps hold within 6.44 to 6.89% at the smallest over every
 corner and crossing, which bounds its effect. The core has no layout yet,
 so every core row stands on the schematic and is listed as "no layout
-yet". The hold has not been run under mismatch, and its timer copy is a
-0.42/9.2 device, so its margin of under 3% is not yet shown to hold across
-parts.
+yet".
+
+The hold's rows run on parts without mismatch. On 30 mismatch samples with
+the resistor coefficient one part at ``ss_cold`` releases 10.08 us after its
+90% point, past the 10 us of ``core_fast_late`` (section 7), so the window
+is not yet held across parts at the cold, slow corners with the coefficient.
+The comparator weighs an eighth of the core current against a tenth on
+devices of 2 to 10 um2, and the canary is as small. They are not yet sized
+for the 6 sigma of margin that the architecture, section 6.4, asks. Their
+mismatch spreads the supply at which the delay starts by a sigma of 31 mV
+at ``ss_cold`` on the 300 us ramp (section 7).

@@ -13,7 +13,7 @@ This table keeps one row for each finding, R1 to R10, of the lombias design
 review, one row for each case, S1 to S5, of a second reading of the
 lombias architecture, and one row for each fault, F1 to F5, of the review of
 the changed parts, and one row for each fault of the review of the layout
-plan that is built so far. Each row gives the failing case, its severity, the fix
+plan and of the designer's reading of the schematic that is built so far. Each row gives the failing case, its severity, the fix
 or the reason there is none, and the test or run that covers it with its
 state. A row claims no more than its state says.
 
@@ -242,14 +242,15 @@ are listed below with the same columns.
      - Built on the schematic. A canary branch starts the delay and
        restarts it whenever it is starved. The ``core_startup`` rows and
        their ``_ramps`` twins hold on the schematic in ``signoff run
-       signoff/lombias.toml``, hold at least 4.63 us, release at most
-       9.07 us after the later of the 90% point and the ramp's end, and
-       release current at least 99.00%. On the 300 us ramp at ``ss_cold``
-       the delay starts 3 mV of supply before the copy reaches 99%. The
+       signoff/lombias.toml`` at commit 8064f13, hold at least 5.44 us,
+       release at most 8.53 us after the later of the 90% point and the
+       ramp's end, and release current at least 99.17%. On the 300 us ramp
+       at ``ss_cold`` the delay starts 6 mV of supply after the copy reaches
+       99%. The
        block's ``startup_ramps`` rows hold at ``ss_cold``, ``sf_cold`` and
        ``fs_cold``, where every branch is at 90% before the 30, 100 and
        300 us ramps end (0 us), with at least 7.67 uA. At the four
-       crossings the block settles at most 1.36 us after the 1 us ramp and
+       crossings the block settles at most 1.40 us after the 1 us ramp and
        before the end of the 300 us and 1 ms ramps (tree notes, section 12).
    * - S3
      - ``trimmed_pct`` takes the best code at each temperature, which hides
@@ -326,8 +327,8 @@ are listed below with the same columns.
      - ``core_fast_late``, ``core_fast_hold`` and ``core_release`` and their
        ``_ramps`` twins.
      - Built. The rows hold on the schematic at every corner and ramp in
-       ``signoff run signoff/lombias.toml``, the late time at most 9.07 us
-       at ``ss_cold`` on the 1 us ramp.
+       ``signoff run signoff/lombias.toml`` at commit 8064f13, the late
+       time at most 8.53 us at ``ss_cold`` on the 1 us ramp.
    * - F3
      - With a lower bound only, and loads stepping up by 7%, an unsettled
        branch passes ``trim_ready``.
@@ -351,17 +352,18 @@ are listed below with the same columns.
      - The ramps between the tested ones are held at the three cold corners
        only, and every closing note gives the CI wall time on two cores.
      - The wall time of ``.ci/run`` under ``taskset -c 0,1``.
-     - Built for the core, the tree and its start-up. The core adds 37
-       ngspice runs, as the budget counts them. All of them are transients,
+     - Built for the core, the tree and its start-up. The core adds 67
+       ngspice runs, as the budget counts them, 30 of them the mismatch
+       samples of ``core_fast_release``. All of them are transients,
        because ``core_dc`` and ``core_line`` reach their operating points by
-       supply ramps (core notes, sections 4 and 8). The tree adds 104 runs,
-       103 of them transients: dc 82 (seven corners, 30 mismatch samples at
-       each of TT and ``ss_cold`` and 15 at the temperatures of
+       supply ramps (core notes, sections 4 and 8). The tree adds 134 runs,
+       133 of them transients: dc 112 (seven corners, 30 mismatch samples at
+       each of TT, ``ss_cold`` and ``ff_hot`` and 15 at the temperatures of
        ``untrimmed``), compliance, line and settle 7 each, and noise 1. The
        start-up bench adds 23 transients, 14 at the seven corners on the
        1 us and 1 ms ramps and 9 on the three ramps at the cold corners, for
-       127 block runs. ``.ci/run`` took 1245 s on two cores at dcb800f,
-       with 939 s for ``signoff/lombias.toml``.
+       157 block runs. ``.ci/run`` took 1845 s on two cores at 8064f13,
+       with 1520 s for ``signoff/lombias.toml``.
 
 5 Faults of the review of the layout plan
 ==========================================
@@ -402,3 +404,26 @@ below with the same columns.
        coefficient and 9.94 uA without it in ``make resistor-tc``
        at commit fe53a45, and every binding row holds with the coefficient at every
        corner and crossing (core notes, section 9).
+
+6 Findings of the designer's reading of the schematic
+======================================================
+
+The designer's reading of the schematic found four cases, D1 to D4. The row
+built so far is listed below with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 24 22 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - D4
+     - A hold stuck closed shorts both filters with correct currents.
+     - noise row at risk
+     - ``headroom`` swings to the rails, the hold device is 1/0.5.
+     - ``fast_release`` and ``core_fast_release``, 30 samples.
+     - Built on the schematic. The comparator awaits its 6 sigma sizing.

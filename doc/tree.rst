@@ -152,16 +152,21 @@ bias units and layouts.
 ------
 
 The figures below come from four runs on the schematic netlist that
-``make schematic`` writes, on the tree whose core the resistor study
-changed (commit b02c7f8), in which the PMOS reference feeds the NMOS
-reference. Figures of earlier trees are named as such with their commit.
-The first is ``signoff run signoff/lombias.toml``, which holds the block's
-rows at the seven corners of the specification, the noise row at TT. The
-second is ``make crossings``, which runs the study configuration
+``make schematic`` writes, on the tree in which the PMOS reference feeds the
+NMOS reference. The first is ``signoff run signoff/lombias.toml`` of
+``.ci/run`` on a clean clone of commit 8064f13, whose core carries the
+fast-settle hold of the core notes, section 1. It holds the block's rows at
+the seven corners of the specification, the noise row at TT. The second is
+``make crossings`` at commit 6ea1798, which runs the study configuration
 ``signoff/crossings.toml`` with ``signoff sim`` at the seven corners and the
-four crossings of the core notes, and which CI never runs. The third is
-``make noise-budget``, which splits the noise at TT into the budget's lines.
-The fourth is ``make resistor-tc``, the resistor study of section 10.
+four crossings of the core notes, and which CI never runs. Commit 8064f13
+changes only the core's own benches, so the block benches and netlists of
+that run are those of commit 8064f13. The third is ``make resistor-tc`` at
+commit 8064f13, the resistor study of section 10. The fourth is ``make
+noise-budget`` at commit b02c7f8, which splits the noise at TT into the
+budget's lines. The sign-off at commit 8064f13 gives the noise of every
+branch at TT, at 100 kHz and 1 kHz, to the digits that the sign-off at
+commit b02c7f8 gave. Figures of other commits are named with their commit.
 
 Every bench reaches its operating point by a supply ramp from 0 V, as the
 core's benches do. An ``.op`` of the block lands in a false state at
@@ -182,10 +187,11 @@ benches sweep slowly in time instead of by ``.dc`` (section 10).
 
 The headroom of the first finger of sink 1 at 0.4 V and of source 1 at
 1.4 V, and of the two references, is listed below in mV from the bench
-``tree_headroom`` of ``make crossings``. Each cell gives the drain-source
-voltage over the saturation voltage that the model reports. The supply is
-the corner's, so the source at 1.4 V has 0.22 V across its two devices at
-1.62 V. The last column is the branch current of the run.
+``tree_headroom`` of ``make crossings`` at commit 6ea1798. Each cell gives
+the drain-source voltage over the saturation voltage that the model
+reports. The supply is the corner's, so the source at 1.4 V has 0.22 V
+across its two devices at 1.62 V. The last column is the branch current of
+the run.
 
 .. list-table::
    :header-rows: 1
@@ -293,11 +299,11 @@ value to copy. With it the source mirror keeps its saturation margin at
 ----------------------
 
 The on-resistance of each switch at its line's own voltage is listed below,
-from the bench ``switches`` of ``make crossings``. It starts the block with
-``settle`` high and reads 1/gds of each device after 1 ms. The filter is
-read on a copy of its 16 kit resistors held at the line's voltage in the
-same run, because the closed switch hides the filter itself. The
-transmission gate is its two devices in parallel.
+from the bench ``switches`` of ``make crossings`` at commit 6ea1798. It
+starts the block with ``settle`` high and reads 1/gds of each device after
+1 ms. The filter is read on a copy of its 16 kit resistors held at the
+line's voltage in the same run, because the closed switch hides the filter
+itself. The transmission gate is its two devices in parallel.
 
 .. list-table::
    :header-rows: 1
@@ -420,9 +426,9 @@ resistor next to no thermal noise (section 10), so ``benches/noise.sp``
 adds each filter's thermal noise as a current between its ends, at the
 resistance measured in the same run, 11.79 and 11.80 Mohm at TT. Its
 parameter ``filter_noise`` set to 0 takes that noise out. The noise of each
-branch at TT is listed below in pA/rtHz, from the sign-off run and from
-``signoff sim`` with ``--at filter_noise=0``. The four branches of a row
-read the same.
+branch at TT is listed below in pA/rtHz, from the sign-off run at commit
+8064f13 and from ``signoff sim`` with ``--at filter_noise=0`` at commit
+b02c7f8. The four branches of a row read the same.
 
 .. list-table::
    :header-rows: 1
@@ -445,9 +451,10 @@ read the same.
      - 59.59
 
 The budget of architecture section 6.7 is listed below against each of its
-lines measured, from ``make noise-budget``. It reads ngspice's noise
-contribution of every device of sink 1 and source 1 and groups them, and it
-fails unless the groups add up to ngspice's total within 0.1%.
+lines measured, from ``make noise-budget`` at commit b02c7f8. It reads
+ngspice's noise contribution of every device of sink 1 and source 1 and
+groups them, and it fails unless the groups add up to ngspice's total
+within 0.1%.
 
 .. list-table::
    :header-rows: 1
@@ -507,9 +514,9 @@ time constant would lengthen every settling after the switches open.
 --------------------------
 
 The rows of the block on the schematic are listed below, from the sign-off
-run at the seven corners, each with its worst figure and where it fell.
-Every row without layout also stands in ``signoff/pending`` as not yet
-extracted.
+run of ``.ci/run`` at commit 8064f13 at the seven corners, each with its
+worst figure and where it fell. Every row without layout also stands in
+``signoff/pending`` as not yet extracted.
 
 .. list-table::
    :header-rows: 1
@@ -541,7 +548,7 @@ extracted.
      - ss_cold, the sinks (sources 1.12 us)
    * - ``startup``
      - at most 20 us
-     - 1.53 us
+     - 1.57 us
      - ss_cold, 1 us ramp, 0 us at every corner on the 1 ms ramp
    * - ``startup_final``
      - at least 5 uA
@@ -555,21 +562,25 @@ extracted.
      - at least 5 uA
      - 7.67 uA
      - ss_cold, 300 us ramp
+   * - ``fast_release``
+     - at most 10%
+     - 0.0087%
+     - ff_hot, 30 samples, sample 17 (under 0.0001% at tt and ss_cold)
    * - ``mismatch_*``
      - sigma at most 1%
-     - 0.84%
-     - tt, 30 samples, sink 2 (rows 0.57 to 0.84%)
+     - 0.77%
+     - tt, 30 samples, source 4 (rows 0.57 to 0.77%)
    * - ``mismatch_*``
      - sigma at most 1%
-     - 0.93%
-     - ss_cold, 30 samples, sink 2 (rows 0.63 to 0.93%)
+     - 0.86%
+     - ss_cold, 30 samples, source 4 (rows 0.63 to 0.86%)
    * - ``flicker`` (stretch)
      - at most 20 pA/rtHz
      - 97.0 pA/rtHz
      - tt, missed
    * - ``overhead`` (stretch)
      - at most 30 uA
-     - 101.5 uA
+     - 101.3 uA
      - ff_hot, missed at every corner (53.1 uA at ss_cold)
    * - ``untrimmed`` (stretch)
      - at most 25%
@@ -577,33 +588,37 @@ extracted.
      - ff_cold at 85 C, missed there only (at most 23.3% at 0 C and 27 C)
 
 The four branches of a row print the same figure on the schematic, which
-has no mismatch. With a core copy for each reference, the tree at commit
-92269fc missed every mismatch row at 1.40 to 1.75%, with an error common to
-each row of 1.53% rms. Feeding the NMOS reference from the PMOS reference
-brought the common part to 0.46% on the same 30 samples at commit 4f4235b.
-The mismatch notes give the 500-sample run of that commit, 0.64 to 0.68%,
-and its split. On the present tree each mismatch row reads about 11% higher
-at ``ss_cold``, the corner of the lowest current, than at TT.
+has no mismatch. The mismatch rows read the dc bench on 30 mismatch
+samples at TT and ``ss_cold``, and each reads 11% higher at ``ss_cold``,
+the corner of the lowest current, than at TT. With a core copy for each
+reference, the tree at commit 92269fc missed every mismatch row at 1.40 to
+1.75%, with an error common to each row of 1.53% rms. Feeding the NMOS
+reference from the PMOS reference brought the common part to 0.46% on the
+same 30 samples at commit 4f4235b. The mismatch notes give the 500-sample
+run of that commit, 0.64 to 0.68%, and its split.
+
+``fast_release`` reads the ``fast`` line against the supply at the end of
+the dc bench, on the same 30 samples at TT and ``ss_cold`` and on 30 at
+``ff_hot``, the corner where the core's hold device leaks most. A hold that
+never opens leaves both filters shorted with correct branch currents, so
+the row judges the line itself. The line ends under 0.01% of the supply in
+every sample.
+
+The last call of ``make crossings`` at commit 6ea1798 reads the same line
+with the dc bench on 30 mismatch samples at every corner and crossing, in
+330 runs of which none failed. Its largest value is 0.0087% of the
+supply, at ``ff_hot`` in sample 17, and 0.0063% at ``ff_hot_low_supply``,
+the corner and the crossing of fast devices at 85 C. Elsewhere the largest
+is 3.8e-4% at ``ss_hot`` and ``ss_hot_low_res``, 1.5e-4% at the corners
+and crossings at 0 C and 7.7e-5% at TT.
 
 The sinks settle after the sources, because the NMOS reference waits for
-the PMOS reference. From the tree at commit 92269fc to that at commit
-4f4235b, which differ only in that feed, ``fast_settle`` rose from 1.08 to
-1.54 us, ``line`` from 0.333 to 0.378% and ``flicker`` from 86.9 to
-100.1 pA/rtHz, and the sink noise fell from 3.73 to 3.58 pA/rtHz
-(section 7). The ``line`` row's worst moved from the sinks at ``ff_hot``,
-0.378% at commit 4f4235b, to the sources at ``ss_cold``, because the sinks
-at ``ff_hot`` fell to 0.187%. The line bench steps the supply from 1.98 to
-1.62 V before its sweep, and the old canary of 0.35/26 lost its headroom
-there. A copy of the bench that reads the ``fast`` line, run at ``ff_hot``
-on the netlists before and after the core change, found ``fast`` rising to
-1.68 V during the sweep with the old canary and staying at 0 V with the
-new one, so the old figure carried the fast-settle hold closing and opening
-again. The ``overhead`` row counts the core with its bias branches,
-start-up and timer, three copies and two reference branches with their bias
-units, about 53 to 101 uA beside the 30 uA of the stretch row. The
-architecture's budgets, section 6.7, expected about 50 uA. ``untrimmed`` at
-``ff_cold`` is high at 27 C already, because the fast corner with low
-resistors runs at 1.23 times nominal there.
+the PMOS reference. The ``overhead`` row counts the core with its bias
+branches, start-up and timer, three copies and two reference branches with
+their bias units, about 53 to 101 uA beside the 30 uA of the stretch row.
+The architecture's budgets, section 6.7, expected about 50 uA.
+``untrimmed`` at ``ff_cold`` is high at 27 C already, because the fast
+corner with low resistors runs at 1.23 times nominal there.
 
 9 Compliance at the crossings
 -----------------------------
@@ -611,8 +626,9 @@ resistors runs at 1.23 times nominal there.
 Finding R5 of the design review sized the branches for the largest
 untrimmed current of the corner they work at. The compliance bench at every
 corner and at the two low-resistor crossings at 85 C and 1.62 V, from
-``make crossings``, is listed below. The low-resistor crossings run the
-block at 1.5 times nominal.
+``make crossings`` at commit 6ea1798, is listed below. The current is the
+largest branch current of the dc bench in the same run. The low-resistor
+crossings run the block at 1.5 times nominal.
 
 .. list-table::
    :header-rows: 1
@@ -661,7 +677,7 @@ block at 1.5 times nominal.
 
 The same runs at trim code 7, a third more current, gave 0.718% on the
 sources at ``ss_hot``, 0.045% at ``ff_hot``, 1.047% at ``ss_hot_low_res``
-and 1.004% at ``ff_hot_low_supply``, with the sinks at most 0.232%. The
+and 1.018% at ``ff_hot_low_supply``, with the sinks at most 0.232%. The
 resistor study of section 10 runs the compliance bench with the kit's
 coefficient applied. Every figure is under the 2% row, and the largest is
 0.95 points below it. The four crossings also ran the dc and settle
@@ -703,13 +719,13 @@ allow for. Each case below was found in a run of the tree.
   under 1e-6 in ``scale.test``. The resistor study, ``make
   resistor-tc``, scales each segment's effective length by R(T)/R(25) in a
   copy of the netlists and runs the binding rows on it at every corner and
-  crossing (core notes, section 9). The coefficient moves the core current
-  by -7.6 to -7.9% at the cold corners, +21 to +23% at the hot ones and
-  +0.7% at TT and 27 C. The worst of each row over the study's runs is
-  listed below, with the coefficient and without it, from ``make
-  resistor-tc`` at commit fe53a45. The study holds the ramp rows at every
-  corner and crossing, where the sign-off holds them at the three cold
-  corners.
+  crossing (core notes, section 9). In ``make resistor-tc`` at commit
+  8064f13 the coefficient moves the core current by -7.5 to -7.9% at the
+  cold corners, +21.5 to +23.3% at the hot ones and +0.7% at TT and 27 C.
+  The worst of each row over the study's runs is listed below, with the
+  coefficient and without it, from the same run. The study holds the ramp
+  rows at every corner and crossing, where the sign-off holds them at the
+  three cold corners.
 
   .. list-table::
      :header-rows: 1
@@ -725,8 +741,8 @@ allow for. Each case below was found in a run of the tree.
        - 9.943 uA, tt
      * - ``overhead``
        - at most 30
-       - 122.9 uA, ff_cold at 85 C
-       - 101.5 uA, ff_cold at 85 C
+       - 122.8 uA, ff_cold at 85 C
+       - 101.3 uA, ff_cold at 85 C
      * - ``untrimmed``
        - at most 25
        - 76.62 %, ff_cold at 85 C
@@ -741,7 +757,7 @@ allow for. Each case below was found in a run of the tree.
        - 0.335 %, ss_cold
      * - ``core_line``
        - at most 0.5
-       - 0.2588 %, ss_cold
+       - 0.2587 %, ss_cold
        - 0.2539 %, ss_cold
      * - ``core_trim_step``
        - at least 1
@@ -749,12 +765,12 @@ allow for. Each case below was found in a run of the tree.
        - 6.437 %, ff_cold_high_res
      * - ``fast_settle``
        - at most 4
-       - 1.744 us, ff_cold_high_res
-       - 1.618 us, ff_cold_high_res
+       - 1.746 us, ff_cold_high_res
+       - 1.621 us, ff_cold_high_res
      * - ``startup``
        - at most 20
-       - 1.644 us, ss_cold ramp=1u
-       - 1.526 us, ss_cold ramp=1u
+       - 1.691 us, ss_cold ramp=1u
+       - 1.571 us, ss_cold ramp=1u
      * - ``startup_final``
        - at least 5
        - 6.99 uA, ff_cold_high_res ramp=1m
@@ -765,20 +781,20 @@ allow for. Each case below was found in a run of the tree.
        - 0 us, tt ramp=1u
      * - ``core_final``
        - at least 5
-       - 6.985 uA, ff_cold_high_res ramp=1u
+       - 6.985 uA, ff_cold_high_res ramp=1m
        - 7.58 uA, ff_cold_high_res ramp=1m
      * - ``core_fast_hold``
        - at least 4
-       - 4.113 us, ff_hot_low_supply ramp=1u
-       - 4.629 us, ff_cold ramp=1u
+       - 4.621 us, ff_hot ramp=1u
+       - 5.442 us, ff_hot ramp=1u
      * - ``core_fast_late``
        - at most 10
-       - 9.708 us, ss_cold ramp=1u
-       - 9.066 us, ss_cold ramp=1u
+       - 9.124 us, ss_cold ramp=1u
+       - 8.534 us, ss_cold ramp=1u
      * - ``core_release``
        - at least 90
-       - 98.77 %, ss_cold_high_supply ramp=1m
-       - 98.71 %, ss_cold_high_supply ramp=1m
+       - 98.93 %, ss_cold_high_supply ramp=1m
+       - 98.88 %, ss_cold_high_supply ramp=1m
      * - ``core_startup_ramps``
        - at most 5
        - 0 us, tt ramp=30u
@@ -789,16 +805,16 @@ allow for. Each case below was found in a run of the tree.
        - 7.58 uA, ff_cold_high_res ramp=100u
      * - ``core_fast_hold_ramps``
        - at least 4
-       - 7.307 us, ff_cold ramp=30u
-       - 7.132 us, ff_cold ramp=30u
+       - 7.729 us, fs_cold ramp=30u
+       - 7.519 us, fs_cold ramp=30u
      * - ``core_fast_late_ramps``
        - at most 10
-       - 2.131 us, sf_cold ramp=30u
-       - 2.021 us, sf_cold ramp=30u
+       - 3.484 us, sf_cold ramp=30u
+       - 3.297 us, sf_cold ramp=30u
      * - ``core_release_ramps``
        - at least 90
+       - 99.23 %, ss_cold_high_supply ramp=300u
        - 99.2 %, ss_cold_high_supply ramp=300u
-       - 99.15 %, ss_cold_high_supply ramp=300u
      * - ``startup_ramps``
        - at most 20
        - 0 us, tt ramp=30u
@@ -828,12 +844,25 @@ allow for. Each case below was found in a run of the tree.
   ``ss_cold``, the dc bench at ``ff_cold`` and 27 C and the headroom study
   at ``ss_cold`` in earlier runs of the tree. Junction areas on
   the schematic's MOSFETs clamp the taps below ground but not above the
-  supply. Every block bench and study now sets ``trtol=1``. With it one
-  sample of 500 in the first ``make mc500`` run still ended in that state,
-  after a 0.4 us step at the release, and the dc bench now also limits its
-  step to 1 us, with which the sample settles normally (mismatch notes,
-  section 7). The startup bench limits its step to 1 us or less. The
-  benches' guards void a run that ends in the state.
+  supply. The block's benches that start from a supply ramp and the core's
+  start-up, dc and line benches set ``trtol=0.5``, and the tree's study
+  decks ``trtol=1``. At ``trtol=1`` one sample of 500 in the first ``make
+  mc500`` run still ended in that state, after a 0.4 us step at the
+  release, and the dc bench also limits its step to 1 us, with which the
+  sample settles normally (mismatch notes, section 7). Later cores still
+  let the release carry the chain there at ``trtol=1``, each time as the
+  timer crossed the threshold of the fast inverter. This struck the
+  start-up at ``ff_hot`` on the 1 ms ramp on the core of commit a39be0e,
+  one dc sample at ``ss_cold`` in the sign-off at commit 4ed57a4 and the
+  resistor study's start-up at ``ff_hot_low_supply`` on the 300 us ramp at
+  commit 4ed57a4, and each of the three ran through at ``trtol=0.5``. In
+  ``make resistor-tc`` at commit 6ea1798 the core's line bench, then still
+  at the default truncation error, ended in the state on the plain netlist
+  at ``ss_hot_low_res`` with the copies at 355 and 589 uA, and read
+  ``core_line`` at 60.92%. The study judges only its runs with the
+  coefficient and passed. At commit 8064f13 the same run reads 0.173%. The
+  startup bench limits its step to 1 us or less. The benches' guards void a
+  run that ends in the state with more than 25 uA in a branch.
 * **Filters and slow sweeps.** The open filters lag a moving output or
   supply, an error in proportion to the sweep rate. In scratch runs at
   ``ss_cold``, on the schematic before its junction areas were added, the
@@ -855,8 +884,9 @@ cascode-gate short on the sink line at every corner, with the final sizes.
 ``make crossings`` writes ``lombias_shorted``, the block with the nets
 ``line_n`` and ``cascode_n`` merged by ``study/tree/shorted.tcl``, and runs
 two study decks on it that print what the benches would. Those decks carry
-no guard, because every shorted sink leaves 5 to 25 uA. The results are
-listed below against the unshorted block.
+no guard, because every shorted sink leaves 5 to 25 uA. The results of
+``make crossings`` at commit 6ea1798 are listed below against the unshorted
+block.
 
 .. list-table::
    :header-rows: 1
@@ -927,11 +957,15 @@ branch that ends under 5 uA prints 200 us. ``startup.test`` runs the bench
 on a stand-in cell of known currents and checks both figures, the 5 uA edge
 from either side and the 25 uA guard.
 
-The bench at the seven corners and at every ramp is listed below, from one
-``signoff sim signoff/lombias.toml startup`` run at the five ramps, a wider
-set than the 23 runs that CI makes, and from ``make crossings`` at the four
-crossings. Each cell gives the largest ``settle_us`` and the smallest
-``final_ua`` of the eight branches.
+The bench at every corner and ramp is listed below. The sign-off run of
+``.ci/run`` at commit 8064f13 gives the 1 us and 1 ms ramps at the seven
+corners and the 30, 100 and 300 us ramps at the three cold ones. The calls
+of ``make resistor-tc`` at the same commit without the coefficient add
+those three ramps at ``tt``, ``ss_hot``, ``ff_cold`` and ``ff_hot``, and
+they print the same figures as the sign-off in each of the 23 runs that
+both made. ``make crossings`` at commit 6ea1798 gives the four crossings.
+Each cell gives the largest ``settle_us`` and the smallest ``final_ua`` of
+the eight branches.
 
 .. list-table::
    :header-rows: 1
@@ -942,47 +976,47 @@ crossings. Each cell gives the largest ``settle_us`` and the smallest
      - Slower ramps (us)
      - Final current (uA)
    * - tt
-     - 1.06
+     - 1.10
      - 0
      - 9.94
    * - ss_cold
-     - 1.53
+     - 1.57
      - 0
      - 7.67
    * - ss_hot
-     - 1.11
+     - 1.16
      - 0
      - 9.79
    * - ff_cold
-     - 0.88
+     - 0.91
      - 0
      - 11.35
    * - ff_hot
-     - 0.59
+     - 0.62
      - 0
      - 14.52
    * - sf_cold
-     - 1.29
+     - 1.33
      - 0
      - 9.14
    * - fs_cold
-     - 1.30
+     - 1.34
      - 0
-     - 9.03
+     - 9.07
    * - ss_hot_low_res
-     - 0.77
+     - 0.80
      - 0
      - 14.80
    * - ff_cold_high_res
-     - 1.36
+     - 1.40
      - 0
      - 7.59
    * - ff_hot_low_supply
-     - 0.73
+     - 0.77
      - 0
      - 14.47
    * - ss_cold_high_supply
-     - 1.34
+     - 1.39
      - 0
      - 7.70
 
@@ -991,30 +1025,28 @@ and 300 us and 1 ms at the crossings. On them every branch reaches 90%
 before the ramp ends, at 230 to 244 us of the 300 us ramp at ``ss_cold``,
 because the fast-settle hold keeps the lines on their references until the
 core has its full headroom (core notes). After the 1 us ramp the lines
-settle through the closed switches within 1.53 us, inside the hold's
-minimum of 4.63 us, and the worst branch is a sink, whose reference waits
+settle through the closed switches within 1.57 us, inside the hold, which
+lasts at least 5.44 us in the sign-off run and 4.62 us with the resistor
+coefficient (section 10). The worst branch is a sink, whose reference waits
 for the PMOS reference. No failure was found, so no row was added.
 
 ``make crossings`` also starts the block at trim code 0, the lowest current
 the register can hold, as after a supply dip that keeps a loaded code, at
-``ss_cold``, ``sf_cold`` and ``fs_cold`` on the 1 us, 300 us and 1 ms
-ramps. The branches settle within 1.95 us of the 1 us ramp and end at no
-less than 5.79 uA (``ss_cold``) and 6.89 uA (``sf_cold``). On the slower
-ramps they settle before the ramp ends, except the sinks at ``fs_cold`` on
-the 300 us ramp, which last pass 90% of their final current 94.2 us after
-it. Those sinks end at 6.49 uA, against 6.90 uA in the sources of that run
-and 6.86 uA in the sinks on the 1 ms ramp. The canary resistor that the
-resistor study shortened from 0.35/26 to 0.35/18 (core notes, section 9)
-reports full headroom earlier on a slow ramp, and at code 0 the hold opens
-before the NMOS reference, which the PMOS reference feeds, has its
-headroom. The open filter then carries the sink line for the rest of the
-run. In trials of the same run with the canary resistor at 22, 24 and
-26 um the sinks settled 19.5 us, 0 us and 0 us after the ramp, but at 24
-and 26 um the canary never reported full headroom at
-``ff_hot_low_supply`` with the coefficient. No canary resistor meets both,
-because its drop grows with the core current while the headroom the core
-needs falls with temperature. The case is not a row, since the register
-resets to code 4 at power-up, and it is listed in section 13.
+``ss_cold``, ``sf_cold`` and ``fs_cold`` on the 1 us, 300 us and 1 ms ramps.
+At commit 6ea1798 the branches settle within 2.01 us of the 1 us ramp and
+end at no less than 5.80 uA (``ss_cold``) and 6.89 uA (``sf_cold``). On the
+slower ramps they settle before the ramp ends, except the sinks at
+``fs_cold`` on the 300 us ramp, which last pass 90% of their final current
+91.2 us after it. Those sinks end at 6.51 uA, against 6.90 uA in the sources
+of that run and 6.87 uA in the sinks on the 1 ms ramp. The canary resistor
+of 0.35/20 (core notes, section 9) reports full headroom before the NMOS
+reference, which the PMOS reference feeds, has its headroom at code 0, and
+the open filter then carries the sink line for the rest of the run. A longer
+canary resistor holds the delay later on a slow ramp but reports full
+headroom at a higher supply at the hot corners at 1.62 V, because the
+canary's drop grows with the core current while the headroom the core needs
+falls with temperature. The case is not a row, since the register resets to
+code 4 at power-up, and it is listed in section 13.
 
 13 Open items
 -------------
@@ -1027,10 +1059,14 @@ The items below remain open, each also in
 * ngspice leaves out the resistor body's temperature coefficient, so the
   sign-off's figures at 0 and 85 C lack it. The resistor study stands in
   (section 10), and ``signoff/pending`` keeps the row ``study:resistor_tc``.
-* At trim code 0 on the 300 us ramp at ``fs_cold`` the sinks settle 94 us
-  after the ramp (section 12). A canary that tracks the tree's headroom
-  as well as the core's would mend it, and the canary is resized for
-  mismatch in the next issue.
+* At trim code 0 on the 300 us ramp at ``fs_cold`` the sinks settle 91 us
+  after the ramp in ``make crossings`` at commit 6ea1798 (section 12). A
+  canary that tracks the tree's headroom as well as the core's would mend
+  it.
+* The canary and the comparator that reads it are as small as the core's
+  copies, and mismatch spreads the supply at which they report full
+  headroom (core notes, section 10). They are not yet sized for the
+  6 sigma of margin that the architecture, section 6.4, asks.
 * In the first full run of the resistor study the dc bench fell into the
   resistor chain's false state without the coefficient at ``ss``, 1.62 V,
   0 C and low resistors (section 10). That condition is in no
