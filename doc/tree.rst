@@ -97,7 +97,10 @@ listed below in the order of the symbol and of ``.subckt lombias``.
      - High turns every branch off
    * - ``settle``
      - input
-     - High closes the fast-settle switches
+     - High closes the fast-settle switches. Hold it high for at least 4 us,
+       the limit of the ``fast_settle`` row, after ``pd_out`` falls and after
+       every trim change, because with it low each gate line settles through
+       its filter alone
    * - ``sink1`` to ``sink4``
      - output
      - 10 uA into the block, from 0.4 to 1.4 V
@@ -1036,17 +1039,18 @@ the register can hold, as after a supply dip that keeps a loaded code, at
 At commit 6ea1798 the branches settle within 2.01 us of the 1 us ramp and
 end at no less than 5.80 uA (``ss_cold``) and 6.89 uA (``sf_cold``). On the
 slower ramps they settle before the ramp ends, except the sinks at
-``fs_cold`` on the 300 us ramp, which last pass 90% of their final current
-91.2 us after it. Those sinks end at 6.51 uA, against 6.90 uA in the sources
-of that run and 6.87 uA in the sinks on the 1 ms ramp. The canary resistor
-of 0.35/20 (core notes, section 9) reports full headroom before the NMOS
-reference, which the PMOS reference feeds, has its headroom at code 0, and
-the open filter then carries the sink line for the rest of the run. A longer
-canary resistor holds the delay later on a slow ramp but reports full
-headroom at a higher supply at the hot corners at 1.62 V, because the
-canary's drop grows with the core current while the headroom the core needs
-falls with temperature. The case is not a row, since the register resets to
-code 4 at power-up, and it is listed in section 13.
+``fs_cold`` on the 300 us ramp, which last pass 90% of their current at the
+run's end 91.2 us after it. That current, 6.51 uA, is still under the
+6.87 uA of the sinks on the 1 ms ramp, so the sinks reach 90% of their
+settled current later still. The canary resistor of 0.35/20 (core notes,
+section 9) reports full headroom before the NMOS reference, which the PMOS
+reference feeds, has its headroom at code 0, and the open filter then
+carries the sink line for the rest of the run. A longer canary resistor
+holds the delay later on a slow ramp but reports full headroom at a higher
+supply at the hot corners at 1.62 V, because the canary's drop grows with
+the core current while the headroom the core needs falls with temperature.
+The case is not a row, since the register resets to code 4 at power-up, and
+it is listed in section 13.
 
 13 Open items
 -------------
@@ -1059,10 +1063,10 @@ The items below remain open, each also in
 * ngspice leaves out the resistor body's temperature coefficient, so the
   sign-off's figures at 0 and 85 C lack it. The resistor study stands in
   (section 10), and ``signoff/pending`` keeps the row ``study:resistor_tc``.
-* At trim code 0 on the 300 us ramp at ``fs_cold`` the sinks settle 91 us
-  after the ramp in ``make crossings`` at commit 6ea1798 (section 12). A
-  canary that tracks the tree's headroom as well as the core's would mend
-  it.
+* At trim code 0 on the 300 us ramp at ``fs_cold`` the sinks are still
+  settling at the end of the 200 us run in ``make crossings`` at commit
+  6ea1798 (section 12). A canary that tracks the tree's headroom as well as
+  the core's would mend it.
 * The canary and the comparator that reads it are as small as the core's
   copies, and mismatch spreads the supply at which they report full
   headroom (core notes, section 10). They are not yet sized for the
