@@ -737,8 +737,7 @@ reason that the study gave.
        capacitor centres it.
 
 The copy current at the reset code and the reach of codes 0 and 7 are listed
-below for every corner and crossing,
-from the ``core_dc`` runs of the study.
+below for every corner and crossing, from the ``core_dc`` runs of the study.
 
 .. list-table::
    :header-rows: 1
@@ -822,10 +821,10 @@ With the coefficient the untrimmed current spans 6.99 to 18.05 uA, 0.70 to
 are sized for 0.7 to 1.9 times nominal (finding R5 of the design review),
 and the block's rows hold at these currents (tree notes, section 10). At the
 hot corners the coefficient raises the current by 21 to 23%, and at the
-cold ones it lowers it by 7.5 to 7.9%. Codes 0 and 7 move the current by -23.8 to
--26.5% and +29.9 to +35.7%. A code is chosen at 27 C, where the coefficient
-changes the resistor by 0.5%, so the reach against the 27 C spread of
-section 6 stands.
+cold ones it lowers it by 7.5 to 7.9%. Codes 0 and 7 move the current by
+-23.8 to -26.5% and +29.9 to +35.7%. A code is chosen at 27 C, where the
+coefficient changes the resistor by 0.5%, so the reach against the 27 C
+spread of section 6 stands.
 
 The branch current at TT against temperature is listed below, from the dc
 bench of the study at 0, 27 and 85 C, in uA.

@@ -13,9 +13,10 @@ This table keeps one row for each finding, R1 to R10, of the lombias design
 review, one row for each case, S1 to S5, of a second reading of the
 lombias architecture, and one row for each fault, F1 to F5, of the review of
 the changed parts, and one row for each fault of the review of the layout
-plan and of the designer's reading of the schematic that is built so far. Each row gives the failing case, its severity, the fix
-or the reason there is none, and the test or run that covers it with its
-state. A row claims no more than its state says.
+plan and of the designer's reading of the schematic that is built so far.
+Each row gives the failing case, its severity, the fix or the reason there
+is none, and the test or run that covers it with its state. A row claims no
+more than its state says.
 
 2 Findings of the first review
 ==============================
@@ -246,12 +247,12 @@ are listed below with the same columns.
        release at most 8.53 us after the later of the 90% point and the
        ramp's end, and release current at least 99.17%. On the 300 us ramp
        at ``ss_cold`` the delay starts 6 mV of supply after the copy reaches
-       99%. The
-       block's ``startup_ramps`` rows hold at ``ss_cold``, ``sf_cold`` and
-       ``fs_cold``, where every branch is at 90% before the 30, 100 and
-       300 us ramps end (0 us), with at least 7.67 uA. At the four
-       crossings the block settles at most 1.40 us after the 1 us ramp and
-       before the end of the 300 us and 1 ms ramps (tree notes, section 12).
+       99%. The block's ``startup_ramps`` rows hold at ``ss_cold``,
+       ``sf_cold`` and ``fs_cold``, where every branch is at 90% before the
+       30, 100 and 300 us ramps end (0 us), with at least 7.67 uA. At the
+       four crossings the block settles at most 1.40 us after the 1 us ramp
+       and before the end of the 300 us and 1 ms ramps (tree notes, section
+       12).
    * - S3
      - ``trimmed_pct`` takes the best code at each temperature, which hides
        the drift of the trimmed current with temperature.
